@@ -434,34 +434,83 @@ def sliding_means(time, signal, judged, window):
     return sums[whole]
 
 
-def bench_supplies(folder, grace=2e-6):
-    """Judged while VDD is up and the logic rail is below 0.5 V, except for a
-    grace period after the rail is lost while the sink was running."""
-    time, data = read_wrdata(os.path.join(folder, "supplies.dat"), ["isink", "vddl", "vdd"])
-    judged = (data["vdd"] > 0.5 * np.max(data["vdd"])) & (data["vddl"] < 0.5)
-    for loss in edges(time, data["vddl"], 0.5, rising=False):
-        judged &= ~((time >= loss) & (time <= loss + grace))
+def released_spans(time, release, level=0.5):
+    """(start, stop) of every stretch in which the release line is above the
+    level; a stretch still open at the end stops at the last sample."""
+    above = release > level
+    rises = edges(time, release, level, rising=True)
+    falls = edges(time, release, level, rising=False)
+    if above[0]:
+        rises = [float(time[0])] + rises
+    spans = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        spans.append((rise, later[0] if later else float(time[-1])))
+    return spans
+
+
+def bench_supplies(folder, grace=2e-6, setting=SETTINGS_A[1]):
+    """Judged off wherever the logic's release line is low, but for a grace
+    period after each release ends; judged for overshoot after each release."""
+    time, data = read_wrdata(os.path.join(folder, "supplies.dat"), ["isink", "vddl", "vdd", "rel", "fault"])
+    spans = released_spans(time, data["rel"])
+    if len(spans) < 2:
+        raise BenchDataError(f"{len(spans)} releases, expected one after each enabled ramp")
+    judged = np.ones_like(time, dtype=bool)
+    for rise, fall in spans:
+        judged &= ~((time >= rise) & (time <= fall + grace))
     if np.count_nonzero(judged) < 10:
-        raise BenchDataError("no time with VDD up and the logic rail missing")
+        raise BenchDataError("no time with the sink held off")
     # The dark LED on 1 uH rings at about 5 MHz once the sink lets go, and the
     # array's drain capacitance carries it both ways. Means over two periods
     # drop that displacement current, and only current into the pin counts.
     means = sliding_means(time, data["isink"], judged, OFF_WINDOW)
     print(f"off_ua = {max(0.0, float(np.max(means))) * 1e6:.4f}")
+    peaks = []
+    for rise, fall in spans:
+        inside = (time >= rise) & (time <= fall)
+        peaks.append(float(np.max(data["isink"][inside])) / setting * 100.0)
+    for index, peak in enumerate(peaks, 1):
+        print(f"release{index}_peak_pct = {peak:.3f}")
+    print(f"peak_pct = {max(peaks):.3f}")
+    print(f"fault_flag = {int(np.max(data['fault']) > logic_level(data['vddl']))}")
+
+
+def recovery_figures(time, isink, start, setting, back_after=2e-6):
+    """Peak within back_after of start, in percent above the setting, and the
+    error back_after later, in percent of the setting."""
+    if start + back_after > time[-1]:
+        raise BenchDataError("record ends before the recovery is judged")
+    after = (time >= start) & (time <= start + back_after)
+    peak = float(np.max(isink[after]))
+    back = float(np.interp(start + back_after, time, isink))
+    return (peak / setting - 1.0) * 100, abs(back / setting - 1.0) * 100
 
 
 def bench_recovery(folder):
-    time, data = read_wrdata(os.path.join(folder, "recovery.dat"), ["isink", "short", "fault"])
+    """A cathode short, judged from its release, then an LED supply sag,
+    judged from the end of the supply's return edge."""
+    time, data = read_wrdata(os.path.join(folder, "recovery.dat"), ["isink", "ishort", "short", "sag", "fault"])
+    setting = SETTINGS_A[1]
     released = edges(time, data["short"], 0.5, rising=False)
     if not released:
         raise BenchDataError("the short is never released")
     release = released[0]
-    setting = SETTINGS_A[1]
-    after = (time >= release) & (time <= release + 2e-6)
-    peak = float(np.max(data["isink"][after]))
-    print(f"peak_pct = {(peak / setting - 1.0) * 100:.3f}")
-    back = np.interp(release + 2e-6, time, data["isink"])
-    print(f"back_err_pct = {abs(back / setting - 1.0) * 100:.3f}")
+    peak, back = recovery_figures(time, data["isink"], release, setting)
+    print(f"peak_pct = {peak:.3f}")
+    print(f"back_err_pct = {back:.3f}")
+    # The wiring's current is read just before the switch opens.
+    print(f"short_ma = {float(np.interp(release - 20e-9, time, data['ishort'])) * 1e3:.2f}")
+    depth = float(np.max(data["sag"]))
+    if depth < 0.1:
+        raise BenchDataError("the LED supply never sags")
+    # The supply is back once the sag is within 1 % of its depth again.
+    returned = edges(time, data["sag"], 0.01 * depth, rising=False)
+    if not returned:
+        raise BenchDataError("the LED supply never returns")
+    peak, back = recovery_figures(time, data["isink"], returned[-1], setting)
+    print(f"sag_peak_pct = {peak:.3f}")
+    print(f"sag_back_err_pct = {back:.3f}")
     print(f"fault_flag = {int(np.max(data['fault']) > 0.5)}")
 
 

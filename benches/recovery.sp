@@ -1,4 +1,4 @@
-* CINDR recovery: a 4 us cathode short on 50 mA, then release
+* CINDR recovery: a 4 us cathode short and a 4 us LED supply sag on 50 mA
 .include $ROOT/benches/harness.spice
 .include $ROOT/spice/cindr.spice
 .include $ROOT/spice/cindr_core.spice
@@ -19,16 +19,21 @@ XDRST  RSTS  RST_N cindr_drive
 CFAULT FAULT 0 2p
 
 * ---------------------------------------------------------------------------
-* LED and short
+* LED, short and sag
 * ---------------------------------------------------------------------------
 * The servo sets the cathode to 1.0 V and is frozen before the short, which
-* closes from 14 us to 18 us. The short's current is not sink current.
-XLED   VLED  KL   cindr_led wiring=1u
+* closes from 14 us to 18 us. The short's current is not sink current, and
+* its own probe shows what the wiring still carries at release.
+* From 28 us the LED supply sags by 1.2 V for 4 us, which takes the cathode
+* below compliance, and returns over 1 us from 32 us.
+XLED   VSAGGED KL cindr_led wiring=1u
 VPROBE KL    K    0
 VKSET  KSET  0    1.0
 VSERVO SVEN  0    PWL(0 {vlogic} 13.25u {vlogic} 13.255u 0)
 XSERVO VLED  K    SVEN KSET cindr_servo start=2.95
-SSHORT KL    0    SHORT 0 cindr_short
+VSAG   VLED  VSAGGED PWL(0 0 28u 0 28.1u 1.2 32u 1.2 33u 0)
+SSHORT KS    0    SHORT 0 cindr_short
+VSHP   KL    KS   0
 VSHORT SHORT 0    PWL(0 0 14.25u 0 14.255u 1 18.25u 1 18.255u 0)
 .model cindr_short sw vt=0.5 vh=0.1 ron=0.1 roff=1g
 
@@ -36,9 +41,11 @@ XDUT   VDD VDDL 0 K IREF EN RANGE CLK RST_N FAULT cindr
 
 .control
 set num_threads=1
-save i(vprobe) v(short) v(fault) v(k)
-tran 2n 26u
+save i(vprobe) i(vshp) v(short) v(fault) v(k) v(vled) v(vsagged)
+tran 2n 38u
 let isink = i(vprobe)
-wrdata recovery.dat isink v(short) v(fault)
+let ishort = i(vshp)
+let sag = v(vled) - v(vsagged)
+wrdata recovery.dat isink ishort v(short) sag v(fault)
 .endc
 .end

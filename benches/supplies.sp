@@ -1,4 +1,4 @@
-* CINDR supplies: VDD up while the logic rail is missing or floating
+* CINDR supplies: VDD and logic rail ramps, then the rail missing or floating
 .include $ROOT/benches/harness.spice
 .include $ROOT/spice/cindr.spice
 .include $ROOT/spice/cindr_core.spice
@@ -6,16 +6,19 @@
 * ---------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------
-* VDD is up from the start with the logic rail held at 0 V, the state after
-* VDD has come up first. From 7 us the rail floats behind 1 GOhm; the bench
-* switch acts while the rail sits at 0 V. A VDD ramp from 0 V and the rail's
-* own ramp are not simulated here, because the start-up of every block at once
-* and kit buffers powering up under driven inputs stalled the solver.
-VSUP   VDDS  0    {vdd}
+* ngspice cannot reset a deck that holds the co-simulated timer, so every
+* case follows the last in one run:
+*   2 us    VDD ramps up in 10 us, rail up, EN low
+*   20 us   VDD drops, EN rises, VDD ramps up again with EN high
+*   44 us   rail drops and ramps up in 10 us, VDD up, EN low
+*   62 us   rail drops and ramps up again with EN high
+*   84 us   rail held at 0 V, EN rises from an outside domain
+*   93 us   rail floats behind 1 GOhm with EN high
+VSUP   VDDS  0    PWL(0 0 2u 0 12u {vdd} 20u {vdd} 22u 0 26u 0 36u {vdd})
 RSUP   VDDS  VDD  0.2
-VLOG   VDDLS 0    0
-SLOG   VDDLS VDDL DRIVE 0 cindr_rail
-VDRIVE DRIVE 0    PWL(0 1 7u 1 7.01u 0)
+VRAIL  RAIL  0    PWL(0 {vlogic} 44u {vlogic} 46u 0 48u 0 58u {vlogic} 62u {vlogic} 64u 0 66u 0 76u {vlogic} 84u {vlogic} 86u 0)
+SLOG   RAIL  VDDL DRIVE 0 cindr_rail
+VDRIVE DRIVE 0    PWL(0 1 93u 1 93.01u 0)
 .model cindr_rail sw vt=0.5 vh=0.1 ron=1 roff=1e12
 RLOGF  VDDL  0    1g
 CLOG   VDDL  0    10p
@@ -25,18 +28,26 @@ RREFS  IREF  0    1g
 * ---------------------------------------------------------------------------
 * Logic stimulus
 * ---------------------------------------------------------------------------
-* EN is low until 2.25 us and then high, rising over 1 us: a fast edge into a
-* kit buffer with no rail stalls the solver. With the rail floating only EN
-* high is run. RANGE is high (50 mA), and the clock and RST_N come from the
-* logic domain, so they sit low.
-VEN    ENS   0 PWL(0 0 2.25u 0 3.25u {vlogic})
-VRANGE RNGS  0 {vlogic}
+* Logic pins come from drivers on the same rail, so each pattern is scaled
+* by the rail. The last EN rise comes from a domain that stays powered, over
+* 1 us, and is the only pin driven while the rail is missing.
+VENP   ENP   0 PWL(0 0 24.25u 0 24.255u 1 42.25u 1 42.255u 0 62.25u 0 62.255u 1 82.25u 1 82.255u 0)
+VENX   ENX   0 PWL(0 0 88u 0 89u {vlogic})
+VRSTP  RSTP  0 PWL(0 0 1.25u 0 1.255u 1)
+VCLKP  CLKP  0 PULSE(0 1 0.5u 5n 5n 495n 1u)
+BEN    ENS   0 V = V(RAIL) * V(ENP) + V(ENX)
+BRNG   RNGS  0 V = V(RAIL)
+BRST   RSTS  0 V = V(RAIL) * V(RSTP)
+BCLK   CLKS  0 V = V(RAIL) * V(CLKP)
 XDEN   ENS   EN    cindr_drive
 XDRNG  RNGS  RANGE cindr_drive
-RCLK   CLK   0     200
-RRST   RST_N 0     200
+XDCLK  CLKS  CLK   cindr_drive
+XDRST  RSTS  RST_N cindr_drive
 CFAULT FAULT 0 2p
 
+* ---------------------------------------------------------------------------
+* LED
+* ---------------------------------------------------------------------------
 XLED   VLED  KL   cindr_led wiring=1u
 VPROBE KL    K    0
 VLED   VLED  0    2.95
@@ -45,9 +56,9 @@ XDUT   VDD VDDL 0 K IREF EN RANGE CLK RST_N FAULT cindr
 
 .control
 set num_threads=1
-save i(vprobe) v(vddl) v(vdd)
-tran 5n 12.5u 0 20n
+save i(vprobe) v(vddl) v(vdd) v(xdut.rel) v(fault)
+tran 5n 98u 0 20n
 let isink = i(vprobe)
-wrdata supplies.dat isink v(vddl) v(vdd)
+wrdata supplies.dat isink v(vddl) v(vdd) v(xdut.rel) v(fault)
 .endc
 .end

@@ -247,41 +247,138 @@ def test_accuracy_sweep(tmp_path, capsys):
     assert "signed_50ma_pct = -4.0000" in out
 
 
-def test_supplies_grace_after_loss(tmp_path, capsys):
-    time = np.linspace(0, 20e-6, 20001)
-    vdd = np.full_like(time, 3.6)
-    vddl = np.where(time < 10e-6, 1.8, 0.0)
-    isink = np.where(time < 11e-6, 50e-3, 0.4e-6)
-    write_wrdata(tmp_path / "supplies.dat", time, isink, vddl, vdd)
+def supplies_record(path, time, isink, rel, fault=None):
+    vddl = np.full_like(time, 1.8)
+    fault = np.zeros_like(time) if fault is None else fault
+    write_wrdata(path / "supplies.dat", time, isink, vddl, np.full_like(time, 3.6), rel, fault)
+
+
+def two_releases(time):
+    return np.where(((time > 5e-6) & (time < 10e-6)) | ((time > 15e-6) & (time < 18e-6)), 1.8, 0.0)
+
+
+def test_supplies_off_outside_release(tmp_path, capsys):
+    time = np.linspace(0, 30e-6, 30001)
+    rel = two_releases(time)
+    isink = np.where(rel > 0, 50e-3, 0.4e-6)
+    supplies_record(tmp_path, time, isink, rel)
+    post.bench_supplies(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "off_ua = 0.4000" in out
+    assert "peak_pct = 100.000" in out
+    assert "fault_flag = 0" in out
+
+
+def test_supplies_grace_after_release(tmp_path, capsys):
+    time = np.linspace(0, 30e-6, 30001)
+    rel = two_releases(time)
+    isink = np.where(rel > 0, 50e-3, 0.4e-6)
+    isink = np.where((time > 10e-6) & (time < 11e-6), 20e-3, isink)
+    supplies_record(tmp_path, time, isink, rel)
     post.bench_supplies(str(tmp_path))
     assert "off_ua = 0.4000" in capsys.readouterr().out
 
 
 def test_supplies_counts_current_into_the_pin(tmp_path, capsys):
-    time = np.linspace(0, 20e-6, 2001)
-    isink = np.where(time < 5e-6, -5e-6, 0.3e-6)
-    write_wrdata(tmp_path / "supplies.dat", time, isink, np.zeros_like(time), np.full_like(time, 3.6))
+    time = np.linspace(0, 30e-6, 3001)
+    rel = two_releases(time)
+    isink = np.where(rel > 0, 50e-3, np.where(time < 3e-6, -5e-6, 0.3e-6))
+    supplies_record(tmp_path, time, isink, rel)
     post.bench_supplies(str(tmp_path))
     assert "off_ua = 0.3000" in capsys.readouterr().out
-    write_wrdata(tmp_path / "supplies.dat", time, -isink, np.zeros_like(time), np.full_like(time, 3.6))
+    isink = np.where(rel > 0, 50e-3, np.where(time < 3e-6, 5e-6, -0.3e-6))
+    supplies_record(tmp_path, time, isink, rel)
     post.bench_supplies(str(tmp_path))
     assert "off_ua = 5.0000" in capsys.readouterr().out
 
 
 def test_supplies_ringing_is_not_sinking(tmp_path, capsys):
-    time = np.linspace(0, 20e-6, 200001)
-    vddl = np.where(time < 10e-6, 1.8, 0.0)
-    isink = np.where(time < 10.2e-6, 50e-3, 0.2e-6 + 3e-6 * np.sin(2 * np.pi * 5e6 * time))
-    write_wrdata(tmp_path / "supplies.dat", time, isink, vddl, np.full_like(time, 3.6))
+    time = np.linspace(0, 30e-6, 300001)
+    rel = two_releases(time)
+    isink = np.where(rel > 0, 50e-3, 0.2e-6 + 3e-6 * np.sin(2 * np.pi * 5e6 * time))
+    supplies_record(tmp_path, time, isink, rel)
     post.bench_supplies(str(tmp_path))
     assert "off_ua = 0.2" in capsys.readouterr().out
 
 
-def test_supplies_rail_always_up(tmp_path):
-    time = np.linspace(0, 20e-6, 2001)
-    write_wrdata(tmp_path / "supplies.dat", time, np.zeros_like(time), np.full_like(time, 1.8), np.full_like(time, 3.6))
+def test_supplies_worst_peak_either_order(tmp_path, capsys):
+    time = np.linspace(0, 30e-6, 30001)
+    rel = two_releases(time)
+    first, second = (time > 6e-6) & (time < 6.5e-6), (time > 16e-6) & (time < 16.5e-6)
+    for high, low in ((first, second), (second, first)):
+        isink = np.where(rel > 0, 50e-3, 0.0)
+        isink = np.where(high, 65e-3, np.where(low, 55e-3, isink))
+        supplies_record(tmp_path, time, isink, rel)
+        post.bench_supplies(str(tmp_path))
+        out = capsys.readouterr().out
+        assert "peak_pct = 130.000" in out
+
+
+def test_supplies_fault_flag(tmp_path, capsys):
+    time = np.linspace(0, 30e-6, 3001)
+    rel = two_releases(time)
+    supplies_record(tmp_path, time, np.zeros_like(time), rel, np.where(time > 20e-6, 1.8, 0.0))
+    post.bench_supplies(str(tmp_path))
+    assert "fault_flag = 1" in capsys.readouterr().out
+
+
+def test_supplies_needs_two_releases(tmp_path):
+    time = np.linspace(0, 30e-6, 3001)
+    rel = np.where((time > 5e-6) & (time < 10e-6), 1.8, 0.0)
+    supplies_record(tmp_path, time, np.zeros_like(time), rel)
     with pytest.raises(post.BenchDataError):
         post.bench_supplies(str(tmp_path))
+
+
+def test_supplies_missing_record(tmp_path):
+    with pytest.raises(post.BenchDataError):
+        post.bench_supplies(str(tmp_path))
+
+
+def recovery_record(path, time, isink, short_current=None):
+    short = np.where((time > 2e-6) & (time < 6e-6), 1.0, 0.0)
+    sag = np.interp(time, [0, 10e-6, 10.1e-6, 14e-6, 15e-6, 30e-6], [0, 0, 1.2, 1.2, 0, 0])
+    ishort = np.where(short > 0, 0.44, 0.0) if short_current is None else short_current
+    write_wrdata(path / "recovery.dat", time, isink, ishort, short, sag, np.zeros_like(time))
+
+
+def test_recovery_known_answer(tmp_path, capsys):
+    time = np.linspace(0, 30e-6, 30001)
+    isink = np.full_like(time, 50e-3)
+    isink = np.where((time > 6.5e-6) & (time < 6.6e-6), 200e-3, isink)
+    isink = np.where(time > 7.9e-6, 52e-3, isink)
+    isink = np.where((time > 15.5e-6) & (time < 15.6e-6), 75e-3, isink)
+    isink = np.where(time > 16.9e-6, 48e-3, isink)
+    recovery_record(tmp_path, time, isink)
+    post.bench_recovery(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "peak_pct = 300.000" in out
+    assert "back_err_pct = 4.000" in out
+    assert "short_ma = 440.00" in out
+    assert "sag_peak_pct = 50.000" in out
+    assert "sag_back_err_pct = 4.000" in out
+
+
+def test_recovery_sign_of_the_error(tmp_path, capsys):
+    time = np.linspace(0, 30e-6, 30001)
+    recovery_record(tmp_path, time, np.full_like(time, 45e-3))
+    post.bench_recovery(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "peak_pct = -10.000" in out
+    assert "back_err_pct = 10.000" in out
+
+
+def test_recovery_record_too_short(tmp_path):
+    time = np.linspace(0, 15.5e-6, 3001)
+    recovery_record(tmp_path, time, np.full_like(time, 50e-3))
+    with pytest.raises(post.BenchDataError):
+        post.bench_recovery(str(tmp_path))
+
+
+def test_recovery_garbled(tmp_path):
+    (tmp_path / "recovery.dat").write_text("0 1 0 2\n")
+    with pytest.raises(post.BenchDataError):
+        post.bench_recovery(str(tmp_path))
 
 
 # ---------------------------------------------------------------------------
