@@ -69,12 +69,12 @@ TAP_LI = (-1.115, -0.785)
 TAP_MET1 = (-1.15, -0.75)
 TAP_MET2 = (-1.25, -0.65)
 
-# drain and source stripes on met2, the centre row shares its drain half with
-# the sense drain strap
+# drain and source stripes on met2, and in the centre row the sense drain
+# strap over short patches
 SOURCE_MET2 = (0.1, 3.85)
 DRAIN_MET2 = (4.15, 7.9)
-CENTRE_DRAIN_MET2 = (4.15, 6.0)
-SENSE_MET2 = (6.4, 7.9)
+PATCH_MET2 = (0.1, 1.3)
+SENSE_MET2 = (1.6, 7.9)
 
 # met3 columns over every unit
 SOURCE_MET3 = (0.15, 2.7)
@@ -180,13 +180,6 @@ for row in range(ROWS):
             box("li", x0 + x - 0.165, y0 + 0.095, x0 + x + 0.165, y0 + W - 0.095)
             box("met1", x0 + x - 0.16, y0 + 0.1, x0 + x + 0.16, y0 + W - 0.1)
             cuts("mcon", [x0 + x], [y0 + y for y in mcon_ys])
-        cuts("via1", [x0 + SOURCE_X], [y0 + y for y in steps(0.425, 3.625, 0.4)])
-        if role == "sense":
-            cuts("via1", [x0 + DRAIN_X], [y0 + y for y in steps(6.675, 7.475, 0.4)])
-        elif row == CENTRE_ROW:
-            cuts("via1", [x0 + DRAIN_X], [y0 + y for y in steps(4.475, 5.675, 0.4)])
-        else:
-            cuts("via1", [x0 + DRAIN_X], [y0 + y for y in steps(4.475, 7.675, 0.4)])
 
         # gate contacts onto the row's gate line
         cuts("mcon", [x0 + x for x in gate_cut_xs[::2]], [y0 + GATE_CUT_Y + 0.085])
@@ -194,9 +187,25 @@ for row in range(ROWS):
         # met2 to met3 columns
         source_xs = [x0 + x for x in steps(SOURCE_MET3[0] + 0.25, SOURCE_MET3[1] - 0.165, 0.4)]
         drain_xs = [x0 + x for x in steps(DRAIN_MET3[0] + 0.25, DRAIN_MET3[1] - 0.165, 0.4)]
-        cuts("via2", source_xs, [y0 + y for y in steps(0.35, 3.55, 0.4)])
-        drain_top = CENTRE_DRAIN_MET2[1] if row == CENTRE_ROW else DRAIN_MET2[1]
-        cuts("via2", drain_xs, [y0 + y for y in steps(4.35, drain_top - 0.25, 0.4)])
+        if row != CENTRE_ROW:
+            cuts("via1", [x0 + SOURCE_X], [y0 + y for y in steps(0.425, 3.625, 0.4)])
+            cuts("via1", [x0 + DRAIN_X], [y0 + y for y in steps(4.475, 7.675, 0.4)])
+            cuts("via2", source_xs, [y0 + y for y in steps(0.35, 3.55, 0.4)])
+            cuts("via2", drain_xs, [y0 + y for y in steps(4.35, 7.55, 0.4)])
+
+        # The centre row keeps its upper part for the sense drain strap, so
+        # its units reach the met3 columns through short patches at the bottom.
+        else:
+            patch_ys = [y0 + y for y in steps(0.425, 0.825, 0.4)]
+            box("met2", x0 - 0.1, y0 + PATCH_MET2[0], x0 + SOURCE_MET3[1], y0 + PATCH_MET2[1])
+            cuts("via1", [x0 + SOURCE_X], patch_ys)
+            cuts("via2", source_xs, patch_ys)
+            if role == "power":
+                box("met2", x0 + DRAIN_MET3[0] + 0.05, y0 + PATCH_MET2[0], x0 + DIFF_X + 0.05, y0 + PATCH_MET2[1])
+                cuts("via1", [x0 + DRAIN_X], patch_ys)
+                cuts("via2", drain_xs, patch_ys)
+            else:
+                cuts("via1", [x0 + DRAIN_X], [y0 + y for y in steps(1.875, 7.475, 0.4)])
 
         # met3 to the met4 source plane and the drain islands
         cuts("via3", source_xs, [y0 + y for y in steps(0.5, 7.5, 0.8)])
@@ -224,10 +233,8 @@ for row in range(ROWS):
     box("li", first + GATE_X0, y0 + GATE_LI[0], last + GATE_X1, y0 + GATE_LI[1])
     box("met1", X_LEFT - 3.0, y0 + GATE_MET1[0], X_RIGHT + 3.0, y0 + GATE_MET1[1])
 
-    box("met2", first - 0.1, y0 + SOURCE_MET2[0], last + DIFF_X + 0.1, y0 + SOURCE_MET2[1])
-    if row == CENTRE_ROW:
-        box("met2", first - 0.1, y0 + CENTRE_DRAIN_MET2[0], last + DIFF_X + 0.1, y0 + CENTRE_DRAIN_MET2[1])
-    else:
+    if row != CENTRE_ROW:
+        box("met2", first - 0.1, y0 + SOURCE_MET2[0], last + DIFF_X + 0.1, y0 + SOURCE_MET2[1])
         box("met2", first - 0.1, y0 + DRAIN_MET2[0], last + DIFF_X + 0.1, y0 + DRAIN_MET2[1])
 
 # Every row has a p tap below it, and one more closes the top.
