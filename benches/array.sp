@@ -1,5 +1,6 @@
 * CINDR array: power-to-sense current ratio of the array alone
 .param iset=10m
+.param ktop={vdd - 1.5}
 
 * ---------------------------------------------------------------------------
 * Drains
@@ -7,7 +8,7 @@
 * The sweep variable runs from 0 to 1 and maps onto 0.4 V to VDD - 1.5 V.
 * The sense drain follows the power drain exactly.
 VSWEEP SWEEP 0    0
-BK     KS    0    V = 0.4 + V(SWEEP) * (vdd - 1.9)
+BK     KS    0    V = 0.4 + V(SWEEP) * (ktop - 0.4)
 VPOWER KS    K    0
 ESENSE SDS   0    K 0 1
 VSENSE SDS   SD   0

@@ -80,8 +80,9 @@ SENSE_MET2 = (1.6, 7.9)
 SOURCE_MET3 = (0.15, 2.7)
 DRAIN_MET3 = (3.1, 5.65)
 
-# drain islands in the met4 source plane, lifted to the met5 drain plane
-ISLAND_X = (3.4, 5.35)
+# The source takes the thicker met5, because its drop also lowers the gate
+# drive. Source islands in the met4 drain plane lift it there.
+ISLAND_X = (0.35, 2.3)
 ISLAND_Y = (3.0, 5.0)
 HOLE_BLOAT = 0.4
 
@@ -207,8 +208,8 @@ for row in range(ROWS):
             else:
                 cuts("via1", [x0 + DRAIN_X], [y0 + y for y in steps(1.875, 7.475, 0.4)])
 
-        # met3 to the met4 source plane and the drain islands
-        cuts("via3", source_xs, [y0 + y for y in steps(0.5, 7.5, 0.8)])
+        # met3 to the met4 drain plane and the source islands
+        cuts("via3", drain_xs, [y0 + y for y in steps(0.5, 7.5, 0.8)])
         island_xs = [x0 + x for x in steps(ISLAND_X[0] + 0.165, ISLAND_X[1] - 0.165, 0.4)]
         island_ys = [y0 + y for y in steps(ISLAND_Y[0] + 0.2, ISLAND_Y[1] - 0.2, 0.4)]
         cuts("via3", island_xs[:4], island_ys[:4])
@@ -264,7 +265,7 @@ for column in ACTIVE_COLUMNS:
     box("met3", x0 + SOURCE_MET3[0], BUS_Y0, x0 + SOURCE_MET3[1], BUS_Y1)
     box("met3", x0 + DRAIN_MET3[0], BUS_Y0 + 1.0, x0 + DRAIN_MET3[1], BUS_Y1 - 1.0)
 
-# The source plane on met4 has a hole round every drain island.
+# The drain plane on met4 has a hole round every source island.
 holes = db.Region()
 for row in ACTIVE_ROWS:
     for column in ACTIVE_COLUMNS:
@@ -294,8 +295,8 @@ box("hvi", X_LEFT - 1.5, origin(0, 0)[1] + TAP_Y[0] - 1.0, X_RIGHT + 1.5, origin
 # ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
-label("met5", "K", (BUS_X0 + BUS_X1) / 2, (BUS_Y0 + BUS_Y1) / 2)
-label("met4", "GND", sense_x + 1.4, centre_y + 1.0)
+label("met4", "K", (BUS_X0 + BUS_X1) / 2, (BUS_Y0 + BUS_Y1) / 2)
+label("met5", "GND", (BUS_X0 + BUS_X1) / 2, (BUS_Y0 + BUS_Y1) / 2)
 label("met1", "G", X_LEFT - 2.5, (spine_y0 + spine_y1) / 2)
 label("met2", "SD", strap_x1 - 0.5, centre_y + sum(SENSE_MET2) / 2)
 
