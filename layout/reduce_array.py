@@ -84,8 +84,7 @@ def reduce_netlist(text):
         elif word[0] in "xm":
             name, nets, model, count, params = parse_device(line)
 
-            # A dummy with all four terminals on one net carries nothing, and
-            # a collapsed line of them stalled the whole-sink transient, so
+            # A dummy with all four terminals on one net carries nothing, so
             # it is dropped here as LVS drops it.
             if len(set(nets)) == 1:
                 dropped += count
