@@ -4,12 +4,12 @@
 
 CONFIG   := signoff/cindr.toml
 CORNER   ?= tt
-BENCHES  := function fault accuracy compliance stability settling unpowered quiescent supplies recovery pulldown
+BENCHES  := function fault accuracy compliance stability settling unpowered quiescent supplies powerup recovery pulldown
 PYTHON   ?= python3
 
 include mk/timer.mk
 
-.PHONY: all test signoff montecarlo clean layout extract plot $(BENCHES)
+.PHONY: all test signoff montecarlo crossed clean layout extract plot $(BENCHES)
 
 all: timer layout extract
 
@@ -41,12 +41,19 @@ plot: $(ARRAY_GDS)
 # ---------------------------------------------------------------------------
 # One bench at one corner
 # ---------------------------------------------------------------------------
-$(BENCHES): timer
+$(BENCHES): timer extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # 300 fixed-seed mismatch samples of the accuracy bench at one corner
-montecarlo: timer
+montecarlo: timer extract
 	signoff sim $(CONFIG) accuracy --corner $(CORNER) --samples 300
+
+# Each block's shortest bench at the corners that the locked set does not
+# cross, outside CI
+CROSSED := slow_5v5,fast_2v7,slow_rc_low,fast_rc_high
+crossed: timer extract
+	-signoff sim benches/crossed.toml pulldown detect stability function --corner $(CROSSED) --out build/crossed/sink
+	signoff sim benches/crossed_array.toml array --corner $(CROSSED) --out build/crossed/array
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -54,7 +61,7 @@ montecarlo: timer
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: timer
+signoff: all
 	signoff run $(CONFIG)
 
 clean:

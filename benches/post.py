@@ -449,13 +449,13 @@ def released_spans(time, release, level=0.5):
     return spans
 
 
-def bench_supplies(folder, grace=2e-6, setting=SETTINGS_A[1]):
+def supply_figures(path, releases, grace=2e-6, setting=SETTINGS_A[1]):
     """Judged off wherever the logic's release line is low, but for a grace
     period after each release ends; judged for overshoot after each release."""
-    time, data = read_wrdata(os.path.join(folder, "supplies.dat"), ["isink", "vddl", "vdd", "rel", "fault"])
+    time, data = read_wrdata(path, ["isink", "vddl", "vdd", "rel", "fault"])
     spans = released_spans(time, data["rel"])
-    if len(spans) < 2:
-        raise BenchDataError(f"{len(spans)} releases, expected one after each enabled ramp")
+    if len(spans) != releases:
+        raise BenchDataError(f"{len(spans)} releases, expected {releases}")
     judged = np.ones_like(time, dtype=bool)
     for rise, fall in spans:
         judged &= ~((time >= rise) & (time <= fall + grace))
@@ -474,6 +474,16 @@ def bench_supplies(folder, grace=2e-6, setting=SETTINGS_A[1]):
         print(f"release{index}_peak_pct = {peak:.3f}")
     print(f"peak_pct = {max(peaks):.3f}")
     print(f"fault_flag = {int(np.max(data['fault']) > logic_level(data['vddl']))}")
+
+
+def bench_supplies(folder):
+    """Power-up with EN high, then the rail ramped with EN low and high."""
+    supply_figures(os.path.join(folder, "supplies.dat"), releases=2)
+
+
+def bench_powerup(folder):
+    """VDD ramped with EN low, then one ordinary enable."""
+    supply_figures(os.path.join(folder, "powerup.dat"), releases=1)
 
 
 def recovery_figures(time, isink, start, setting, back_after=2e-6):
@@ -608,6 +618,7 @@ BENCHES = {
     "compliance": bench_compliance,
     "fault": bench_fault,
     "function": bench_function,
+    "powerup": bench_powerup,
     "pulldown": bench_pulldown,
     "quiescent": bench_quiescent,
     "recovery": bench_recovery,

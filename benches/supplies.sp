@@ -1,4 +1,4 @@
-* CINDR supplies: VDD and logic rail ramps, then the rail missing or floating
+* CINDR supplies: power-up with EN high, rail ramps, then the rail missing or floating
 .include $ROOT/benches/harness.spice
 .include $ROOT/spice/cindr.spice
 .include $ROOT/spice/cindr_core.spice
@@ -7,18 +7,19 @@
 * Supplies
 * ---------------------------------------------------------------------------
 * ngspice cannot reset a deck that holds the co-simulated timer, so every
-* case follows the last in one run:
-*   2 us    VDD ramps up in 10 us, rail up, EN low
-*   20 us   VDD drops, EN rises, VDD ramps up again with EN high
-*   44 us   rail drops and ramps up in 10 us, VDD up, EN low
-*   62 us   rail drops and ramps up again with EN high
-*   84 us   rail held at 0 V, EN rises from an outside domain
-*   93 us   rail floats behind 1 GOhm with EN high
-VSUP   VDDS  0    PWL(0 0 2u 0 12u {vdd} 20u {vdd} 22u 0 26u 0 36u {vdd})
+* case follows the last in one run. VDD never returns to 0 V within a run,
+* because the solver failed there (see the power-up bench for the ramp with
+* EN low).
+*   2 us    VDD ramps up in 10 us, rail up, EN high
+*   22 us   rail drops and ramps up in 10 us, VDD up, EN low
+*   40 us   rail drops and ramps up again with EN high
+*   62 us   rail held at 0 V, EN rises from an outside domain
+*   71 us   rail floats behind 1 GOhm with EN high
+VSUP   VDDS  0    PWL(0 0 2u 0 12u {vdd})
 RSUP   VDDS  VDD  0.2
-VRAIL  RAIL  0    PWL(0 {vlogic} 44u {vlogic} 46u 0 48u 0 58u {vlogic} 62u {vlogic} 64u 0 66u 0 76u {vlogic} 84u {vlogic} 86u 0)
+VRAIL  RAIL  0    PWL(0 {vlogic} 22u {vlogic} 24u 0 26u 0 36u {vlogic} 40u {vlogic} 42u 0 44u 0 54u {vlogic} 62u {vlogic} 64u 0)
 SLOG   RAIL  VDDL DRIVE 0 cindr_rail
-VDRIVE DRIVE 0    PWL(0 1 93u 1 93.01u 0)
+VDRIVE DRIVE 0    PWL(0 1 71u 1 71.01u 0)
 .model cindr_rail sw vt=0.5 vh=0.1 ron=1 roff=1e12
 RLOGF  VDDL  0    1g
 CLOG   VDDL  0    10p
@@ -31,8 +32,8 @@ RREFS  IREF  0    1g
 * Logic pins come from drivers on the same rail, so each pattern is scaled
 * by the rail. The last EN rise comes from a domain that stays powered, over
 * 1 us, and is the only pin driven while the rail is missing.
-VENP   ENP   0 PWL(0 0 24.25u 0 24.255u 1 42.25u 1 42.255u 0 62.25u 0 62.255u 1 82.25u 1 82.255u 0)
-VENX   ENX   0 PWL(0 0 88u 0 89u {vlogic})
+VENP   ENP   0 PWL(0 1 20.25u 1 20.255u 0 43.25u 0 43.255u 1 60.25u 1 60.255u 0)
+VENX   ENX   0 PWL(0 0 66u 0 67u {vlogic})
 VRSTP  RSTP  0 PWL(0 0 1.25u 0 1.255u 1)
 VCLKP  CLKP  0 PULSE(0 1 0.5u 5n 5n 495n 1u)
 BEN    ENS   0 V = V(RAIL) * V(ENP) + V(ENX)
@@ -57,7 +58,7 @@ XDUT   VDD VDDL 0 K IREF EN RANGE CLK RST_N FAULT cindr
 .control
 set num_threads=1
 save i(vprobe) v(vddl) v(vdd) v(xdut.rel) v(fault)
-tran 5n 98u 0 20n
+tran 5n 76u 0 20n
 let isink = i(vprobe)
 wrdata supplies.dat isink v(vddl) v(vdd) v(xdut.rel) v(fault)
 .endc

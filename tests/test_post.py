@@ -330,6 +330,20 @@ def test_supplies_needs_two_releases(tmp_path):
         post.bench_supplies(str(tmp_path))
 
 
+def test_powerup_one_release(tmp_path, capsys):
+    time = np.linspace(0, 30e-6, 30001)
+    rel = np.where(time > 16e-6, 1.8, 0.0)
+    isink = np.where(rel > 0, np.where(time < 16.5e-6, 56e-3, 50e-3), 0.7e-6)
+    write_wrdata(tmp_path / "powerup.dat", time, isink, np.full_like(time, 1.8), np.full_like(time, 3.6), rel, np.zeros_like(time))
+    post.bench_powerup(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "off_ua = 0.7000" in out
+    assert "peak_pct = 112.000" in out
+    write_wrdata(tmp_path / "powerup.dat", time, isink, np.full_like(time, 1.8), np.full_like(time, 3.6), two_releases(time), np.zeros_like(time))
+    with pytest.raises(post.BenchDataError):
+        post.bench_powerup(str(tmp_path))
+
+
 def test_supplies_missing_record(tmp_path):
     with pytest.raises(post.BenchDataError):
         post.bench_supplies(str(tmp_path))

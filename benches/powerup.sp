@@ -1,0 +1,54 @@
+* CINDR power-up: VDD ramped with EN low, then a normal enable
+.include $ROOT/benches/harness.spice
+.include $ROOT/spice/cindr.spice
+.include $ROOT/spice/cindr_core.spice
+
+* ---------------------------------------------------------------------------
+* Supplies
+* ---------------------------------------------------------------------------
+* VDD ramps up in 10 us from 2 us with the rail up and EN low. EN rises
+* once VDD has settled, so the release that follows is an ordinary one.
+VSUP   VDDS  0    PWL(0 0 2u 0 12u {vdd})
+RSUP   VDDS  VDD  0.2
+VRAIL  RAIL  0    {vlogic}
+RLOG   RAIL  VDDL 1
+CLOG   VDDL  0    10p
+IREFS  0     IREF 10u
+RREFS  IREF  0    1g
+
+* ---------------------------------------------------------------------------
+* Logic stimulus
+* ---------------------------------------------------------------------------
+* Logic pins come from drivers on the same rail, so each pattern is scaled
+* by the rail.
+VENP   ENP   0 PWL(0 0 16.25u 0 16.255u 1)
+VENX   ENX   0 0
+VRSTP  RSTP  0 PWL(0 0 1.25u 0 1.255u 1)
+VCLKP  CLKP  0 PULSE(0 1 0.5u 5n 5n 495n 1u)
+BEN    ENS   0 V = V(RAIL) * V(ENP) + V(ENX)
+BRNG   RNGS  0 V = V(RAIL)
+BRST   RSTS  0 V = V(RAIL) * V(RSTP)
+BCLK   CLKS  0 V = V(RAIL) * V(CLKP)
+XDEN   ENS   EN    cindr_drive
+XDRNG  RNGS  RANGE cindr_drive
+XDCLK  CLKS  CLK   cindr_drive
+XDRST  RSTS  RST_N cindr_drive
+CFAULT FAULT 0 2p
+
+* ---------------------------------------------------------------------------
+* LED
+* ---------------------------------------------------------------------------
+XLED   VLED  KL   cindr_led wiring=1u
+VPROBE KL    K    0
+VLED   VLED  0    2.95
+
+XDUT   VDD VDDL 0 K IREF EN RANGE CLK RST_N FAULT cindr
+
+.control
+set num_threads=1
+save i(vprobe) v(vddl) v(vdd) v(xdut.rel) v(fault)
+tran 5n 22u 0 20n
+let isink = i(vprobe)
+wrdata powerup.dat isink v(vddl) v(vdd) v(xdut.rel) v(fault)
+.endc
+.end
