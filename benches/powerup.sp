@@ -19,16 +19,11 @@ RREFS  IREF  0    1g
 * ---------------------------------------------------------------------------
 * Logic stimulus
 * ---------------------------------------------------------------------------
-* Logic pins come from drivers on the same rail, so each pattern is scaled
-* by the rail.
-VENP   ENP   0 PWL(0 0 16.25u 0 16.255u 1)
-VENX   ENX   0 0
-VRSTP  RSTP  0 PWL(0 0 1.25u 0 1.255u 1)
-VCLKP  CLKP  0 PULSE(0 1 0.5u 5n 5n 495n 1u)
-BEN    ENS   0 V = V(RAIL) * V(ENP) + V(ENX)
-BRNG   RNGS  0 V = V(RAIL)
-BRST   RSTS  0 V = V(RAIL) * V(RSTP)
-BCLK   CLKS  0 V = V(RAIL) * V(CLKP)
+* The rail is up throughout, so the pins come from plain sources.
+VEN    ENS   0 PWL(0 0 16.25u 0 16.255u {vlogic})
+VRNG   RNGS  0 {vlogic}
+VRST   RSTS  0 PWL(0 0 1.25u 0 1.255u {vlogic})
+VCLK   CLKS  0 PULSE(0 {vlogic} 0.5u 5n 5n 495n 1u)
 XDEN   ENS   EN    cindr_drive
 XDRNG  RNGS  RANGE cindr_drive
 XDCLK  CLKS  CLK   cindr_drive

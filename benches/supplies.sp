@@ -29,17 +29,25 @@ RREFS  IREF  0    1g
 * ---------------------------------------------------------------------------
 * Logic stimulus
 * ---------------------------------------------------------------------------
-* Logic pins come from drivers on the same rail, so each pattern is scaled
-* by the rail. The last EN rise comes from a domain that stays powered, over
-* 1 us, and is the only pin driven while the rail is missing.
+* Logic pins come from drivers on the same rail, so each pin's pattern
+* switches the rail onto it. The last EN rise comes from a domain that stays
+* powered, over 1 us, and is the only pin driven while the rail is missing.
+* Switches rather than behavioural products, because with ngspice's HSPICE
+* compatibility set a product of two node voltages stalled the transient.
 VENP   ENP   0 PWL(0 1 20.25u 1 20.255u 0 43.25u 0 43.255u 1 60.25u 1 60.255u 0)
+VENXP  ENXP  0 PWL(0 0 65u 0 65.005u 1)
 VENX   ENX   0 PWL(0 0 66u 0 67u {vlogic})
 VRSTP  RSTP  0 PWL(0 0 1.25u 0 1.255u 1)
 VCLKP  CLKP  0 PULSE(0 1 0.5u 5n 5n 495n 1u)
-BEN    ENS   0 V = V(RAIL) * V(ENP) + V(ENX)
-BRNG   RNGS  0 V = V(RAIL)
-BRST   RSTS  0 V = V(RAIL) * V(RSTP)
-BCLK   CLKS  0 V = V(RAIL) * V(CLKP)
+SEN    RAIL  ENS   ENP  0 cindr_pin
+SENX   ENX   ENS   ENXP 0 cindr_pin
+SRST   RAIL  RSTS  RSTP 0 cindr_pin
+SCLK   RAIL  CLKS  CLKP 0 cindr_pin
+RENPD  ENS   0     100k
+RRSTPD RSTS  0     100k
+RCLKPD CLKS  0     100k
+VRNG   RNGS  RAIL  0
+.model cindr_pin sw vt=0.5 vh=0.1 ron=10 roff=1e9
 XDEN   ENS   EN    cindr_drive
 XDRNG  RNGS  RANGE cindr_drive
 XDCLK  CLKS  CLK   cindr_drive
