@@ -1,10 +1,10 @@
-# Recovery after a cathode short: gate wind-up
+# Recovery after a cathode short or a supply sag: gate wind-up
 
 ## Failure
-The review's recovery case (fast corner, 50 mA, cathode at 1.0 V, a 4 us short) first missed both of its rows. After the short was released the sink peaked at 405 mA, 763 % above the setting, and was still 343 % high 2 us later (recovery bench, schematic).
+The review's recovery case (fast corner, 50 mA, cathode at 1.0 V, a 4 us short) first missed both of its rows. After the short was released the sink peaked at 405 mA, 763 % above the setting, and was still 343 % high 2 us later (recovery bench, schematic). Once the bench also sagged the LED supply by 1.2 V for 4 us, the sink peaked 232 % above the setting after the supply came back (recovery bench, fast, schematic with the extracted array, before the fix below).
 
 ## Cause
-During the short the sense unit has no drain voltage, so the loop sees no current and drives G to VDD. The downward slew help is limited by its design to 5 x B x Ib / 3, 25 uA on the 50 mA range, which moves about 100 pF at 0.25 V/us, so G takes over 10 us to fall from 5.5 V to 1.64 V.
+While the cathode is below compliance the sense unit has no drain voltage, so the loop sees no current and drives G to VDD, as it must for the detector to flag the loss. When the cathode comes back, the array sits near 1.2 Ohm and the current follows the cathode until the downward slew help has pulled G from VDD back to about 1.6 V. With a gain of 100 that help sinks at most about 0.5 mA, which moves the gate's 100 pF in about 0.8 us. After a short, a second effect sets the peak: the LED carries its own short-circuit current in the 1 uH wiring, and at release that current, 420 mA at the fast corner, reaches the pin whatever the gate does.
 
 ## Fix
-The downward help now has a gain of 100, up to 0.5 mA on the 50 mA range, and the sink is back within 3.7 % of its setting 2 us after release (CI run of commit f93c540, schematic). The peak is unchanged at 762 %, because it is set by the gate voltage at the instant of release, and stays open. Bounding G during the short conflicts with the loss-of-regulation detector, which needs G near VDD to flag a cathode held below compliance. A likely fix is a second loss-of-regulation input from a cathode comparator, which would let the amplifier hold G while the cathode is below compliance. That changes the architecture and needs its own review.
+The first step raised the downward help to a gain of 100, and the sink was back within 3.7 % of its setting 2 us after a short (CI run of commit f93c540, schematic). A second attempt, after the array was drawn, raised the help's output pair five times (XMD2 500/0.5, XSD 1000/0.5, gain 500): the peak after the supply sag fell from 232 % to 12.7 % at fast and 7.7 % at slow, and the sink was back within 1.8 % and 0.7 % (recovery bench, schematic with the extracted array). The peak after a short stays open, since no sink can refuse the wiring's stored current without the cathode flying above its rating.
