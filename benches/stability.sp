@@ -23,12 +23,13 @@ XBRNG  RNGP  0 0 VDDL VDDL RANGE sky130_fd_sc_hd__buf_2
 * Each probe is a series voltage source and a current injector (Middlebrook's
 * double injection); the one not in use has both sources at zero.
 xarray     K     SD    GA     0                             cindr_array
-xmirror    IREF  RANGE IREG   IBEQ  IBREG IBDET 0           cindr_mirror
-xregota    VDD   A     IREG   IBREG RANGE REL   GO    0     cindr_regota
+xmirror    IREF  IREG  IRNG   IBEQ  IBREG IBDET 0           cindr_mirror
+xregota    VDD   A     IREG   IRNG  IBREG RANGE REL   GO    0     cindr_regota
 xequalizer VDD   K     SD     SDS   A     IBEQ  0           cindr_equalizer
 xpulldown  VDD   GA    REL    0                             cindr_pulldown
 xdetect    VDD   VDDL  GA     IBDET LOR   0                 cindr_detect
 CWIREG     IREG  0 40f
+CWIRNG     IRNG  0 40f
 CWIBEQ     IBEQ  0 40f
 CWIBREG    IBREG 0 40f
 CWIBDET    IBDET 0 40f

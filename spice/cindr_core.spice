@@ -8,8 +8,8 @@
 * Blocks
 * ---------------------------------------------------------------------------
 xarray     K     SD    G      GND                             cindr_array
-xmirror    IREF  RANGE IREG   IBEQ  IBREG IBDET GND           cindr_mirror
-xregota    VDD   A     IREG   IBREG RANGE REL   G     GND     cindr_regota
+xmirror    IREF  IREG  IRNG   IBEQ  IBREG IBDET GND           cindr_mirror
+xregota    VDD   A     IREG   IRNG  IBREG RANGE REL   G     GND     cindr_regota
 xequalizer VDD   K     SD     SD    A     IBEQ  GND           cindr_equalizer
 xpulldown  VDD   G     REL    GND                             cindr_pulldown
 xdetect    VDD   VDDL  G      IBDET LOR   GND                 cindr_detect
@@ -18,6 +18,7 @@ xdetect    VDD   VDDL  G      IBDET LOR   GND                 cindr_detect
 * Wire estimates between blocks
 * ---------------------------------------------------------------------------
 CWIREG   IREG  GND 40f
+CWIRNG   IRNG  GND 40f
 CWIBEQ   IBEQ  GND 40f
 CWIBREG  IBREG GND 40f
 CWIBDET  IBDET GND 40f

@@ -11,11 +11,15 @@
 * at 5.5 V.
 *
 * Every leg returns to ground through a source switch sized to its current, so
-* the switch drop cancels between the reference leg and each output. After
-* RANGE falls, IREG keeps a subthreshold tail while the floating source and
-* cascode nodes of the four units charge (0.7 % of 10 uA after 20 us at ff).
+* the switch drop cancels between the reference leg and each output.
+*
+* The four range units never switch. They sink 40 uA into IRNG at all times,
+* into a PMOS diode of their own in the amplifier, which steers its copies
+* with RANGE. Switched at their sources, they would leave about 6 pF of source
+* and cascode nodes floating, which recharge through the units into the output
+* for microseconds after RANGE falls.
 
-.subckt cindr_mirror IREF RANGE IREG IBEQ IBREG IBDET GND
+.subckt cindr_mirror IREF IREG IRNG IBEQ IBREG IBDET GND
 
 * ---------------------------------------------------------------------------
 * Reference leg
@@ -26,21 +30,21 @@ XM0  X0    NG    S0    GND   sky130_fd_pr__nfet_g5v0d10v5 w=5.5  l=20  ad=2.75 a
 XS0  S0    IREF  GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=60   l=0.5 ad=30   as=30   pd=121 ps=121                 $ dummy switch, under 1 mV at 10 uA
 
 * ---------------------------------------------------------------------------
-* IREG, one fixed unit and four RANGE units
+* IREG from one unit, IRNG from four
 * ---------------------------------------------------------------------------
 XMC1 IREG  IREF  X1    GND   sky130_fd_pr__nfet_g5v0d10v5 w=0.7  l=20  ad=0.35 as=0.35 pd=2.4 ps=2.4 m=40  mult=40   $ as XMC0
 XM1  X1    NG    S1    GND   sky130_fd_pr__nfet_g5v0d10v5 w=5.5  l=20  ad=2.75 as=2.75 pd=12  ps=12  m=2   mult=2    $ unit
 XS1  S1    IREF  GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=60   l=0.5 ad=30   as=30   pd=121 ps=121                 $ dummy switch
-XMC2 IREG  IREF  X2    GND   sky130_fd_pr__nfet_g5v0d10v5 w=0.7  l=20  ad=0.35 as=0.35 pd=2.4 ps=2.4 m=160 mult=160  $ 4 x XMC0
+XMC2 IRNG  IREF  X2    GND   sky130_fd_pr__nfet_g5v0d10v5 w=0.7  l=20  ad=0.35 as=0.35 pd=2.4 ps=2.4 m=160 mult=160  $ 4 x XMC0
 XM2  X2    NG    S2    GND   sky130_fd_pr__nfet_g5v0d10v5 w=5.5  l=20  ad=2.75 as=2.75 pd=12  ps=12  m=8   mult=8    $ 4 units
-XS2  S2    RANGE GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=60   l=0.5 ad=30   as=30   pd=121 ps=121 m=4   mult=4    $ on from a 1.62 V logic high
+XS2  S2    IREF  GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=60   l=0.5 ad=30   as=30   pd=121 ps=121 m=4   mult=4    $ dummy switches
 
 * ---------------------------------------------------------------------------
 * Bias sinks
 * ---------------------------------------------------------------------------
-XMC3 IBREG IREF  X3    GND   sky130_fd_pr__nfet_g5v0d10v5 w=0.7  l=20  ad=0.35 as=0.35 pd=2.4 ps=2.4 m=40  mult=40   $ 10 uA
-XM3  X3    NG    S3    GND   sky130_fd_pr__nfet_g5v0d10v5 w=5.5  l=20  ad=2.75 as=2.75 pd=12  ps=12  m=2   mult=2
-XS3  S3    IREF  GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=60   l=0.5 ad=30   as=30   pd=121 ps=121
+XMC3 IBREG IREF  X3    GND   sky130_fd_pr__nfet_g5v0d10v5 w=0.7  l=20  ad=0.35 as=0.35 pd=2.4 ps=2.4 m=20  mult=20   $ 5 uA, half of XMC0
+XM3  X3    NG    S3    GND   sky130_fd_pr__nfet_g5v0d10v5 w=5.5  l=20  ad=2.75 as=2.75 pd=12  ps=12  m=1   mult=1
+XS3  S3    IREF  GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=30   l=0.5 ad=15   as=15   pd=61  ps=61
 XMC4 IBEQ  IREF  X4    GND   sky130_fd_pr__nfet_g5v0d10v5 w=0.7  l=20  ad=0.35 as=0.35 pd=2.4 ps=2.4 m=40  mult=40   $ 10 uA
 XM4  X4    NG    S4    GND   sky130_fd_pr__nfet_g5v0d10v5 w=5.5  l=20  ad=2.75 as=2.75 pd=12  ps=12  m=2   mult=2
 XS4  S4    IREF  GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=60   l=0.5 ad=30   as=30   pd=121 ps=121

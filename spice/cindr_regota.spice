@@ -1,20 +1,26 @@
 * ---------------------------------------------------------------------------
 * cindr_regota.spice  Regulation current comparator driving the array gate
 * ---------------------------------------------------------------------------
-* Node A is the common-gate input. The PMOS bank copies IREG into A with 15 %
-* extra (Ib), and the sense current leaves A through the sense cascode. What
-* remains, Ib plus the error, is mirrored with gain B (4 on 10 mA, 2 on 50 mA)
-* into G against a B x Ib sink, so G integrates the error on the array's own
-* gate capacitance.
+* Node A is the common-gate input. The PMOS bank copies IREG, and on the
+* 50 mA range IRNG as well, into A with 15 % extra (Ib), and the sense
+* current leaves A through the sense cascode. What remains, Ib plus the
+* error, is mirrored with gain B (4 on 10 mA, 3 on 50 mA) into G against a
+* B x Ib sink, so G integrates the error on the array's own gate capacitance.
 
-.subckt cindr_regota VDD A IREG IBREG RANGE REL G GND
+.subckt cindr_regota VDD A IREG IRNG IBREG RANGE REL G GND
 
 * ---------------------------------------------------------------------------
 * Level shifters to the VDD domain
 * ---------------------------------------------------------------------------
-* range_n and rel_n are high (VDD) while their logic input is low.
-XMRP   range_n IBREG     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=16 ad=1    as=1    pd=5    ps=5     $ 1 uA pull-up, copy of the bias diode
+* range_n and rel_n are high (VDD) while their logic input is low. range_p is
+* range_n inverted by a low-threshold inverter. Once range_n passes about
+* 1 V, the keeper XMRK pulls it the rest of the way to VDD, so the 1 uA
+* pull-up only has to start the edge.
+XMRP   range_n IBREG   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=16 ad=1    as=1    pd=5    ps=5     $ 1 uA pull-up, copy of the bias diode
+XMRK   range_n range_p VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=16 ad=0.5  as=0.5  pd=3    ps=3     $ keeper, weak against XMRN
 XMRN   range_n RANGE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=1  ad=2    as=2    pd=9    ps=9     $ wins at a 1.62 V logic high
+XMIP   range_p range_n VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=4  ad=0.5  as=0.5  pd=3    ps=3     $ weak, so the threshold sits near 1 V
+XMIN   range_p range_n GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=0.5 ad=2   as=2    pd=9    ps=9
 XMLP   rel_n   IBREG     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=16 ad=1    as=1    pd=5    ps=5     $ 1 uA pull-up
 XMLN   rel_n   REL     GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=1  ad=2    as=2    pd=9    ps=9
 
@@ -24,30 +30,36 @@ XMLN   rel_n   REL     GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=1  ad=2   
 * The diode runs at a large overdrive so that IBREG sits one Vsg of the
 * common-gate device plus about 0.55 V below VDD, which keeps the copy into A
 * saturated at every corner.
-XMB    IBREG     IBREG     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=16 ad=10   as=10   pd=41   ps=41    $ IBREG 10 uA, Vov near 0.65 V
+XMB    IBREG     IBREG     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=16 ad=5    as=5    pd=21   ps=21    $ IBREG 5 uA, Vov near 0.65 V
 CWBIAS IBREG     GND     20f                                                                                $ wire estimate
 
 * ---------------------------------------------------------------------------
 * PMOS copy bank
 * ---------------------------------------------------------------------------
 * Unit 50/16 carries 10 uA at Vov 0.4 V (WL = 800 um2 for 0.15 % matching).
-* Four more units of each copy are switched in on the 50 mA range. The fixed
-* units sit behind always-on switches so both groups see the same drop.
+* The four range units of each copy take their gate from their own diode on
+* IRNG, which the mirror feeds at all times. They always conduct, and RANGE
+* steers their drains to the copy's node or to ground, so no node floats
+* when the range changes. Every unit sits behind an always-on source switch
+* so that all units see the same drop.
 XSD0   SD0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=0.5 ad=5   as=5    pd=21   ps=21    $ dummy switch, 10 uA
-XSD4   SD4     range_n VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=0.5 ad=5   as=5    pd=21   ps=21 m=4 mult=4  $ same density for 40 uA
+XSD4   SD4     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=0.5 ad=5   as=5    pd=21   ps=21 m=4 mult=4  $ same density for 40 uA
 XMD0   IREG    IREG    SD0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=50  l=16 ad=25   as=25   pd=101  ps=101   $ reference diode, 10 uA
-XMD4   IREG    IREG    SD4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=50  l=16 ad=25   as=25   pd=101  ps=101 m=4 mult=4
+XMD4   IRNG    IRNG    SD4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=50  l=16 ad=25   as=25   pd=101  ps=101 m=4 mult=4  $ range diode, 40 uA
 
 XSA0   SA0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=11.5 l=0.5 ad=5.75 as=5.75 pd=24 ps=24   $ dummy switch, 11.5 uA
-XSA4   SA4     range_n VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=11.5 l=0.5 ad=5.75 as=5.75 pd=24 ps=24 m=4 mult=4
+XSA4   SA4     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=11.5 l=0.5 ad=5.75 as=5.75 pd=24 ps=24 m=4 mult=4
 XMA0   A       IREG    SA0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=58.2 l=16 ad=29.1 as=29.1 pd=117 ps=117  $ IREG plus Ib into A
-XMA4   A       IREG    SA4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=58.2 l=16 ad=29.1 as=29.1 pd=117 ps=117 m=4 mult=4
+XMA4   DA4     IRNG    SA4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=58.2 l=16 ad=29.1 as=29.1 pd=117 ps=117 m=4 mult=4
+XQA    A       range_n DA4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10  as=10   pd=41   ps=41    $ low drop keeps XMA4 saturated
+XQAD   GND     range_p DA4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=2   as=2    pd=9    ps=9     $ dump
 
 XSI0   SI0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75  as=0.75  pd=4  ps=4    $ dummy switch, 1.5 uA
-XSI4   SI4     range_n VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75  as=0.75  pd=4  ps=4 m=4 mult=4
+XSI4   SI4     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75  as=0.75  pd=4  ps=4 m=4 mult=4
 XMI0   NI      IREG    SI0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=7.4 l=16 ad=3.7   as=3.7   pd=15.8 ps=15.8   $ Ib reference, 15 % of IREG
-XMI4   NI      IREG    SI4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=7.4 l=16 ad=3.75  as=3.75  pd=16  ps=16 m=4 mult=4
-
+XMI4   DI4     IRNG    SI4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=7.4 l=16 ad=3.75  as=3.75  pd=16  ps=16 m=4 mult=4
+XQI    DI4     range_p NI   GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1    as=1    pd=5    ps=5     $ 6 uA into NI
+XQID   DI4     range_n GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1    as=1    pd=5    ps=5     $ dump
 
 * ---------------------------------------------------------------------------
 * Common-gate input and gain-B mirrors
@@ -57,18 +69,21 @@ XMI4   NI      IREG    SI4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=7.4 l=16 ad=3.75
 XMCG   N1      IBREG     A    A    sky130_fd_pr__pfet_g5v0d10v5 w=20  l=1  ad=10   as=10   pd=41   ps=41    $ weak inversion, low input impedance
 CWA    A       GND     50f                                                                                $ wire estimate
 
-XMN10  N1      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21    $ input diode unit
-XMN11  N1      N1      SN1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21    $ second unit sets B = 2
-XSN1   SN1     RANGE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=0.5 ad=10  as=10   pd=41   ps=41    $ under 2 mV at 7.5 uA
+* The input diode is three thirds of a unit, and a fourth third joins it on
+* the 50 mA range, so B is 3 there. The array in triode at a 0.4 V cathode
+* slows the 50 mA loop, which B = 2 left too slow to settle in 2 us.
+XMN10  N1      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7 m=3 mult=3  $ input diode, one unit
+XMN11  N1      N1      SN1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7   $ fourth third sets B = 3
+XSN1   SN1     RANGE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21    $ a few mV at 1.9 uA, matched by XSR1
 XMN2   PD      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 into the PMOS diode
 XMN3   P       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 against 3 B Ib
 
 XMP1   PD      PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=4  ad=10   as=10   pd=41   ps=41    $ output mirror diode
 XMP2   G       PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=4  ad=10   as=10   pd=41   ps=41    $ B x I1 into G
 
-XMR10  NI      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21    $ replica of the input diode
-XMR11  NI      NI      SR1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21
-XSR1   SR1     RANGE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=0.5 ad=10  as=10   pd=41   ps=41
+XMR10  NI      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7 m=3 mult=3  $ replica of the input diode
+XMR11  NI      NI      SR1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7
+XSR1   SR1     RANGE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21
 XMR2   G       NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x Ib out of G
 CWN    N1      GND     20f                                                                                $ wire estimate
 
@@ -96,9 +111,11 @@ XSU    G       rel_n   UO   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10 
 * current about 10 % above IREG), and the shortfall, times 100, is pulled out
 * of G. At balance the copy holds R near ground.
 XSW0   SW0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=1    as=1    pd=5    ps=5     $ dummy switch, 2 uA
-XSW4   SW4     range_n VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3 m=4 mult=4
+XSW4   SW4     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.7  as=0.7  pd=3.8  ps=3.8 m=4 mult=4
 XMW0   R       IREG    SW0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=16 ad=5    as=5    pd=21   ps=21    $ B Ib / 3 on 10 mA: 2 uA
-XMW4   R       IREG    SW4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3.75 l=16 ad=1.9  as=1.9  pd=8.5  ps=8.5 m=4 mult=4  $ B Ib / 3 on 50 mA: 5 uA
+XMW4   DW4     IRNG    SW4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=6.875 l=16 ad=3.44 as=3.44 pd=14.8 ps=14.8 m=4 mult=4  $ B Ib / 3 on 50 mA: 7.5 uA
+XQW    DW4     range_p R    GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1    as=1    pd=5    ps=5     $ 5.5 uA into R
+XQWD   DW4     range_n GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1    as=1    pd=5    ps=5     $ dump
 XMN4   R       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 against B Ib / 3
 XMD1   R       R       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=1  ad=1    as=1    pd=5    ps=5     $ takes the shortfall only
 XMD2   DO      R       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=50  as=50   pd=201  ps=201   $ gain 100 at short L, so R stays light
