@@ -397,17 +397,31 @@ def step_figures(time, isink, enable, range_pin):
     return figures
 
 
+SETTLING_PULSES = [f"{rng}_{level}_{wiring}" for level in ("k04", "k10", "khigh")
+                   for wiring in ("10n", "1u") for rng in ("10ma", "50ma")]
+CATHODE_MISS_V = 0.1
+
+
 def bench_settling(folder):
-    """Pulses 1 and 2 on 10 nH wiring, 3 and 4 on 1 uH; 10 mA then 50 mA."""
-    time, data = read_wrdata(os.path.join(folder, "settling.dat"), ["isink", "en", "range"])
+    """Twelve pulses in the order of SETTLING_PULSES, RANGE changed 1 us
+    before each. The settled cathode of every pulse must be near the target
+    that the bench computed for it, or the bench itself is wrong."""
+    time, data = read_wrdata(os.path.join(folder, "settling.dat"), ["isink", "en", "range", "k", "kset"])
+    pulses = enable_pulses(time, data["en"])
+    if len(pulses) != len(SETTLING_PULSES):
+        raise BenchDataError(f"{len(pulses)} enable pulses, expected {len(SETTLING_PULSES)}")
     figures = step_figures(time, data["isink"], data["en"], data["range"])
-    if len(figures) != 4:
-        raise BenchDataError(f"{len(figures)} enable pulses, expected 4")
-    for index, (settle, overshoot) in enumerate(figures):
-        wiring = "10n" if index < 2 else "1u"
-        rng = "10ma" if index % 2 == 0 else "50ma"
-        print(f"settle_{rng}_{wiring}_us = {settle * 1e6:.4f}")
-        print(f"overshoot_{rng}_{wiring}_pct = {overshoot:.3f}")
+    cathodes = []
+    for name, (rise, fall) in zip(SETTLING_PULSES, pulses):
+        cathode = window_mean(time, data["k"], fall - 1e-6, fall)
+        target = window_mean(time, data["kset"], fall - 1e-6, fall)
+        if abs(cathode - target) > CATHODE_MISS_V:
+            raise BenchDataError(f"pulse {name}: cathode {cathode:.3f} V, target {target:.3f} V")
+        cathodes.append(cathode)
+    for name, (settle, overshoot) in zip(SETTLING_PULSES, figures):
+        print(f"settle_{name}_us = {settle * 1e6:.4f}")
+        print(f"overshoot_{name}_pct = {overshoot:.3f}")
+    print(f"k_min_v = {min(cathodes):.4f}")
     print(f"settle_us = {max(f[0] for f in figures) * 1e6:.4f}")
     print(f"overshoot_pct = {max(f[1] for f in figures):.3f}")
 

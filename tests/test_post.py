@@ -198,6 +198,81 @@ def test_function_no_pulse(tmp_path):
         post.bench_function(str(tmp_path))
 
 
+def settling_case(tmp_path, taus, overshoots=None, cathode_miss=0.0, pulses=12):
+    """Twelve 4 us pulses 6 us apart, RANGE alternating from 10 mA, each a
+    first-order rise with its own time constant and an optional bump."""
+    time = np.arange(0, 75.5e-6, 5e-9)
+    enable = np.zeros_like(time)
+    range_pin = np.zeros_like(time)
+    isink = np.zeros_like(time)
+    target = np.full_like(time, 0.41)
+    for index in range(pulses):
+        rise = 5.25e-6 + 6e-6 * index
+        setting = 50e-3 if index % 2 else 10e-3
+        on = (time >= rise) & (time < rise + 4e-6)
+        enable[on] = 1.8
+        if index % 2:
+            range_pin[(time >= rise - 1e-6) & (time < rise + 5e-6)] = 1.8
+        age = time[on] - rise
+        current = setting * (1 - np.exp(-age / taus[index]))
+        if overshoots:
+            current += setting * overshoots[index] / 100 * np.exp(-((age - 2e-6) / 0.1e-6) ** 2)
+        isink[on] = current
+    cathode = target + cathode_miss
+    write_wrdata(tmp_path / "settling.dat", time, isink, enable, range_pin, cathode, target)
+
+
+def figures_of(text):
+    return dict(line.split(" = ") for line in text.strip().splitlines())
+
+
+def test_settling_first_order(tmp_path, capsys):
+    taus = [0.2e-6] * 12
+    taus[5] = 0.5e-6
+    settling_case(tmp_path, taus)
+    post.bench_settling(str(tmp_path))
+    figures = figures_of(capsys.readouterr().out)
+    assert float(figures["settle_50ma_k10_10n_us"]) == pytest.approx(0.5 * math.log(20), rel=0.01)
+    assert float(figures["settle_10ma_k04_10n_us"]) == pytest.approx(0.2 * math.log(20), rel=0.01)
+    assert float(figures["settle_us"]) == pytest.approx(0.5 * math.log(20), rel=0.01)
+    assert float(figures["k_min_v"]) == pytest.approx(0.41, abs=1e-4)
+    assert len(figures) == 2 * 12 + 3
+
+
+def test_settling_worst_either_order(tmp_path, capsys):
+    for slow, bump in ((0, 11), (11, 0)):
+        taus = [0.2e-6] * 12
+        taus[slow] = 0.6e-6
+        overshoots = [3.0] * 12
+        overshoots[bump] = 4.5
+        settling_case(tmp_path, taus, overshoots)
+        post.bench_settling(str(tmp_path))
+        figures = figures_of(capsys.readouterr().out)
+        assert float(figures["settle_us"]) == pytest.approx(0.6 * math.log(20), rel=0.01)
+        assert float(figures["overshoot_pct"]) == pytest.approx(4.5, abs=0.05)
+        name = post.SETTLING_PULSES[bump]
+        assert float(figures[f"overshoot_{name}_pct"]) == pytest.approx(4.5, abs=0.05)
+
+
+def test_settling_pulse_count(tmp_path):
+    settling_case(tmp_path, [0.2e-6] * 12, pulses=11)
+    with pytest.raises(post.BenchDataError):
+        post.bench_settling(str(tmp_path))
+
+
+def test_settling_cathode_off_target(tmp_path):
+    settling_case(tmp_path, [0.2e-6] * 12, cathode_miss=0.2)
+    with pytest.raises(post.BenchDataError):
+        post.bench_settling(str(tmp_path))
+
+
+def test_settling_missing_column(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    write_wrdata(tmp_path / "settling.dat", time, time, time, time)
+    with pytest.raises(post.BenchDataError):
+        post.bench_settling(str(tmp_path))
+
+
 def test_fault_delay_in_clocks(tmp_path, capsys):
     time = np.linspace(0, 40e-6, 80001)
     clock = np.where((time % 1e-6) < 0.5e-6, 0.0, 1.8)
