@@ -397,14 +397,14 @@ def step_figures(time, isink, enable, range_pin):
     return figures
 
 
-SETTLING_PULSES = [f"{rng}_{level}_{wiring}" for level in ("k04", "k10", "khigh")
-                   for wiring in ("10n", "1u") for rng in ("10ma", "50ma")]
+SETTLING_PULSES = ["50ma_k10_1u_idle"] + [f"{rng}_{level}_{wiring}" for wiring in ("1u", "10n")
+                                          for level in ("k04", "k10", "khigh") for rng in ("10ma", "50ma")]
 CATHODE_MISS_V = 0.1
 
 
 def bench_settling(folder):
-    """Twelve pulses in the order of SETTLING_PULSES, RANGE changed 1 us
-    before each. The settled cathode of every pulse must be near the target
+    """Thirteen pulses in the order of SETTLING_PULSES, the first after an
+    idle time and the others with RANGE changed 1 us before each. The settled cathode of every pulse must be near the target
     that the bench computed for it, or the bench itself is wrong."""
     time, data = read_wrdata(os.path.join(folder, "settling.dat"), ["isink", "en", "range", "k", "kset"])
     pulses = enable_pulses(time, data["en"])

@@ -198,21 +198,22 @@ def test_function_no_pulse(tmp_path):
         post.bench_function(str(tmp_path))
 
 
-def settling_case(tmp_path, taus, overshoots=None, cathode_miss=0.0, pulses=12):
-    """Twelve 4 us pulses 6 us apart, RANGE alternating from 10 mA, each a
+def settling_case(tmp_path, taus, overshoots=None, cathode_miss=0.0, pulses=13):
+    """Thirteen 4 us pulses 6 us apart, RANGE alternating from 50 mA, each a
     first-order rise with its own time constant and an optional bump."""
-    time = np.arange(0, 75.5e-6, 5e-9)
+    time = np.arange(0, 87.5e-6, 5e-9)
     enable = np.zeros_like(time)
     range_pin = np.zeros_like(time)
     isink = np.zeros_like(time)
     target = np.full_like(time, 0.41)
     for index in range(pulses):
-        rise = 5.25e-6 + 6e-6 * index
-        setting = 50e-3 if index % 2 else 10e-3
+        rise = 11.25e-6 + 6e-6 * index
+        high = index % 2 == 0
+        setting = 50e-3 if high else 10e-3
         on = (time >= rise) & (time < rise + 4e-6)
         enable[on] = 1.8
-        if index % 2:
-            range_pin[(time >= rise - 1e-6) & (time < rise + 5e-6)] = 1.8
+        if high:
+            range_pin[(time >= (0 if index == 0 else rise - 1e-6)) & (time < rise + 5e-6)] = 1.8
         age = time[on] - rise
         current = setting * (1 - np.exp(-age / taus[index]))
         if overshoots:
@@ -227,23 +228,24 @@ def figures_of(text):
 
 
 def test_settling_first_order(tmp_path, capsys):
-    taus = [0.2e-6] * 12
+    taus = [0.2e-6] * 13
     taus[5] = 0.5e-6
     settling_case(tmp_path, taus)
     post.bench_settling(str(tmp_path))
     figures = figures_of(capsys.readouterr().out)
-    assert float(figures["settle_50ma_k10_10n_us"]) == pytest.approx(0.5 * math.log(20), rel=0.01)
-    assert float(figures["settle_10ma_k04_10n_us"]) == pytest.approx(0.2 * math.log(20), rel=0.01)
+    assert post.SETTLING_PULSES[5] == "10ma_khigh_1u"
+    assert float(figures["settle_10ma_khigh_1u_us"]) == pytest.approx(0.5 * math.log(20), rel=0.01)
+    assert float(figures["settle_50ma_k10_1u_idle_us"]) == pytest.approx(0.2 * math.log(20), rel=0.01)
     assert float(figures["settle_us"]) == pytest.approx(0.5 * math.log(20), rel=0.01)
     assert float(figures["k_min_v"]) == pytest.approx(0.41, abs=1e-4)
-    assert len(figures) == 2 * 12 + 3
+    assert len(figures) == 2 * 13 + 3
 
 
 def test_settling_worst_either_order(tmp_path, capsys):
-    for slow, bump in ((0, 11), (11, 0)):
-        taus = [0.2e-6] * 12
+    for slow, bump in ((0, 12), (12, 0)):
+        taus = [0.2e-6] * 13
         taus[slow] = 0.6e-6
-        overshoots = [3.0] * 12
+        overshoots = [3.0] * 13
         overshoots[bump] = 4.5
         settling_case(tmp_path, taus, overshoots)
         post.bench_settling(str(tmp_path))
@@ -255,13 +257,13 @@ def test_settling_worst_either_order(tmp_path, capsys):
 
 
 def test_settling_pulse_count(tmp_path):
-    settling_case(tmp_path, [0.2e-6] * 12, pulses=11)
+    settling_case(tmp_path, [0.2e-6] * 13, pulses=12)
     with pytest.raises(post.BenchDataError):
         post.bench_settling(str(tmp_path))
 
 
 def test_settling_cathode_off_target(tmp_path):
-    settling_case(tmp_path, [0.2e-6] * 12, cathode_miss=0.2)
+    settling_case(tmp_path, [0.2e-6] * 13, cathode_miss=0.2)
     with pytest.raises(post.BenchDataError):
         post.bench_settling(str(tmp_path))
 
