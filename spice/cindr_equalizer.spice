@@ -25,9 +25,9 @@ XHS   GND    VDD  SDIN   SDIN   sky130_fd_pr__pfet_g5v0d10v5 w=1   l=1   ad=0.5 
 XPB   IBEQ   IBEQ VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=80  l=4   ad=40  as=40  pd=161 ps=161 m=1 mult=1  $ 10 uA diode
 XPT   TAIL   IBEQ VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=112 l=4   ad=56  as=56  pd=225 ps=225 m=1 mult=1  $ tail 14 uA, 1.4 times the reference
 XPN   VBN2   IBEQ VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=20  l=4   ad=10  as=10  pd=41  ps=41  m=1 mult=1  $ 2.5 uA to the NMOS bias
-XRN   VBN2   VBN1 GND    sky130_fd_pr__res_high_po w=0.35 l=85                                             $ cascode lift, about 0.22 V
-XNB   VBN1   VBN1 GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=4   l=12  ad=2   as=2   pd=9   ps=9   m=1 mult=1  $ quarter of the sinks
-XNP   VBP2   VBN1 GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=4   l=12  ad=2   as=2   pd=9   ps=9   m=1 mult=1  $ 2.5 uA to the PMOS bias
+XRN   VBN2   VBN1 GND    sky130_fd_pr__res_high_po w=0.35 l=30                                             $ cascode lift, about 0.08 V
+XNB   VBN1   VBN1 GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=10  l=4   ad=5   as=5   pd=21  ps=21  m=1 mult=1  $ quarter of the sinks
+XNP   VBP2   VBN1 GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=10  l=4   ad=5   as=5   pd=21  ps=21  m=1 mult=1  $ 2.5 uA to the PMOS bias
 XRP   VBPD   VBP2 GND    sky130_fd_pr__res_high_po w=0.35 l=130                                            $ cascode drop, about 0.36 V
 XPD   VBPD   VBPD VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=10  l=3   ad=5   as=5   pd=21  ps=21  m=1 mult=1  $ top mirror current density
 
@@ -36,14 +36,18 @@ XP1   F1     KIN  TAIL   TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=120 l=4   ad=60  
 XP2   F2     SDIN TAIL   TAIL   sky130_fd_pr__pfet_g5v0d10v5 w=120 l=4   ad=60  as=60  pd=241 ps=241 m=1 mult=1  $ same as XP1
 
 * folded sinks and NMOS cascodes
+* The sinks run near weak inversion and the lift is small, so the fold nodes
+* sit at 0.2 V to 0.3 V and OUT reaches down to about 0.35 V. At ff and 85 C
+* the sense cascode needs only 0.42 V of gate with K near ground, and a higher
+* floor let SD stay several millivolts above K.
 * Above 3 V of Vds the 5 V NFET loses several percent of its current to the
 * body by impact ionization. The cascodes sit in isolated p-wells tied to
 * their sources, so that current stays in the branch and the high-Vds mirror
 * side does not unbalance the fold.
-XN1   F1     VBN1 GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=16  l=12  ad=8   as=8   pd=33  ps=33  m=1 mult=1  $ 10 uA at Vov near 0.3 V, low gm for offset
-XN2   F2     VBN1 GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=16  l=12  ad=8   as=8   pd=33  ps=33  m=1 mult=1  $ same as XN1
-XC1   MIR    VBN2 F1     F1     sky130_fd_pr__nfet_g5v0d10v5 w=20  l=2   ad=10  as=10  pd=41  ps=41  m=1 mult=1  $ wide for low Vgs, L=2 for output resistance
-XC2   OUT    VBN2 F2     F2     sky130_fd_pr__nfet_g5v0d10v5 w=20  l=2   ad=10  as=10  pd=41  ps=41  m=1 mult=1  $ same as XC1
+XN1   F1     VBN1 GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=40  l=4   ad=20  as=20  pd=81  ps=81  m=1 mult=1  $ 10 uA at Vov near 0.15 V, 0.5 mV pair sigma
+XN2   F2     VBN1 GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=40  l=4   ad=20  as=20  pd=81  ps=81  m=1 mult=1  $ same as XN1
+XC1   MIR    VBN2 F1     F1     sky130_fd_pr__nfet_g5v0d10v5 w=40  l=1   ad=20  as=20  pd=81  ps=81  m=1 mult=1  $ weak inversion for a low floor, small for the fold pole
+XC2   OUT    VBN2 F2     F2     sky130_fd_pr__nfet_g5v0d10v5 w=40  l=1   ad=20  as=20  pd=81  ps=81  m=1 mult=1  $ same as XC1
 XWF1  F1     VDD  sky130_fd_pr__model__parasitic__diode_pw2dn area=0.01 perim=264                         $ p-well 200 um2, 60 um
 XWF2  F2     VDD  sky130_fd_pr__model__parasitic__diode_pw2dn area=0.01 perim=264                         $ same as XWF1
 
@@ -65,14 +69,14 @@ XCC   CZ     GND    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1 mult=1             
 * Sense cascode in an isolated p-well
 * ---------------------------------------------------------------------------
 .subckt cindr_equalizer_cascode VDD A GATE SD GND
-XCS   A      GATE SD     SD     sky130_fd_pr__nfet_g5v0d10v5 w=500 l=0.5 ad=250 as=250 pd=1001 ps=1001 m=1 mult=1 $ W/L 1000, weak inversion for gm at 10 uA
+XCS   A      GATE SD     SD     sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 ad=125 as=125 pd=501  ps=501  m=1 mult=1 $ W/L 500, weak inversion for gm at 10 uA
 
 * well junctions
 * The kit diodes divide a near-zero series resistance by area, and at real
 * areas the solver loses tens of uA at SD. Area is therefore set near zero
 * and carried in perim, using cj/cjsw of 1.02 um (p-well) and 0.095 um (DNW).
 * The deep n-well also holds the pass device and NMOS cascode p-wells.
-XWC   SD     VDD    sky130_fd_pr__model__parasitic__diode_pw2dn area=0.01 perim=1274                      $ p-well 1100 um2, 150 um
+XWC   SD     VDD    sky130_fd_pr__model__parasitic__diode_pw2dn area=0.01 perim=675                       $ p-well 560 um2, 104 um
 XNW   GND    VDD    sky130_fd_pr__model__parasitic__diode_ps2dn area=0.01 perim=409                       $ deep n-well 2200 um2, 200 um
 .ends cindr_equalizer_cascode
 
