@@ -541,6 +541,31 @@ def bench_stability(folder):
     print(f"pm_equalizer_deg = {min(margins['equalizer']):.2f}")
 
 
+def trip_points(below, lor):
+    """VDD minus G, in volts, where LOR first rises while the gate climbs and
+    where it first falls after that."""
+    level = logic_level(lor)
+    if lor[0] > level:
+        raise BenchDataError("LOR is high before the gate climbs")
+    rises = edges(np.arange(len(lor), dtype=float), lor, level, rising=True)
+    if not rises:
+        raise BenchDataError("LOR never rises")
+    falls = edges(np.arange(len(lor), dtype=float), lor, level, rising=False)
+    falls = [fall for fall in falls if fall > rises[0]]
+    if not falls:
+        raise BenchDataError("LOR never falls after it rose")
+    index = np.arange(len(lor), dtype=float)
+    return float(np.interp(rises[0], index, below)), float(np.interp(falls[0], index, below))
+
+
+def bench_detect(folder):
+    _, data = read_wrdata(os.path.join(folder, "detect.dat"), ["below", "lor"])
+    trip, release = trip_points(data["below"], data["lor"])
+    print(f"trip_mv = {trip * 1e3:.2f}")
+    print(f"release_mv = {release * 1e3:.2f}")
+    print(f"hysteresis_mv = {(release - trip) * 1e3:.2f}")
+
+
 def bench_pulldown(folder):
     _, data = read_wrdata(os.path.join(folder, "pulldown.dat"), ["i_rpd", "i_return", "v_rpd"])
     if np.min(data["i_rpd"]) <= 0:
@@ -557,6 +582,7 @@ STABILITY_CASES = [f"range{rng}_cathode{end}_{wiring}" for rng in (0, 1) for end
 BENCHES = {
     "accuracy": bench_accuracy,
     "compliance": bench_compliance,
+    "detect": bench_detect,
     "fault": bench_fault,
     "function": bench_function,
     "pulldown": bench_pulldown,

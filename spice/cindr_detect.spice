@@ -4,34 +4,36 @@
 .subckt cindr_detect VDD VDDL G IBDET LOR GND
 
 * bias from IBDET
-XPB   IBDET  IBDET VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=20  l=8   ad=10  as=10  pd=41  ps=41  m=1 mult=1  $ 5 uA diode
-XPC   VBN    IBDET VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=4   l=8   ad=2   as=2   pd=9   ps=9   m=1 mult=1  $ 1.05 uA, area for the threshold current
-XNB   VBN    VBN   GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=4   l=16  ad=2   as=2   pd=9   ps=9   m=1 mult=1  $ 1.05 uA diode
+XPB   IBDET  IBDET VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=20  l=16  ad=10   as=10   pd=41   ps=41   m=1 mult=1  $ 5 uA diode
+XPC   VBN    IBDET VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=4   l=16  ad=2    as=2    pd=9    ps=9    m=1 mult=1  $ 1.05 uA, area for the threshold current
+XNB   VBN    VBN   GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=5   l=20  ad=2.5  as=2.5  pd=11   ps=11   m=1 mult=1  $ 1.05 uA diode
 
-* threshold near VDD - 0.39 V
-XRT   VDD    TH    GND   sky130_fd_pr__res_high_po w=0.35 l=365                                            $ about 370 kOhm
-XNT   TH     VBN   GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=4   l=16  ad=2   as=2   pd=9   ps=9   m=1 mult=1  $ 1.05 uA through XRT
+* threshold near VDD - 0.27 V
+* The rising trip lies 0.22 V to 0.28 V below VDD over corners and mismatch,
+* which leaves the gate pull-up about 0.2 V of headroom at the trip.
+XRT   VDD    TH    GND   sky130_fd_pr__res_high_po w=0.35 l=265                                            $ about 270 kOhm
+XNT   TH     VBN   GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=5   l=20  ad=2.5  as=2.5  pd=11   ps=11   m=1 mult=1  $ 1.05 uA through XRT
 
 * input followers
 * The pair cannot sit within 0.4 V of VDD with PMOS diode loads, so G and
 * the threshold are shifted down by matched source followers.
-XFG   VDD    G     SG    GND    sky130_fd_pr__nfet_g5v0d10v5 w=10  l=2   ad=5   as=5   pd=21  ps=21  m=1 mult=1  $ area for 2.6 mV pair sigma
-XFT   VDD    TH    ST    GND    sky130_fd_pr__nfet_g5v0d10v5 w=10  l=2   ad=5   as=5   pd=21  ps=21  m=1 mult=1  $ same as XFG
-XNFG  SG     VBN   GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=4   l=16  ad=2   as=2   pd=9   ps=9   m=1 mult=1  $ 1.05 uA
-XNFT  ST     VBN   GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=4   l=16  ad=2   as=2   pd=9   ps=9   m=1 mult=1  $ 1.05 uA
+XFG   VDD    G     SG    GND    sky130_fd_pr__nfet_g5v0d10v5 w=20  l=4   ad=10   as=10   pd=41   ps=41   m=1 mult=1  $ area for 1.3 mV pair sigma
+XFT   VDD    TH    ST    GND    sky130_fd_pr__nfet_g5v0d10v5 w=20  l=4   ad=10   as=10   pd=41   ps=41   m=1 mult=1  $ same as XFG
+XNFG  SG     VBN   GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=5   l=20  ad=2.5  as=2.5  pd=11   ps=11   m=1 mult=1  $ 1.05 uA
+XNFT  ST     VBN   GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=5   l=20  ad=2.5  as=2.5  pd=11   ps=11   m=1 mult=1  $ 1.05 uA
 
 * hysteretic pair
-XNTL  TAIL   VBN   GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=8   l=16  ad=4   as=4   pd=17  ps=17  m=1 mult=1  $ 2.2 uA tail
-XN1   D1     SG    TAIL  GND    sky130_fd_pr__nfet_g5v0d10v5 w=10  l=2   ad=5   as=5   pd=21  ps=21  m=1 mult=1  $ area for offset
-XN2   D2     ST    TAIL  GND    sky130_fd_pr__nfet_g5v0d10v5 w=10  l=2   ad=5   as=5   pd=21  ps=21  m=1 mult=1  $ same as XN1
-XP3   D1     D1    VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2   ad=2   as=2   pd=9   ps=9   m=1 mult=1  $ diode load
-XP6   D2     D2    VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2   ad=2   as=2   pd=9   ps=9   m=1 mult=1  $ same as XP3
-XP4   D1     D2    VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=6   l=2   ad=3   as=3   pd=13  ps=13  m=1 mult=1  $ 1.5 times the diode, sets hysteresis
-XP5   D2     D1    VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=6   l=2   ad=3   as=3   pd=13  ps=13  m=1 mult=1  $ same as XP4
+XNTL  TAIL   VBN   GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=10  l=20  ad=5    as=5    pd=21   ps=21   m=1 mult=1  $ 2.2 uA tail
+XN1   D1     SG    TAIL  GND    sky130_fd_pr__nfet_g5v0d10v5 w=20  l=4   ad=10   as=10   pd=41   ps=41   m=1 mult=1  $ area for offset
+XN2   D2     ST    TAIL  GND    sky130_fd_pr__nfet_g5v0d10v5 w=20  l=4   ad=10   as=10   pd=41   ps=41   m=1 mult=1  $ same as XN1
+XP3   D1     D1    VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=8   l=8   ad=4    as=4    pd=17   ps=17   m=1 mult=1  $ diode load
+XP6   D2     D2    VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=8   l=8   ad=4    as=4    pd=17   ps=17   m=1 mult=1  $ same as XP3
+XP4   D1     D2    VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=12  l=8   ad=6    as=6    pd=25   ps=25   m=1 mult=1  $ 1.5 times the diode, sets hysteresis
+XP5   D2     D1    VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=12  l=8   ad=6    as=6    pd=25   ps=25   m=1 mult=1  $ same as XP4
 
 * output stage, low when G is above the threshold
-XP7   D3     D1    VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2   ad=2   as=2   pd=9   ps=9   m=1 mult=1  $ copy of the D1 diode
-XP8   OC     D2    VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2   ad=2   as=2   pd=9   ps=9   m=1 mult=1  $ copy of the D2 diode
+XP7   D3     D1    VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=8   l=8   ad=4    as=4    pd=17   ps=17   m=1 mult=1  $ copy of the D1 diode
+XP8   OC     D2    VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=8   l=8   ad=4    as=4    pd=17   ps=17   m=1 mult=1  $ copy of the D2 diode
 XN9   D3     D3    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=2   l=2   ad=1   as=1   pd=5   ps=5   m=1 mult=1  $ mirror diode
 XN10  OC     D3    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=2   l=2   ad=1   as=1   pd=5   ps=5   m=1 mult=1  $ same as XN9
 
