@@ -10,6 +10,9 @@
 * holds G.
 * XMP3 and XMP4 sit in their own n-wells with the body on the source, which
 * keeps XMP1 and XMP2 out of deep triode.
+* The return must still cancel Rpd with G at the detector trip, 0.2 V below
+* VDD, where Rpd carries up to 31 uA. Its mirror therefore runs near weak
+* inversion, and a stalled return would hold G just short of the trip.
 
 .subckt cindr_pulldown VDD G REL GND
 
@@ -30,10 +33,10 @@ XMC3  P    REL  N3   GND  sky130_fd_pr__nfet_05v0_nvt  w=50   l=10  ad=25   as=2
 * ---------------------------------------------------------------------------
 * Return mirror from VDD
 * ---------------------------------------------------------------------------
-XMP1  Y1   P    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=25   l=5   ad=12.5 as=12.5 pd=51   ps=51    $ W/L 5, Vov near 0.3 V at 10 uA
-XMP3  P    P    Y1   Y1   sky130_fd_pr__pfet_g5v0d10v5 w=250  l=2.5 ad=125  as=125  pd=501  ps=501   $ W/L 100 in weak inversion, L in the 2-4 um bin for low impact ionization
-XMP2  Y2   P    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=25   l=5   ad=12.5 as=12.5 pd=51   ps=51    $ as XMP1
-XMP4  G    P    Y2   Y2   sky130_fd_pr__pfet_g5v0d10v5 w=250  l=2.5 ad=125  as=125  pd=501  ps=501   $ as XMP3, 0.6 V of headroom at 25 uA
+XMP1  Y1   P    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=100  l=5   ad=50   as=50   pd=201  ps=201  m=4 mult=4  $ W/L 80, near weak inversion at 30 uA
+XMP3  P    P    Y1   Y1   sky130_fd_pr__pfet_g5v0d10v5 w=250  l=2.5 ad=125  as=125  pd=501  ps=501  m=8 mult=8  $ W/L 800 in weak inversion, L in the 2-4 um bin for low impact ionization
+XMP2  Y2   P    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=100  l=5   ad=50   as=50   pd=201  ps=201  m=4 mult=4  $ as XMP1
+XMP4  G    P    Y2   Y2   sky130_fd_pr__pfet_g5v0d10v5 w=250  l=2.5 ad=125  as=125  pd=501  ps=501  m=8 mult=8  $ as XMP3, within 1 uA of the Rpd current at 0.2 V of headroom
 
 * ---------------------------------------------------------------------------
 * Clamp
