@@ -1,4 +1,4 @@
-* CINDR fault: cathode pulled below compliance within an enable pulse
+* CINDR fault: loss of regulation on both ranges, latched and cleared in turn
 .include $ROOT/benches/harness.spice
 .include $ROOT/spice/cindr.spice
 .include $ROOT/spice/cindr_core.spice
@@ -6,11 +6,37 @@
 XPOWER VDD VDDL IREF cindr_power
 
 * ---------------------------------------------------------------------------
+* Cases
+* ---------------------------------------------------------------------------
+* The timer cannot be reset between runs of one deck, so the cases follow each
+* other in one transient. Each has its own enable pulse, and between pulses
+* RST_N clears the latch and RANGE changes.
+*
+*   pulse  range   enable   event                                   enable falls
+*   1      50 mA   4.25u    LED supply 1 V down at 12.3u            33.25u
+*   2      10 mA   36.25u   supply staircase from 43u               163.25u
+*   3      50 mA   166.25u  supply staircase from 173u              293.25u
+*   4      10 mA   296.25u  LED current limited to 9 mA at 304u     406.25u
+*   5      50 mA   409.25u  LED current limited to 45 mA at 417u    519.25u
+*
+* Each pulse lasts at least 101 us after the instant its latency is counted
+* from, so a flag that never rises reads as a latency above 100 us.
+
+* ---------------------------------------------------------------------------
 * Logic stimulus
 * ---------------------------------------------------------------------------
-VRST   RSTS  0 PWL(0 0 2.25u 0 2.255u {vlogic})
-VEN    ENS   0 PWL(0 0 4.25u 0 4.255u {vlogic})
-VRANGE RNGS  0 {vlogic}
+VRST   RSTS  0 PWL(0 0 2.25u 0 2.255u {vlogic}
++                 33.75u {vlogic} 33.755u 0 34.75u 0 34.755u {vlogic}
++                 163.75u {vlogic} 163.755u 0 164.75u 0 164.755u {vlogic}
++                 293.75u {vlogic} 293.755u 0 294.75u 0 294.755u {vlogic}
++                 406.75u {vlogic} 406.755u 0 407.75u 0 407.755u {vlogic})
+VEN    ENS   0 PWL(0 0 4.25u 0 4.255u {vlogic} 33.25u {vlogic} 33.255u 0
++                 36.25u 0 36.255u {vlogic} 163.25u {vlogic} 163.255u 0
++                 166.25u 0 166.255u {vlogic} 293.25u {vlogic} 293.255u 0
++                 296.25u 0 296.255u {vlogic} 406.25u {vlogic} 406.255u 0
++                 409.25u 0 409.255u {vlogic} 519.25u {vlogic} 519.255u 0)
+VRANGE RNGS  0 PWL(0 {vlogic} 35.25u {vlogic} 35.255u 0 165.25u 0 165.255u {vlogic}
++                 295.25u {vlogic} 295.255u 0 408.25u 0 408.255u {vlogic})
 VCLK   CLKS  0 PULSE(0 {vlogic} 0.5u 5n 5n 495n 1u)
 XDEN   ENS   EN    cindr_drive
 XDRNG  RNGS  RANGE cindr_drive
@@ -19,23 +45,54 @@ XDRST  RSTS  RST_N cindr_drive
 CFAULT FAULT 0 2p
 
 * ---------------------------------------------------------------------------
-* LED
+* LED supply
 * ---------------------------------------------------------------------------
-* The LED supply drops to 1.95 V at 20.3 us, where the LED alone can pass
-* only about 40 mA, so the loop loses regulation with the cathode near 0.1 V.
-* It stays there, and with the gate still at VDD the sink would keep taking
-* tens of milliamperes, so the off state is judged with current available.
+* A bench servo trims the supply while TRIM is high, so that each case starts
+* from the same cathode voltage at every corner (1.0 V, or 0.2 V before a
+* staircase), and holds it otherwise. The drop, the staircases (80 mV every
+* 4 us) and the current limit then act on that level. The limit is 200 mA
+* outside the shortfall cases.
+VTRIM  TRIM  0 PWL(0 0 5.25u 0 5.26u 1 10u 1 10.01u 0
++                 37.25u 0 37.26u 1 42u 1 42.01u 0
++                 167.25u 0 167.26u 1 172u 1 172.01u 0
++                 297.25u 0 297.26u 1 302u 1 302.01u 0
++                 410.25u 0 410.26u 1 415u 1 415.01u 0)
+VKSET  KSET  0 PWL(0 1.0 35u 1.0 35.01u 0.2 294u 0.2 294.01u 1.0)
+VDROP  DROP  0 PWL(0 0 12.3u 0 12.4u 1.0 34u 1.0 34.1u 0 43u 0 43.05u 0.08 47u 0.08
++                 47.05u 0.16 51u 0.16 51.05u 0.24 55u 0.24 55.05u 0.32 59u 0.32 59.05u 0.40
++                 63u 0.40 63.05u 0.48 67u 0.48 67.05u 0.56 71u 0.56 71.05u 0.64 75u 0.64
++                 75.05u 0.72 79u 0.72 79.05u 0.80 164u 0.80 164.1u 0 173u 0 173.05u 0.08
++                 177u 0.08 177.05u 0.16 181u 0.16 181.05u 0.24 185u 0.24 185.05u 0.32
++                 189u 0.32 189.05u 0.40 193u 0.40 193.05u 0.48 197u 0.48 197.05u 0.56
++                 201u 0.56 201.05u 0.64 205u 0.64 205.05u 0.72 209u 0.72 209.05u 0.80
++                 294u 0.80 294.1u 0)
+VLIMIT ILIM  0 PWL(0 0.2 304u 0.2 304.1u 9m 407u 9m 407.1u 0.2 417u 0.2 417.1u 45m)
+
+BSERVO 0     SERVO I = 1e-3 * (V(KSET) - V(K)) * u(V(TRIM) - 0.5)
+CSERVO SERVO 0     1n
+RSERVO SERVO HOLD  1g
+VHOLD  HOLD  0     2.9
+BSUP   SUPPLY 0    V = V(SERVO) - V(DROP)
+
+* The limiter looks like 0.25 Ohm at 200 mA and passes at most V(ILIM).
+* Without CLED a limiting source drives the wiring inductance directly and the
+* solver stalls at the limit step.
+BLIM   SUPPLY VLED I = V(ILIM) * tanh((V(SUPPLY) - V(VLED)) / 0.05)
+CLED   VLED  0     100p
+
+* ---------------------------------------------------------------------------
+* LED and device under test
+* ---------------------------------------------------------------------------
 XLED   VLED  KL   cindr_led wiring=1u
 VPROBE KL    K    0
-VLED   VLED  0    PWL(0 2.95 20.3u 2.95 20.4u 1.95)
 
 XDUT   VDD VDDL 0 K IREF EN RANGE CLK RST_N FAULT cindr
 
 .control
 set num_threads=1
-save i(vprobe) v(xdut.lor) v(fault) v(clk) v(k)
-tran 5n 40u
+save i(vprobe) v(xdut.lor) v(fault) v(clk) v(en) v(range) v(drop) v(ilim)
+tran 20n 519.5u 0 100n
 let isink = i(vprobe)
-wrdata fault.dat isink v(xdut.lor) v(fault) v(clk)
+wrdata fault.dat isink v(xdut.lor) v(fault) v(clk) v(en) v(range) v(drop) v(ilim)
 .endc
 .end

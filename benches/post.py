@@ -352,25 +352,102 @@ def clock_period(time, clock):
 
 
 OFF_WINDOW = 0.4e-6
+LATENCY_LIMIT = 100e-6
+SHORTFALL_PCT = 6.0
+
+
+def pulse_edges(time, signal, start, stop, rising=True):
+    """Edges of a logic waveform between two instants."""
+    return [edge for edge in edges(time, signal, logic_level(signal), rising) if start <= edge <= stop]
+
+
+def fault_delay(time, lor, fault, clock, start, stop):
+    """Clock periods from the detector output rising to the flag rising."""
+    lor_rises = pulse_edges(time, lor, start, stop)
+    fault_rises = pulse_edges(time, fault, start, stop)
+    if not lor_rises or not fault_rises:
+        raise BenchDataError("no loss-of-regulation or fault edge in the first pulse")
+    if fault_rises[0] < lor_rises[0]:
+        raise BenchDataError("fault flag rose before loss of regulation")
+    return (fault_rises[0] - lor_rises[0]) / clock_period(time, clock), fault_rises[0]
+
+
+def latch_latency(time, fault, reference, stop):
+    """Time from the reference instant to the flag rising, within a pulse.
+    Without a flag the time to the end of the pulse is returned, which is a
+    lower bound and fails the limit only when the pulse is long enough."""
+    rises = pulse_edges(time, fault, reference, stop)
+    if rises:
+        return rises[0] - reference
+    if stop - reference <= LATENCY_LIMIT:
+        raise BenchDataError("no fault flag, and the pulse ends within the limit of the reference")
+    return stop - reference
+
+
+def first_shortfall(time, isink, setting, start, stop):
+    """First instant after start at which the sink, averaged over the cathode
+    ringing, is more than SHORTFALL_PCT below its setting. The instant is the
+    centre of the first low window, so a step is found up to 0.2 us early."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchDataError("no record in the judged span")
+    grid = np.arange(start, stop, 2e-9)
+    values = np.interp(grid, time, isink)
+    width = int(round(OFF_WINDOW / 2e-9))
+    if len(grid) <= width:
+        raise BenchDataError("judged span shorter than one averaging window")
+    means = np.convolve(values, np.ones(width), "valid") / width
+    low = np.nonzero(means < setting * (1.0 - SHORTFALL_PCT / 100.0))[0]
+    if len(low) == 0:
+        raise BenchDataError("the sink never falls below its setting by the shortfall limit")
+    return float(grid[low[0] + width // 2])
 
 
 def bench_fault(folder):
-    time, data = read_wrdata(os.path.join(folder, "fault.dat"), ["isink", "lor", "fault", "clk"])
-    lor = edges(time, data["lor"], logic_level(data["lor"]), rising=True)
-    fault = edges(time, data["fault"], logic_level(data["fault"]), rising=True)
-    if not lor or not fault:
-        raise BenchDataError("no loss-of-regulation or fault edge")
-    if fault[0] < lor[0]:
-        raise BenchDataError("fault flag rose before loss of regulation")
-    period = clock_period(time, data["clk"])
-    print(f"delay_clocks = {(fault[0] - lor[0]) / period:.3f}")
+    """Pulse 1: the cathode pulled hard below compliance. Pulses 2 and 3: the
+    supply lowered in steps, 10 mA then 50 mA. Pulses 4 and 5: the LED current
+    limited below the setting, 10 mA then 50 mA."""
+    names = ["isink", "lor", "fault", "clk", "en", "range", "drop", "limit"]
+    time, data = read_wrdata(os.path.join(folder, "fault.dat"), names)
+    pulses = enable_pulses(time, data["en"])
+    if len(pulses) != 5:
+        raise BenchDataError(f"{len(pulses)} enable pulses, expected 5")
+
+    start, stop = pulses[0]
+    delay, latched = fault_delay(time, data["lor"], data["fault"], data["clk"], start, stop)
+    print(f"delay_clocks = {delay:.3f}")
     # The cathode rings at about 5 MHz once the sink lets go, and the array's
     # drain capacitance carries that ringing. Two periods are averaged so that
     # only conducted current counts.
-    start = fault[0] + 2e-6
-    if start + OFF_WINDOW > time[-1]:
-        raise BenchDataError("record ends before fault + 2 us")
-    print(f"off_ua = {abs(window_mean(time, data['isink'], start, start + OFF_WINDOW)) * 1e6:.4f}")
+    begin = latched + 2e-6
+    if begin + OFF_WINDOW > stop:
+        raise BenchDataError("enable falls before fault + 2 us")
+    print(f"off_ua = {abs(window_mean(time, data['isink'], begin, begin + OFF_WINDOW)) * 1e6:.4f}")
+
+    drag = []
+    for start, stop in pulses[1:3]:
+        setting = range_setting(time, data["range"], start + 1e-6)
+        steps = edges(time, data["drop"], 0.04, rising=True)
+        steps = [edge for edge in steps if start <= edge <= stop]
+        if not steps:
+            raise BenchDataError("no supply staircase in a drag pulse")
+        reference = first_shortfall(time, data["isink"], setting, steps[0], stop)
+        latency = latch_latency(time, data["fault"], reference, stop)
+        print(f"drag_{setting * 1e3:.0f}ma_shortfall_at_us = {reference * 1e6:.3f}")
+        print(f"drag_{setting * 1e3:.0f}ma_latency_us = {latency * 1e6:.3f}")
+        drag.append(latency)
+    print(f"drag_latency_us = {max(drag) * 1e6:.3f}")
+
+    shortfall = []
+    for start, stop in pulses[3:5]:
+        setting = range_setting(time, data["range"], start + 1e-6)
+        limits = [edge for edge in edges(time, data["limit"], 0.1, rising=False) if start <= edge <= stop]
+        if not limits:
+            raise BenchDataError("no current limit in a shortfall pulse")
+        latency = latch_latency(time, data["fault"], limits[0], stop)
+        print(f"shortfall_{setting * 1e3:.0f}ma_latency_us = {latency * 1e6:.3f}")
+        shortfall.append(latency)
+    print(f"shortfall_latency_us = {max(shortfall) * 1e6:.3f}")
 
 
 def bench_compliance(folder):
@@ -548,8 +625,8 @@ def trip_points(below, lor):
     if lor[0] > level:
         raise BenchDataError("LOR is high before the gate climbs")
     rises = edges(np.arange(len(lor), dtype=float), lor, level, rising=True)
-    if not rises:
-        raise BenchDataError("LOR never rises")
+    if not rises or rises[0] > float(np.argmin(below)):
+        raise BenchDataError("LOR does not rise while the gate climbs")
     falls = edges(np.arange(len(lor), dtype=float), lor, level, rising=False)
     falls = [fall for fall in falls if fall > rises[0]]
     if not falls:

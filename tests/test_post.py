@@ -198,39 +198,135 @@ def test_function_no_pulse(tmp_path):
         post.bench_function(str(tmp_path))
 
 
-def test_fault_delay_in_clocks(tmp_path, capsys):
-    time = np.linspace(0, 40e-6, 80001)
-    clock = np.where((time % 1e-6) < 0.5e-6, 0.0, 1.8)
-    lor = np.where(time > 10.2e-6, 1.8, 0.0)
-    fault = np.where(time > 19.7e-6, 1.8, 0.0)
-    isink = np.where(time > 19.7e-6, 0.3e-6, 50e-3)
-    write_wrdata(tmp_path / "fault.dat", time, isink, lor, fault, clock)
-    post.bench_fault(str(tmp_path))
-    out = capsys.readouterr().out
-    assert "delay_clocks = 9.500" in out
-    assert "off_ua = 0.3000" in out
+# Pulses of the fault bench: (enable rise, enable fall, 50 mA range)
+FAULT_PULSES = [(4e-6, 35e-6, True), (38e-6, 182e-6, False), (185e-6, 329e-6, True),
+                (332e-6, 448e-6, False), (451e-6, 567e-6, True)]
 
 
-def test_fault_off_averages_ringing(tmp_path, capsys):
-    time = np.linspace(0, 40e-6, 400001)
+def fault_case(tmp_path, flags, low=(70e-6, 215e-6), limits=(346e-6, 465e-6), lor_rise=20.2e-6):
+    """A fault bench record: flags holds the instant the flag rises in each
+    pulse (None for never), low the instants at which the sink falls to 80 %
+    of its setting in the drag pulses, limits the instants of the current
+    limit in the shortfall pulses."""
+    time = np.arange(0, 570e-6, 20e-9)
     clock = np.where((time % 1e-6) < 0.5e-6, 0.0, 1.8)
-    lor = np.where(time > 10.2e-6, 1.8, 0.0)
-    fault = np.where(time > 19.7e-6, 1.8, 0.0)
-    ringing = 20e-6 * np.sin(2 * np.pi * 5e6 * (time - 19.7e-6))
-    isink = np.where(time > 19.7e-6, 0.5e-6 + ringing, 50e-3)
-    write_wrdata(tmp_path / "fault.dat", time, isink, lor, fault, clock)
+    enable, range_pin, isink = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
+    fault, lor = np.zeros_like(time), np.zeros_like(time)
+    drop, limit = np.zeros_like(time), np.full_like(time, 0.2)
+    for (rise, fall, high), flag in zip(FAULT_PULSES, flags):
+        inside = (time > rise) & (time < fall)
+        enable[inside] = 1.8
+        range_pin[(time > rise - 1e-6) & (time < fall + 1e-6)] = 1.8 if high else 0.0
+        setting = 50e-3 if high else 10e-3
+        isink[inside] = setting
+        if flag is not None:
+            fault[(time > flag) & (time < fall + 1.5e-6)] = 1.8
+            isink[inside & (time > flag)] = 0.3e-6
+    lor[(time > lor_rise) & (time < 35e-6)] = 1.8
+    for (rise, fall, high), instant in zip(FAULT_PULSES[1:3], low):
+        drop[(time > rise + 14e-6) & (time < fall)] = 0.08
+        setting = 50e-3 if high else 10e-3
+        isink[(time > instant) & (time < fall) & (isink > 1e-3)] = 0.8 * setting
+    for (rise, fall, high), instant in zip(FAULT_PULSES[3:5], limits):
+        limit[(time > instant) & (time < fall)] = 0.045 if high else 0.009
+    write_wrdata(tmp_path / "fault.dat", time, isink, lor, fault, clock, enable, range_pin, drop, limit)
+
+
+def fault_figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_fault_known_latencies(tmp_path, capsys):
+    fault_case(tmp_path, [29.7e-6, 100e-6, 245e-6, 400e-6, 480e-6])
     post.bench_fault(str(tmp_path))
-    assert "off_ua = 0.50" in capsys.readouterr().out
+    figures = fault_figures(capsys.readouterr().out)
+    assert figures["delay_clocks"] == pytest.approx(9.5, abs=0.01)
+    assert figures["off_ua"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["drag_10ma_latency_us"] == pytest.approx(30.0, abs=0.3)
+    assert figures["drag_50ma_latency_us"] == pytest.approx(30.0, abs=0.3)
+    assert figures["shortfall_10ma_latency_us"] == pytest.approx(54.0, abs=0.1)
+    assert figures["shortfall_50ma_latency_us"] == pytest.approx(15.0, abs=0.1)
+    assert figures["shortfall_latency_us"] == pytest.approx(54.0, abs=0.1)
+
+
+def test_fault_worst_in_either_order(tmp_path, capsys):
+    fault_case(tmp_path, [29.7e-6, 90e-6, 275e-6, 400e-6, 480e-6])
+    post.bench_fault(str(tmp_path))
+    assert fault_figures(capsys.readouterr().out)["drag_latency_us"] == pytest.approx(60.0, abs=0.3)
+    fault_case(tmp_path, [29.7e-6, 130e-6, 225e-6, 360e-6, 530e-6])
+    post.bench_fault(str(tmp_path))
+    figures = fault_figures(capsys.readouterr().out)
+    assert figures["drag_latency_us"] == pytest.approx(60.0, abs=0.3)
+    assert figures["shortfall_latency_us"] == pytest.approx(65.0, abs=0.1)
+
+
+def test_fault_never_latched_fails_the_row(tmp_path, capsys):
+    fault_case(tmp_path, [29.7e-6, 100e-6, 245e-6, None, 480e-6])
+    post.bench_fault(str(tmp_path))
+    assert fault_figures(capsys.readouterr().out)["shortfall_latency_us"] > 100
+
+
+def test_fault_short_window_cannot_judge(tmp_path):
+    fault_case(tmp_path, [29.7e-6, None, 245e-6, 400e-6, 480e-6], low=(100e-6, 215e-6))
+    with pytest.raises(post.BenchDataError):
+        post.bench_fault(str(tmp_path))
 
 
 def test_fault_flag_before_lor(tmp_path):
-    time = np.linspace(0, 40e-6, 8001)
-    clock = np.where((time % 1e-6) < 0.5e-6, 0.0, 1.8)
-    lor = np.where(time > 20e-6, 1.8, 0.0)
-    fault = np.where(time > 10e-6, 1.8, 0.0)
-    write_wrdata(tmp_path / "fault.dat", time, np.zeros_like(time), lor, fault, clock)
+    fault_case(tmp_path, [29.7e-6, 100e-6, 245e-6, 400e-6, 480e-6], lor_rise=31e-6)
     with pytest.raises(post.BenchDataError):
         post.bench_fault(str(tmp_path))
+
+
+def test_fault_missing_pulse(tmp_path):
+    time = np.linspace(0, 40e-6, 2001)
+    zero = np.zeros_like(time)
+    enable = np.where((time > 4e-6) & (time < 35e-6), 1.8, 0.0)
+    write_wrdata(tmp_path / "fault.dat", time, zero, zero, zero, zero, enable, zero, zero, zero)
+    with pytest.raises(post.BenchDataError):
+        post.bench_fault(str(tmp_path))
+
+
+def test_first_shortfall_ignores_ringing():
+    time = np.arange(0, 20e-6, 2e-9)
+    ringing = 2e-3 * np.sin(2 * np.pi * 5e6 * time)
+    isink = np.where(time < 12e-6, 10e-3, 9e-3) + ringing
+    assert post.first_shortfall(time, isink, 10e-3, 1e-6, 19e-6) == pytest.approx(12e-6, abs=0.3e-6)
+
+
+def detect_case(tmp_path, trip, release):
+    time = np.linspace(0, 1e-3, 10001)
+    below = np.interp(time, [0, 0.5e-3, 1e-3], [0.55, 0.05, 0.55])
+    rising = time < 0.5e-3
+    lor = np.where(rising & (below < trip), 1.98, 0.0)
+    lor = np.where(~rising & (below < release), 1.98, lor)
+    write_wrdata(tmp_path / "detect.dat", time, below, lor)
+
+
+def test_detect_trip_and_hysteresis(tmp_path, capsys):
+    detect_case(tmp_path, 0.25, 0.30)
+    post.bench_detect(str(tmp_path))
+    figures = fault_figures(capsys.readouterr().out)
+    assert figures["trip_mv"] == pytest.approx(250.0, abs=0.2)
+    assert figures["release_mv"] == pytest.approx(300.0, abs=0.2)
+    assert figures["hysteresis_mv"] == pytest.approx(50.0, abs=0.4)
+
+
+def test_detect_never_trips(tmp_path):
+    detect_case(tmp_path, 0.01, 0.02)
+    with pytest.raises(post.BenchDataError):
+        post.bench_detect(str(tmp_path))
+
+
+def test_detect_high_from_the_start(tmp_path):
+    detect_case(tmp_path, 0.60, 0.65)
+    with pytest.raises(post.BenchDataError):
+        post.bench_detect(str(tmp_path))
+
+
+def test_detect_missing_file(tmp_path):
+    with pytest.raises(post.BenchDataError):
+        post.bench_detect(str(tmp_path))
 
 
 def test_accuracy_sweep(tmp_path, capsys):
