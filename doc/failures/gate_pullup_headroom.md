@@ -9,4 +9,16 @@ Two things held G back. Near the trip the Rpd return had only about 0.2 V across
 ## Fix
 The return mirror was widened to W/L 80 and its cascode to W/L 800, which leaves 0.68 uA uncancelled at 0.2 V below VDD and keeps pulldown_return at 1.31 % (pulldown bench, fast, schematic). The output mirror of the amplifier is W/L 40.
 
-Doubling the output mirror gain instead brought the 10 mA shortfall to the trip in 70 us but cut pm_regulation at the fast corner from 62.9 deg to 39.7 deg (stability bench, fast, schematic), so the small-signal gain was left as it was. A trickle was added to the upward slew help. It starts at an error of 2.25 %, gives sixteen times the excess of a half-scale copy of B x I1, and is capped at 1.15 B Ib (6.9 uA on 10 mA, 17 uA on 50 mA). It is off at balance. Its first form had the cap device in series with the output only, and the cap device's triode drop cut the mirror gain from 8 to about 1. The diode now has a matching degeneration. With it the detector output rose 49 us after a 10 % shortfall began on 10 mA and 18 us after on 50 mA, and 66 us after a 6 % shortfall on 10 mA (same transient, fast corner, schematic).
+Doubling the output mirror gain instead brought the 10 mA shortfall to the trip in 70 us but cut pm_regulation at the fast corner from 62.9 deg to 39.7 deg (stability bench, fast, schematic), so the small-signal gain was left as it was. A trickle was added to the upward slew help instead. It starts at an error of 2.25 %, gives sixteen times the excess of a half-scale copy of B x I1, is capped at 1.15 B Ib (6.9 uA on 10 mA, 17 uA on 50 mA), and is off at balance.
+
+The trickle went through four forms, each judged on the settling bench at the fast corner (schematic) and on the shortfall transient above.
+
+| Form | Settling time | Overshoot | 6 % shortfall on 10 mA, detector output after |
+|---|---|---|---|
+| No trickle | 1.28 us | 1.6 % | over 150 us |
+| Cap device on the output only, 3.75 % threshold | not run | not run | 107 us, because the cap device's triode drop cut the gain from 8 to about 1 |
+| Matching cap device on the diode | 2.02 us | 14.5 % | 66 us |
+| Cap device in weak inversion, no diode cap | 1.74 us | 5.3 % | 97 us |
+| Matching cap device on the diode, with a clamp diode on P2 | 1.79 us | 7.5 % | 80 us |
+
+In the second form the diode node collapsed toward ground once its side was capped, and the trickle kept pushing for several hundred nanoseconds after the error fell below its threshold. The last form keeps the node within one diode drop of VDD and is the one in the circuit. At the slow corner it settles in 1.83 us with 10.3 % overshoot, and at tt in 1.44 us with 6.4 % (settling bench, schematic), against 1.40 us and 10.7 % at slow before the change.
