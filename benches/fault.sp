@@ -49,22 +49,25 @@ CFAULT FAULT 0 2p
 * ---------------------------------------------------------------------------
 * A bench servo trims the supply while TRIM is high, so that each case starts
 * from the same cathode voltage at every corner (1.0 V, or 0.2 V before a
-* staircase), and holds it otherwise. The drop, the staircases (80 mV in
+* staircase), and holds it otherwise. The drop, the staircases (40 mV in
 * 0.5 us, every 4 us) and the current limit then act on that level. The
 * limit is 200 mA outside the shortfall cases.
+*
+* A staircase stops 0.28 V down, where the LED still passes a quarter to half
+* of the setting with the cathode a few millivolts above ground. A deeper
+* drag starves the sink entirely, so the gate rails and the flag rises even
+* if the equalizer has lost SD.
 VTRIM  TRIM  0 PWL(0 0 5.25u 0 5.26u 1 10u 1 10.01u 0
 +                 37.25u 0 37.26u 1 42u 1 42.01u 0
 +                 167.25u 0 167.26u 1 172u 1 172.01u 0
 +                 297.25u 0 297.26u 1 302u 1 302.01u 0
 +                 410.25u 0 410.26u 1 415u 1 415.01u 0)
 VKSET  KSET  0 PWL(0 1.0 35u 1.0 35.01u 0.2 294u 0.2 294.01u 1.0)
-VDROP  DROP  0 PWL(0 0 12.3u 0 12.4u 1.0 34u 1.0 34.1u 0 43u 0 43.5u 0.08 47u 0.08 47.5u 0.16
-+                 51u 0.16 51.5u 0.24 55u 0.24 55.5u 0.32 59u 0.32 59.5u 0.40 63u 0.40
-+                 63.5u 0.48 67u 0.48 67.5u 0.56 71u 0.56 71.5u 0.64 75u 0.64 75.5u 0.72
-+                 79u 0.72 79.5u 0.80 164u 0.80 164.1u 0 173u 0 173.5u 0.08 177u 0.08
-+                 177.5u 0.16 181u 0.16 181.5u 0.24 185u 0.24 185.5u 0.32 189u 0.32
-+                 189.5u 0.40 193u 0.40 193.5u 0.48 197u 0.48 197.5u 0.56 201u 0.56
-+                 201.5u 0.64 205u 0.64 205.5u 0.72 209u 0.72 209.5u 0.80 294u 0.80 294.1u 0)
+VDROP  DROP  0 PWL(0 0 12.3u 0 12.4u 1.0 34u 1.0 34.1u 0 43u 0 43.5u 0.04 47u 0.04 47.5u 0.08
++                 51u 0.08 51.5u 0.12 55u 0.12 55.5u 0.16 59u 0.16 59.5u 0.20 63u 0.20
++                 63.5u 0.24 67u 0.24 67.5u 0.28 164u 0.28 164.1u 0 173u 0 173.5u 0.04
++                 177u 0.04 177.5u 0.08 181u 0.08 181.5u 0.12 185u 0.12 185.5u 0.16 189u 0.16
++                 189.5u 0.20 193u 0.20 193.5u 0.24 197u 0.24 197.5u 0.28 294u 0.28 294.1u 0)
 VLIMIT ILIM  0 PWL(0 0.2 304u 0.2 304.1u 9m 407u 9m 407.1u 0.2 417u 0.2 417.1u 45m)
 
 BSERVO 0     SERVO I = 1e-3 * (V(KSET) - V(K)) * u(V(TRIM) - 0.5)

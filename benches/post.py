@@ -427,7 +427,7 @@ def bench_fault(folder):
     drag = []
     for start, stop in pulses[1:3]:
         setting = range_setting(time, data["range"], start + 1e-6)
-        steps = edges(time, data["drop"], 0.04, rising=True)
+        steps = edges(time, data["drop"], 0.01, rising=True)
         steps = [edge for edge in steps if start <= edge <= stop]
         if not steps:
             raise BenchDataError("no supply staircase in a drag pulse")

@@ -224,7 +224,7 @@ def fault_case(tmp_path, flags, low=(70e-6, 215e-6), limits=(346e-6, 465e-6), lo
             isink[inside & (time > flag)] = 0.3e-6
     lor[(time > lor_rise) & (time < 35e-6)] = 1.8
     for (rise, fall, high), instant in zip(FAULT_PULSES[1:3], low):
-        drop[(time > rise + 14e-6) & (time < fall)] = 0.08
+        drop[(time > rise + 14e-6) & (time < fall)] = 0.04
         setting = 50e-3 if high else 10e-3
         isink[(time > instant) & (time < fall) & (isink > 1e-3)] = 0.8 * setting
     for (rise, fall, high), instant in zip(FAULT_PULSES[3:5], limits):
