@@ -7,4 +7,4 @@ The fault bench with five enable pulses (520 us) and 1 uH wiring did not finish 
 With the sink latched off, the dark LED's 30 pF and the cathode capacitor ring against 1 uH near 30 MHz. At -40 C the LED conducts almost nothing, so the Q is near 90, and the solver held steps near 1.7 ns for tens of microseconds after every edge. A 40 us stretch of the deck needed 10 500 accepted points and 57 s at the slow corner (the deck cut to 40 us, slow, schematic).
 
 ## Fix
-The fault bench uses 10 nH wiring, because no fault-path figure depends on the wiring. The same 40 us stretch then took 21 s, and the whole deck 372 s at the slow corner, 331 s at fast and 483 s at tt (fault bench, schematic, with other simulations sharing the machine).
+The fault bench uses 10 nH wiring, because no fault-path figure depends on the wiring. The same 40 us stretch then took 21 s, and the whole deck 421 s at the slow corner, 299 s at fast and 415 s at tt (fault bench, schematic, with other simulations sharing the machine).
