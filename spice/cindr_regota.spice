@@ -126,8 +126,11 @@ XMV2   UO      P2      CAP  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=1  ad=40  
 * Slew help down
 * ---------------------------------------------------------------------------
 * The twin of the above: R rises once B x I1 falls below B Ib / 3 (sense
-* current about 10 % above IREG), and the shortfall, times 100, is pulled out
-* of G. At balance the copy holds R near ground.
+* current about 10 % above IREG), and the shortfall, times 500, is pulled out
+* of G. At balance the copy holds R near ground. The gain is that high
+* because after a loss of regulation G sits at VDD, and it must come back to
+* about 1.6 V before the returning cathode drives the array far past the
+* setting.
 XSW0   SW0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=1    as=1    pd=5    ps=5     $ dummy switch, 2 uA
 XSW4   SW4     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.7  as=0.7  pd=3.8  ps=3.8 m=4 mult=4
 XMW0   R       IREG    SW0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=16 ad=5    as=5    pd=21   ps=21    $ B Ib / 3 on 10 mA: 2 uA
@@ -136,7 +139,7 @@ XQW    DW4     range_p R    GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1  
 XQWD   DW4     range_n GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1    as=1    pd=5    ps=5     $ dump
 XMN4   R       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 against B Ib / 3
 XMD1   R       R       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=1  ad=1    as=1    pd=5    ps=5     $ takes the shortfall only
-XMD2   DO      R       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=50  as=50   pd=201  ps=201   $ gain 100 at short L, so R stays light
-XSD    G       REL     DO   GND  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=100 as=100  pd=401  ps=401   $ on while REL is high
+XMD2   DO      R       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=500 l=0.5 ad=250 as=250  pd=1001 ps=1001  $ gain 500 at short L, so R stays light
+XSD    G       REL     DO   GND  sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 ad=500 as=500 pd=2001 ps=2001  $ on while REL is high
 
 .ends cindr_regota
