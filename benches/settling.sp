@@ -72,14 +72,15 @@ BLED   VLED   0 V = v(kset) + 2.1 * v(iset) + 2 * 8.617333e-5 * (temper + 273.15
 * ---------------------------------------------------------------------------
 * ngspice cannot reset a deck that holds the co-simulated timer, so the
 * wiring changes within the run. A bench switch shorts 990 nH of it once the
-* 1 uH pulses are done, 1 us after the last of them ends. It only ever
-* closes, because opening it on the wiring's leftover current stalled the
-* run at the fast corner. 10 kOhm across the added wiring adds about 0.1 Ohm
-* at the 5 MHz cathode resonance.
+* 1 uH pulses are done, 0.5 us after the last of them ends and before the
+* LED supply moves. It only ever closes, because opening it on the wiring's
+* leftover current stalled the run at the fast corner, and closing it while
+* the supply moved stalled it at tt. 10 kOhm across the added wiring adds
+* about 0.1 Ohm at the 5 MHz cathode resonance.
 LEXTRA VLED   VW    990n
 RDAMP  VLED   VW    10k
 SEXTRA VLED   VW    BYPASS 0 cindr_bypass
-VBYP   BYPASS 0 PWL(0u 0 52.25u 0 52.26u 1)
+VBYP   BYPASS 0 PWL(0u 0 51.75u 0 51.76u 1)
 .model cindr_bypass sw vt=0.5 vh=0.1 ron=1m roff=1e9
 XLED   VW     KL    cindr_led wiring=10n
 VPROBE KL     K     0

@@ -25,7 +25,7 @@ XBRNG  RNGP  0 0 VDDL VDDL RANGE sky130_fd_sc_hd__buf_2
 xarray     K     SD    GA     0                             cindr_array
 xmirror    IREF  IREG  IRNG   IBEQ  IBREG IBDET 0           cindr_mirror
 xregota    VDD   A     IREG   IRNG  IBREG RANGE REL   GO    0     cindr_regota
-xequalizer VDD   K     SD     SDS   A     IBEQ  0           cindr_equalizer
+xequalizer VDD   K     SD     SDS   A     IBEQ  REL   0       cindr_equalizer
 xpulldown  VDD   GA    REL    0                             cindr_pulldown
 xdetect    VDD   VDDL  GA     IBDET LOR   0                 cindr_detect
 CWIREG     IREG  0 40f

@@ -95,7 +95,104 @@ column are in ``signoff/cindr.toml`` or in the locked limits.
      - Every collapsed copy carries ``mult`` equal to ``m``.
      - own stretch rows ``accuracy_10ma_sigma`` and ``accuracy_50ma_sigma``
 
-2. Later changes
+2. Review of the first circuit
+==============================
+
+The first whole circuit was read block by block and run outside its benches
+at tt, slow and fast, and the cases below were found. Each was then run on
+its own bench, fixed at its cause where a fix was found, and kept as a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - The detector tripped 372 mV below VDD at tt and 403 mV at slow,
+       against the 300 mV of the specification.
+     - off the specification
+     - A shorter threshold resistor and larger input devices. The trip now
+       lies 221 mV to 277 mV below VDD over 30 samples at every corner.
+     - ``detect`` bench, own row ``detect_trip`` (30 samples)
+   * - DR12
+     - A 4 us sag of the LED supply at 50 mA winds the gate up to VDD, and
+       the current rose to 3.3 times the setting when the supply returned.
+     - unsafe
+     - The downward slew help's gain rose from 100 to 500, which brings G
+       back before the cathode does. The peak after a cathode short stays
+       open, because it is the LED's own short-circuit current stored in
+       the wiring.
+     - own rows ``recovery_sag_peak``, ``recovery_sag_back``; listed miss
+       ``recovery_peak``
+   * - DR13
+     - At fast on 10 mA a cathode dragged below compliance took the sink to
+       3.8 mA with FAULT low, because SD stayed above K. On 50 mA the return
+       mirror lost its headroom short of the trip.
+     - unsafe
+     - The equalizer's fold nodes sit lower, so SD follows K to 20 mV. The
+       return mirror and the amplifier's output mirror are wider, and a
+       capped trickle in the upward slew help lifts G for errors above
+       2.25 %.
+     - own rows ``fault_drag`` and ``fault_shortfall`` on both ranges at
+       every corner
+   * - DR14
+     - RANGE falling 1 us before EN left a current tail from the mirror's
+       floating range units, and the 10 mA step settled in 2.36 us at fast.
+     - blocks a row
+     - The range units always conduct and RANGE steers their drains, in the
+       mirror and in the amplifier's copies. The range level shifter has a
+       real pull-up.
+     - ``settle_time`` and ``settle_overshoot``, RANGE changed 1 us before
+       every enable edge
+   * - DR3
+     - The supply ramps were never run, because the runs stalled.
+     - unsafe
+     - The stalls were the solver's (see the supply ramp failure note). VDD
+       ramped with EN low and high, and the logic rail ramped with EN low
+       and high, now run. With EN high the sink reaches 129 % of the setting
+       while VDD passes 2.5 V, below the operating range, which is a listed
+       miss.
+     - own rows ``powerup_off``, ``powerup_peak``, ``powerup_fault``,
+       ``supplies_off``, ``supplies_peak``, ``supplies_fault``
+
+3. Cases from a second review of the plan
+=========================================
+
+Three cases were found by reading the plan and the specification. Each held
+when it was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 34 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The equalizer's NMOS pass devices, gates on VDD, could turn off with
+       K at 4.0 V, VDD at 5.5 V, slow process and -40 C, if their bodies
+       sat on ground.
+     - blocks a row
+     - The pass devices sit in isolated p-wells tied to their inner nodes,
+       which the run confirmed (57.8 deg and 69.9 deg of margin).
+     - own row ``pm_equalizer_slow_5v5``
+   * - Settling was judged only near a 1.0 V cathode. At 0.41 V the 50 mA
+       step took 2.39 us at tt.
+     - blocks a row
+     - B on the 50 mA range rose from 2 to 3, and the amplifier's bias
+       halved to keep the quiescent current under its limit.
+     - ``settle_time`` at 0.41 V, 1.0 V and VDD - 1.5 V
+   * - A sustained shortfall of 10 % at 5.5 V never raised the fault,
+       because the gate stalled short of the detector trip.
+     - unsafe
+     - As DR13: the wider return and output mirrors, and the trickle.
+     - own row ``fault_shortfall``
+
+4. Later changes
 ================
 
 The changes below were made after the review, while the first circuit was

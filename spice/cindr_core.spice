@@ -10,7 +10,7 @@
 xarray     K     SD    G      GND                             cindr_array
 xmirror    IREF  IREG  IRNG   IBEQ  IBREG IBDET GND           cindr_mirror
 xregota    VDD   A     IREG   IRNG  IBREG RANGE REL   G     GND     cindr_regota
-xequalizer VDD   K     SD     SD    A     IBEQ  GND           cindr_equalizer
+xequalizer VDD   K     SD     SD    A     IBEQ  REL   GND     cindr_equalizer
 xpulldown  VDD   G     REL    GND                             cindr_pulldown
 xdetect    VDD   VDDL  G      IBDET LOR   GND                 cindr_detect
 

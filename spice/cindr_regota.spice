@@ -104,24 +104,6 @@ XMU1   P       P       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=1  ad=5   
 XMU2   UO      P       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=1  ad=15   as=15   pd=61   ps=61    $ gain 3
 XSU    G       rel_n   UO   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10  as=10   pd=41   ps=41    $ on while REL is high
 
-* Trickle above an error of 2.25 %
-* Once B x I1 exceeds 1.15 B Ib, sixteen times the excess of a half-scale
-* copy, capped at 1.15 B Ib, is pushed into G as well. A sustained 6 %
-* shortfall on the 10 mA range gives B x I1 only 2.4 uA, which needs over
-* 150 us to lift G to the detector trip, and a larger B costs phase margin.
-* XMV4 degenerates the diode as XMV3 does the output, so the gain holds up to
-* the cap. XMV5 keeps P2 from collapsing once the diode side is capped, so
-* the trickle stops within a few hundred nanoseconds as the error falls.
-XMT4   PT2     NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4.6 l=8  ad=2.3  as=2.3  pd=10.2 ps=10.2 m=5 mult=5  $ 0.58 B Ib, from the Ib diode
-XMT5   PT2     PT2     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21    $ own diode
-XMT6   P2      PT2     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21    $ 0.58 B Ib against B x I1 / 2
-XMN5   P2      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=2 mult=2  $ B x I1 / 2, light on N1
-XMV4   CAPD    PT2     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4 ad=0.63 as=0.63 pd=3.5  ps=3.5    $ a sixteenth of XMV3, same drop
-XMV1   P2      P2      CAPD VDD  sky130_fd_pr__pfet_g5v0d10v5 w=5   l=1  ad=2.5  as=2.5  pd=11   ps=11    $ takes the excess up to the cap
-XMV5   P2      P2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=4  ad=0.5  as=0.5  pd=3    ps=3     $ clamp, takes the rest
-XMV3   CAP     PT2     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=4  ad=10   as=10   pd=41   ps=41    $ cap, 1.15 B Ib
-XMV2   UO      P2      CAP  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=1  ad=40   as=40   pd=161  ps=161   $ gain 16
-
 * ---------------------------------------------------------------------------
 * Slew help down
 * ---------------------------------------------------------------------------
