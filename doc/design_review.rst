@@ -134,11 +134,12 @@ its own bench, fixed at its cause where a fix was found, and kept as a row.
        mirror lost its headroom short of the trip.
      - unsafe
      - The equalizer's fold nodes sit lower, so SD follows K to 20 mV. The
-       return mirror and the amplifier's output mirror are wider, and a
-       capped trickle in the upward slew help lifts G for errors above
-       2.25 %.
+       return mirror and the amplifier's output mirror are wider. A capped
+       trickle that lifted G for errors above 2.25 % broke the settling
+       time and was removed, so a 10 % shortfall at fast is still flagged
+       too late.
      - own rows ``fault_drag`` and ``fault_shortfall`` on both ranges at
-       every corner
+       every corner; ``fault_shortfall`` is a listed miss
    * - DR14
      - RANGE falling 1 us before EN left a current tail from the mirror's
        floating range units, and the 10 mA step settled in 2.36 us at fast.
@@ -178,7 +179,7 @@ when it was run.
        sat on ground.
      - blocks a row
      - The pass devices sit in isolated p-wells tied to their inner nodes,
-       which the run confirmed (57.8 deg and 69.9 deg of margin).
+       which the run confirmed: 65.3 deg of equalizer margin there.
      - own row ``pm_equalizer_slow_5v5``
    * - Settling was judged only near a 1.0 V cathode. At 0.41 V the 50 mA
        step took 2.39 us at tt.
@@ -189,15 +190,15 @@ when it was run.
    * - A sustained shortfall of 10 % at 5.5 V never raised the fault,
        because the gate stalled short of the detector trip.
      - unsafe
-     - As DR13: the wider return and output mirrors, and the trickle.
+     - As DR13: the wider return and output mirrors. The case still fails
+       at fast on 10 mA and is listed.
      - own row ``fault_shortfall``
 
 4. Later changes
 ================
 
-The changes below were made after the review, while the first circuit was
-brought up. None of them changes a block's function, so no new review was
-held.
+The changes below were made after the review, while the circuit was
+brought up.
 
 - The equalizer gained a separate sense input (SDS), joined to SD at the
   sense unit in the core, so that the stability bench can break the
@@ -208,3 +209,17 @@ held.
   downward help, DR4 (``recovery_back``).
 - The fault timer runs in ngspice as a Verilator model rather than on
   Icarus, because the Icarus co-simulation stalled at random.
+- The range units of the mirror and the amplifier always conduct, and RANGE
+  steers their drains (DR14). The mirror gained an output, IRNG, that feeds
+  the amplifier's range diode, and lost its RANGE input. B is 4 on 10 mA and
+  3 on 50 mA, and the amplifier's bias is 5 uA.
+- The downward slew help has a gain of 500 (DR12).
+- The equalizer draws 2.5 uA through the sense cascode while REL is low,
+  so that its loop stays closed until release. Without it, the first
+  enable after a VDD ramp overshot by 84 % on 50 mA. The equalizer gained a
+  REL input for it.
+
+The last three change block ports and the slew help, so they change the
+architecture, and the specification asks that such work gets the same
+review as the plan. No such review has been held for them. Each is covered
+by the rows named above.

@@ -7,15 +7,17 @@ CINDR is a low-side LED current sink for the optical front end of a wearable pul
 The regulation loop runs from G through the array, the sense cascode and node A back to G. The equalizer loop runs from SD through the equalizer and the sense cascode back to SD.
 
 ```
-IREF ──▶ cindr_mirror x1/x5 ── IREG ──▶ cindr_regota ─────────────┬── G ──▶ cindr_detect ── LOR ──▶ cindr_timer ──▶ FAULT
-RANGE ─┬▶ (bias sinks IBREG IBEQ IBDET)    ▲ A                     │                                   │ REL
-       └──────────────────────────────▶ (range)                    │                                   ▼
-                             sense cascode ◀── cindr_equalizer     cindr_pulldown: Rpd, foot return, clamp
-                                  │ SD          ▲ K  ▲ SDS          │
+IREF ──▶ cindr_mirror ── IREG, IRNG ──▶ cindr_regota ◀── RANGE ───┬── G ──▶ cindr_detect ── LOR ──▶ cindr_timer ──▶ FAULT
+         (bias sinks IBREG IBEQ IBDET)    ▲ A                      │                                   │ REL
+                                          │                        │                                   ▼
+                             sense cascode ◀── cindr_equalizer ◀── REL    cindr_pulldown: Rpd, foot return, clamp
+                                  │ SD          ▲ K  ▲ SDS         │
 K ─────────────────────────(drain)── cindr_array: 1000 power units ── G ── 1 sense unit ──(SD)── GND
 ```
 
-Each block is one SPICE subcircuit in `spice/`. `cindr_core` joins the analog blocks, and `cindr` adds the kit's logic buffers and the timer, which runs inside ngspice as a Verilator model of `rtl/cindr_timer.sv` through XSPICE `d_cosim`.
+Each block is one SPICE subcircuit in `spice/`. `cindr_core` joins the analog blocks, and `cindr` adds the kit's logic buffers and the timer, which runs inside ngspice as a Verilator model of `rtl/cindr_timer.sv` through XSPICE `d_cosim`. The array is the drawn block. `layout/cindr_array.py` draws it with `klayout.db` (`make layout`), and every bench of the sink simulates its extraction (section 3.2). The drawn array is shown below.
+
+![The drawn power and sense array](doc/cindr_array.png)
 
 ## 2. Ports
 
@@ -36,68 +38,111 @@ The IP has the following ports. Logic levels are on the 1.8 V rail.
 
 ## 3. Results
 
-All figures below are from the schematic (the array is not drawn yet), and come from the `signoff run` of `.ci/run` on a clean clone of commit f93c540, on 2026-12-20 (verdict SIGNOFF OPEN, every failure listed in `signoff/pending`). The corners are tt (3.6 V, 27 C), slow (ss, 2.7 V, -40 C, high R and C) and fast (ff, 5.5 V, 85 C, low R and C). The accuracy rows take 30 fixed-seed mismatch samples at each of the three corners, and the figure is the worst sample. The table gives, for each row, its limit, the figure at each corner that was run and where it stands.
+### 3.1 The sink
+
+The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 724e98d, on 2026-12-21 (verdict SIGNOFF OPEN, every failure listed in `signoff/pending`). Every block is simulated from its schematic except the array, which is the reduced extraction of the drawn array (section 3.2). The corners are tt (3.6 V, 27 C), slow (ss, 2.7 V, -40 C, high R and C) and fast (ff, 5.5 V, 85 C, low R and C). The accuracy rows take 30 fixed-seed mismatch samples at each corner, and the figure is the worst sample. The table gives, for each row, its limit, the figure at each corner that was run and where it stands.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_typical | at most 6 % | 0.51 % | | | met |
-| function | at most 6 % | 0.51 % | 0.69 % | 1.68 % | met |
-| fault_delay | 8 to 11 clocks | 9.03 | 9.19 | 9.23 | met |
-| fault_off | at most 1 uA | 0.015 uA | 0.010 uA | 0.020 uA | met |
-| accuracy_10ma | at most 6 % | 2.03 % | 2.29 % | 3.00 % | met |
-| accuracy_50ma | at most 6 % | 1.11 % | 1.98 % | 1.90 % | met |
-| accuracy_10ma_stretch (stretch) | at most 3 % | 2.03 % | 2.29 % | 3.00 % | met, by 0.0045 % at fast |
-| accuracy_50ma_stretch (stretch) | at most 3 % | 1.11 % | 1.98 % | 1.90 % | met |
-| compliance_droop | at most 2 % | | 0.076 % | | met |
+| function_typical | at most 6 % | 0.80 % | | | met |
+| function | at most 6 % | 0.80 % | 0.62 % | 2.27 % | met |
+| fault_delay | 8 to 11 clocks | 9.09 | 9.96 | 9.91 | met |
+| fault_off | at most 1 uA | 0.54 uA | 0.43 uA | 0.63 uA | met |
+| accuracy_10ma | at most 6 % | 3.16 % | 2.82 % | 4.41 % | met |
+| accuracy_50ma | at most 6 % | 1.22 % | 2.11 % | 2.16 % | met |
+| accuracy_10ma_stretch (stretch) | at most 3 % | 3.16 % | 2.82 % | 4.41 % | missed at tt and fast |
+| accuracy_50ma_stretch (stretch) | at most 3 % | 1.22 % | 2.11 % | 2.16 % | met |
+| compliance_droop | at most 2 % | | 0.060 % | | met |
 | compliance_fault_low | 0 | | 0 | | met |
-| pm_regulation | at least 40 deg | 61.2 deg | 63.2 deg | 62.1 deg | met |
-| pm_equalizer | at least 40 deg | 61.9 deg | 66.6 deg | 59.0 deg | met |
-| settle_time | at most 2 us | 1.31 us | 1.40 us | 1.42 us | met |
-| settle_overshoot | at most 20 % | 5.1 % | 10.7 % | 3.8 % | met |
-| unpowered_peak | at most 1 mA | 0.0086 mA | 0.0088 mA | 0.0103 mA | met |
-| unpowered_settled | at most 1 uA | | | 0.013 uA | met |
-| unpowered_floating_peak | at most 1 mA | 0.0082 mA | 0.0086 mA | 0.0080 mA | met |
-| unpowered_gate_stress | at most 5.5 V | 0.21 V | 0.22 V | 0.18 V | met |
-| quiescent | at most 350 uA | 287 uA | | | met |
+| pm_regulation | at least 40 deg | 66.0 deg | 65.7 deg | 63.6 deg | met |
+| pm_equalizer | at least 40 deg | 56.8 deg | 63.6 deg | 52.5 deg | met |
+| settle_time | at most 2 us | 1.51 us | 1.36 us | 1.92 us | met |
+| settle_overshoot | at most 20 % | 0.14 % | 3.86 % | 0.39 % | met |
+| unpowered_peak, unpowered_floating_peak, unpowered_gate_stress | 1 mA, 1 mA, 5.5 V | no figure | no figure | no figure | pending, the run aborts on the extracted array |
+| unpowered_settled | at most 1 uA | | | no figure | pending, as above |
+| quiescent | at most 350 uA | 336 uA | | | met |
 | model_agreement | at most 1 % | | | | pending, the model is not built |
 | logic_bench, logic_reset | 0 | | | | pending, the timer's bench is not built |
 | flow_route and the four slack rows | 0 violations, slack at least 0 | | | | pending, the flow is not built |
-| supplies_off (own) | at most 1 uA | 0.0020 uA | 0.0018 uA | 0.0045 uA | met |
-| recovery_peak (own) | at most 20 % | | | 762 % | pending, missed |
-| recovery_back (own) | at most 5 % | | | 3.7 % | met |
-| pulldown_return (own) | at most 2 % | 0.24 % | 0.21 % | 1.31 % | met |
+| detect_trip (own, 30 samples) | at most 300 mV | 254 mV | 277 mV | 238 mV | met |
+| fault_drag (own) | at most 100 us | 33.2 us | 31.2 us | 37.2 us | met |
+| fault_shortfall (own) | at most 100 us | 83.5 us | 55.5 us | over 102 us | pending, missed at fast |
+| pm_equalizer_slow_5v5 (own) | at least 40 deg | | 65.3 deg | | met |
+| supplies_off (own) | at most 1 uA | 0.48 uA | 0.40 uA | 0.68 uA | met |
+| supplies_peak (own) | at most 120 % | 128 % | 167 % | 137 % | pending, missed |
+| supplies_fault (own) | 0 | 0 | 0 | 0 | met |
+| powerup_off (own) | at most 1 uA | 0.77 uA | 0.59 uA | 0.90 uA | met |
+| powerup_peak (own) | at most 120 % | 100.1 % | 99.4 % | 101.2 % | met |
+| powerup_fault (own) | 0 | 0 | 0 | 0 | met |
+| recovery_peak (own) | at most 20 % | | | 759 % | pending, the LED's own short current |
+| recovery_back (own) | at most 5 % | | | 1.76 % | met |
+| recovery_sag_peak (own) | at most 20 % | 0.51 % | -0.65 % | 1.78 % | met |
+| recovery_sag_back (own) | at most 5 % | 0.12 % | 0.65 % | 1.18 % | met |
+| recovery_fault (own) | 0 | 0 | 0 | 0 | met |
+| pulldown_return (own) | at most 2 % | 0.27 % | 0.22 % | 1.31 % | met |
 | pulldown_rpd (own) | at most 200 kOhm | 166 kOhm | 178 kOhm | 151 kOhm | met |
-| accuracy_10ma_sigma (own, stretch) | at most 1.05 % | 0.72 % to 0.96 % over the corners | | | met |
-| accuracy_50ma_sigma (own, stretch) | at most 0.7 % | 0.36 % to 0.50 % over the corners | | | met |
+| accuracy_10ma_sigma (own, stretch) | at most 1.05 % | 0.84 % | 1.00 % | 0.75 % | met |
+| accuracy_50ma_sigma (own, stretch) | at most 0.7 % | 0.48 % | 0.57 % | 0.42 % | met |
 
-The unpowered gate stress row counts gate-to-source and gate-to-body voltage. The bench also prints the largest gate-to-drain voltage, 5.52 V at every corner, which falls across the drain extension of the equalizer's input pass devices while the cathode sits at 5.5 V with its wiring's overshoot.
+The planted circuit fault, a reference mirror with three range units instead of four, is caught by `function_typical`. The settling bench judges thirteen enable steps: both ranges, the cathode settling at 0.41 V, 1.0 V and VDD - 1.5 V, 10 nH and 1 uH wiring, RANGE changed 1 us before every enable edge but the first, which follows an idle time. The fault bench runs on 10 nH wiring, because on 1 uH the dark LED rang with a Q near 90 at the slow corner and the run outlasted its time-out. The off currents of the fault and supply benches are means over 0.4 us, two periods of the cathode's ringing, so that the array's drain displacement current is not counted as sink current.
 
-The recovery peak stays open. During a 4 us cathode short the loop sees no sense current and drives the gate to VDD, so the sink takes 405 mA the instant the short is released (`doc/failures/recovery_windup.md`). The planted circuit fault, a reference mirror with three range units instead of four, is caught by `function_typical`.
+Three rows stay open for reasons of the circuit. After a cathode short, the LED's own short-circuit current, 419 mA at fast, is stored in the 1 uH wiring and reaches the pin at release, whatever the gate does. With EN high during a VDD ramp, the sink overshoots while VDD passes through 2.5 V, below the operating range, and a supply monitor that holds the clamp would need a change of the architecture. A 10 % shortfall on 10 mA at fast reaches the detector too late, because the trickle that lifted the gate for small errors also spoiled the settling time, and was removed (see the failure note on the gate pull-up). The unpowered rows have no figure on the extracted array, because the sense drain strap's coupling to K drives the sense cascode's well junction into conduction and ngspice aborts (see the failure note on the unpowered ramp). On the schematic array the same bench gives a peak of 0.0087 mA and a settled 0.0128 uA at fast.
 
-A whole `.ci/run` took about 14 minutes of wall time on this 8-core machine, most of it the transient benches at three corners and the 90 accuracy runs.
+The whole `.ci/run` of commit 724e98d took 24 minutes of wall time (116 CPU minutes) on this 8-core machine, with the crossed-corner runs sharing two of its cores. The sink's specification check took 16 minutes of it, and the array's configuration about 6.
+
+### 3.2 The drawn array
+
+The array is 331 um by 198 um. Its 21 rows of 55 units at a pitch of 5.92 um by 10.4 um hold the 1000 power units and the sense unit at the centre, with a ring of dummies tied to GND. The drain is a met4 plane and the source a met5 plane over met3 columns, and the sense drain leaves the centre row on its own met2 strap. Magic extracts the array as 1155 devices (1000 power units, the sense unit and 154 shorted dummies) with 19.9 pF of wiring capacitance, and merges nothing, so the array's own configuration simulates every unit with its own mismatch draw. The sink's benches use `layout/reduce_array.py` instead, which collapses the 1000 power units into one `m=1000 mult=1000` line and keeps every wiring capacitor. With `mult`, the kit scales the single draw by 1/sqrt(1000), the spread of the sum of 1000 independent units, so the accuracy rows keep the right statistics. The reason is run time: the function bench with 1000 separate instances ran for over 20 minutes, against about 80 s collapsed. The extraction is capacitance only, and `layout/bus_drop.py` estimates the bus drops at 50 mA as 0.37 mV on the source plane and 0.62 mV on the drain plane with a 20 um feed, so the drain misses the 0.5 mV aim of the plan unless the cathode is fed over a wider area.
+
+The following figures come from the same CI run, on the array's own configuration (`signoff/cindr_array.toml`, extracted array, 30 samples a corner).
+
+| Check or row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| DRC (KLayout deck and Magic's full rules) | 0 errors | 0 | | | met |
+| LVS (Magic and netgen) | match | match | | | met |
+| array_ratio | at most 6 % | 1.77 % | 2.15 % | 1.55 % | met |
+
+The planted layout fault, the sense unit's drain joined to the centre row's drain patch so that it lands on K, is caught by LVS.
+
+### 3.3 Crossed corners
+
+`make crossed` runs each block's shortest bench at four corners that the locked set does not cross: ss at 5.5 V and -40 C, ff at 2.7 V and 85 C, and ss and ff at their own supply and temperature with the passives at the other extreme. The run of commit 724e98d gave the figures below (schematic blocks, extracted array).
+
+| Row | Limit | ss, 5.5 V, -40 C | ff, 2.7 V, 85 C | ss, low R and C | ff, high R and C |
+|---|---|---|---|---|---|
+| function | at most 6 % | 1.37 % | 0.80 % | 0.63 % | 2.22 % |
+| pm_regulation | at least 40 deg | 61.9 deg | 67.1 deg | 65.7 deg | 63.6 deg |
+| pm_equalizer | at least 40 deg | 65.3 deg | 50.7 deg | 50.4 deg | 64.9 deg |
+| detect_trip, 30 samples | at most 300 mV | 301 mV | 219 mV | 202 mV | 326 mV |
+| pulldown_return | at most 2 % | 1.30 % | 0.52 % | 0.24 % | 1.41 % |
+| pulldown_rpd | at most 200 kOhm | 178 kOhm | 151 kOhm | 133 kOhm | 202 kOhm |
+| array_ratio, 30 samples | at most 6 % | 2.17 % | 1.54 % | 2.15 % | 1.55 % |
+
+Two rows miss at the crossings, and both are listed. The detector's trip, set by a resistor times a current from the reference, moves with the passives, and with ff devices and high-resistance passives it trips 306 mV to 326 mV below VDD. Rpd reaches 202 kOhm with high-resistance passives at 85 C. Neither was mended in this work.
 
 ## 4. What was not run
 
 The following were not run, or not in full, and stand in `signoff/pending` where the specification asks for them.
 
-- The drawn, checked and extracted array, the real-number model and its agreement row, the timer's self-checking bench, reset test and OpenROAD flow, and the planted layout, logic and model faults are not built yet.
-- The 300-sample accuracy run (`make montecarlo`) has not been recorded.
-- The crossed corners (slow and cold against fast and hot at low supply, passives against transistors) have not been run.
-- The supplies bench starts with VDD already up and never ramps VDD or the logic rail, and with the rail floating it runs EN high only, because those ramps and fast edges into unpowered kit buffers stalled the solver.
-- The off currents of the fault and supplies benches are means over 0.4 us, two periods of the cathode's ringing on 1 uH, so that the array's drain displacement current is not counted as sink current.
+- The real-number model and its agreement row, the timer's self-checking bench, reset test and OpenROAD flow, and the planted logic and model faults are not built yet.
+- The 300-sample accuracy run (`make montecarlo`) has not been recorded. At about 26 s a sample it needs about 6.5 CPU hours for the three corners.
+- The unpowered bench gives no figure on the extracted array, as section 3.1 says.
+- The crossed corners were run once, outside CI, and their two misses were not mended.
+- The changes of this work to block ports and the slew help have had no review of their own (design review record, section 4).
+- The wire resistance of the array is not extracted, and its bus drops are an estimate.
 
 ## 5. Set-up and use
 
-The project needs these tools, all present on the `chip` machine: ngspice 45 with XSPICE and its `vlnggen` script, Verilator, GNU make, Python 3 with NumPy (pytest is installed by `.ci/run`), and `signoff`, the sign-off command. `signoff run` is the project's sign-off, and its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The project needs these tools, all present on the `chip` machine: ngspice 45 with XSPICE and its `vlnggen` script, Verilator, GNU make, Python 3 with NumPy (pytest is installed by `.ci/run`), the EDA Python (`$PYTHON_EXE`) with the `klayout` module, Magic and netgen (called by `signoff`), and `signoff`, the sign-off command. `signoff run` is the project's sign-off, and its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-On a fresh machine, the first command builds the timer model and runs the main bench at the typical corner, and the second runs the tests:
+On a fresh machine, the first command builds the timer model, draws and extracts the array and runs the main bench at the typical corner, and the second runs the tests:
 
 ```
 make function CORNER=tt
 make test
 ```
 
-Every bench has a make target that runs it at one corner (`make settling CORNER=slow`). `make montecarlo CORNER=tt` runs the accuracy bench with 300 mismatch samples, and `make signoff` runs the whole sign-off as CI does (`.ci/run`).
+Every bench has a make target that runs it at one corner (`make settling CORNER=slow`). `make layout` draws the array into `build/layout/`, `make extract` extracts and reduces it, and `make plot` remakes the layout picture. `make montecarlo CORNER=tt` runs the accuracy bench with 300 mismatch samples, `make crossed` runs each block's shortest bench at the crossed corners, and `make signoff` runs the sign-off of the sink as CI does (`.ci/run` runs both configurations).
 
 ## 6. Files
 
@@ -106,8 +151,9 @@ The repository is laid out as follows.
 | Path | Content |
 |---|---|
 | `spice/` | block subcircuits, one a file, with the reason for each size beside the device |
+| `layout/` | array drawing, reduction of its extraction, bus drop estimate and layout picture |
 | `rtl/` | fault timer and its vector-port wrapper for `d_cosim` |
-| `benches/` | one ngspice deck a bench, the shared bench harness, and `post.py`, which turns each bench's data into figures |
-| `signoff/` | sign-off configuration, the locked limits, and `pending` |
-| `tests/` | tests of `post.py`, written cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review record and one note a design failure in `doc/failures/` |
+| `benches/` | one ngspice deck a bench, the shared bench harness, `post.py`, which turns each bench's data into figures, and the crossed-corner configurations |
+| `signoff/` | sign-off configurations of the sink and the array, the locked limits, and `pending` |
+| `tests/` | tests of `post.py` and the reduction, written cases in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design review record, layout picture and one note a design failure in `doc/failures/` |

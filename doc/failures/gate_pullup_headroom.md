@@ -22,3 +22,6 @@ The trickle went through four forms, each judged on the settling bench at the fa
 | Matching cap device on the diode, with a clamp diode on P2 | 1.79 us | 7.5 % | 80 us |
 
 In the second form the diode node collapsed toward ground once its side was capped, and the trickle kept pushing for several hundred nanoseconds after the error fell below its threshold. The last form keeps the node within one diode drop of VDD and is the one in the circuit. At the slow corner it settles in 1.83 us with 10.3 % overshoot, and at tt in 1.44 us with 6.4 % (settling bench, schematic), against 1.40 us and 10.7 % at slow before the change.
+
+Once the range steering and B = 3 on 50 mA were joined with this change, the trickle broke settling: the 10 mA steps overshot, undershot by 6 % and settled in 2.02 us at tt and 2.60 us at fast (settling bench, extracted array). Moving its threshold to 5.5 % gave 2.00 us and 2.49 us. Without the trickle the same bench settled in 1.51 us at tt and 1.92 us at fast, so the trickle was removed, and the 10 % shortfall on 10 mA at fast again stays short of the trip after 100 us (fault bench, fast, extracted array). That row is listed, with this trickle as its first attempt.
+

@@ -8,3 +8,6 @@ The first stop needed the event-driven bridges: the same deck without them ran t
 
 ## Fix
 The configuration runs ngspice with abstol at 1 nA, a thousand times below the 1 uA off-current limits. VDD now rises once per run: the supplies bench powers up with EN high and then ramps the logic rail, and the power-up bench ramps VDD with EN low. Both ran to the end at tt (supplies 0.33 uA off, power-up 0.30 uA off, schematic with the extracted array).
+
+Two more stalls were found later. signoff runs ngspice with its HSPICE compatibility set, and under it a behavioural source that multiplied two node voltages stalled the power-up deck, which ran in 25 s without that setting; the benches now switch the rail onto each logic pin instead. In the settling bench, a switch that shorts part of the LED wiring stalled the run at fast when it opened on the wiring's leftover current, and at tt when it closed while the LED supply moved, so it now closes once, 0.5 us after the last 1 uH pulse, before the supply moves.
+
