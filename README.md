@@ -10,7 +10,7 @@ The regulation loop runs from G through the array, the sense cascode and node A 
 IREF ──▶ cindr_mirror ── IREG, IRNG ──▶ cindr_regota ◀── RANGE ───┬── G ──▶ cindr_detect ── LOR ──▶ cindr_timer ──▶ FAULT
          (bias sinks IBREG IBEQ IBDET)    ▲ A                      │                                   │ REL
                                           │                        │                                   ▼
-                             sense cascode ◀── cindr_equalizer ◀── REL    cindr_pulldown: Rpd, foot return, clamp
+                             sense cascode ◀─ cindr_equalizer, REL │    cindr_pulldown: Rpd, foot return, clamp
                                   │ SD          ▲ K  ▲ SDS         │
 K ─────────────────────────(drain)── cindr_array: 1000 power units ── G ── 1 sense unit ──(SD)── GND
 ```
