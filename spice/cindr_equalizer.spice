@@ -87,10 +87,10 @@ XNW   GND    VDD    sky130_fd_pr__model__parasitic__diode_ps2dn area=0.01 perim=
 * to SD at the sense unit, and the stability bench breaks the loop there.
 *
 * While REL is low the sense unit is off and carries nothing, so the loop is
-* open and OUT drifts to a rail. A small keep-alive sink on SD holds the loop
-* closed until release, so OUT starts from its working level. Left at the
-* rail after a VDD ramp, it took 0.2 us to come up at the next enable, and
-* the 50 mA step overshot by 84 %.
+* open and GATE drifts to a rail. A small keep-alive sink on SD holds the
+* loop closed until release, so GATE starts from its working level. Left at
+* the rail after a VDD ramp, it took 0.2 us to come up at the next enable,
+* and the 50 mA step overshot by 84 %.
 .subckt cindr_equalizer VDD K SD SDS A IBEQ REL GND
 XOTA  VDD    K      SDS    GATE   IBEQ   GND    cindr_equalizer_ota
 XCAS  VDD    A      GATE   SD     GND    cindr_equalizer_cascode
