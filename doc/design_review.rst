@@ -214,12 +214,16 @@ brought up.
   the amplifier's range diode, and lost its RANGE input. B is 4 on 10 mA and
   3 on 50 mA, and the amplifier's bias is 5 uA.
 - The downward slew help has a gain of 500 (DR12).
+- In the drawn array a met3 plate on GND shields the sense drain strap from
+  the drain metal, because the extraction coupled it to K by 80 fF and the
+  unpowered cathode ramp then drove SD into the sense cascode's well
+  junction (``unpowered_*`` rows).
 - The equalizer draws 2.5 uA through the sense cascode while REL is low,
   so that its loop stays closed until release. Without it, the first
   enable after a VDD ramp overshot by 84 % on 50 mA. The equalizer gained a
   REL input for it.
 
-The last three change block ports and the slew help, so they change the
+Three of these, the range steering, the downward help's gain and the keep-alive, change block ports and the slew help, so they change the
 architecture, and the specification asks that such work gets the same
 review as the plan. No such review has been held for them. Each is covered
 by the rows named above.

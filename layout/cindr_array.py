@@ -76,9 +76,11 @@ DRAIN_MET2 = (4.15, 7.9)
 PATCH_MET2 = (0.1, 1.3)
 SENSE_MET2 = (1.6, 7.9)
 
-# met3 columns over every unit
+# met3 columns over every unit, and the shield over the sense drain strap
 SOURCE_MET3 = (0.15, 2.7)
 DRAIN_MET3 = (3.1, 5.65)
+SHIELD_GAP = (1.2, 8.3)
+SHIELD_MET3 = (1.6, 7.9)
 
 # The source takes the thicker met5, because its drop also lowers the gate
 # drive. Source islands in the met4 drain plane lift it there.
@@ -209,7 +211,8 @@ for row in range(ROWS):
                 cuts("via1", [x0 + DRAIN_X], [y0 + y for y in steps(1.875, 7.475, 0.4)])
 
         # met3 to the met4 drain plane and the source islands
-        cuts("via3", drain_xs, [y0 + y for y in steps(0.5, 7.5, 0.8)])
+        drain_via3_top = 0.5 if row == CENTRE_ROW else 7.5
+        cuts("via3", drain_xs, [y0 + y for y in steps(0.5, drain_via3_top, 0.8)])
         island_xs = [x0 + x for x in steps(ISLAND_X[0] + 0.165, ISLAND_X[1] - 0.165, 0.4)]
         island_ys = [y0 + y for y in steps(ISLAND_Y[0] + 0.2, ISLAND_Y[1] - 0.2, 0.4)]
         cuts("via3", island_xs[:4], island_ys[:4])
@@ -260,10 +263,17 @@ for row in range(ROWS + 1):
 # ---------------------------------------------------------------------------
 # Columns and planes
 # ---------------------------------------------------------------------------
+# The drain columns break over the centre row, where a met3 plate on GND
+# shields the sense drain strap from the drain metal above it. Unshielded,
+# the strap took 80 fF from K, enough for an unpowered cathode ramp to drive
+# SD into the sense cascode's well junction.
+_, shield_y = origin(CENTRE_ROW, 0)
 for column in ACTIVE_COLUMNS:
     x0, _ = origin(0, column)
     box("met3", x0 + SOURCE_MET3[0], BUS_Y0, x0 + SOURCE_MET3[1], BUS_Y1)
-    box("met3", x0 + DRAIN_MET3[0], BUS_Y0 + 1.0, x0 + DRAIN_MET3[1], BUS_Y1 - 1.0)
+    box("met3", x0 + DRAIN_MET3[0], BUS_Y0 + 1.0, x0 + DRAIN_MET3[1], shield_y + SHIELD_GAP[0])
+    box("met3", x0 + DRAIN_MET3[0], shield_y + SHIELD_GAP[1], x0 + DRAIN_MET3[1], BUS_Y1 - 1.0)
+box("met3", BUS_X0, shield_y + SHIELD_MET3[0], BUS_X1, shield_y + SHIELD_MET3[1])
 
 # The drain plane on met4 has a hole round every source island.
 holes = db.Region()
