@@ -223,7 +223,8 @@ brought up.
   enable after a VDD ramp overshot by 84 % on 50 mA. The equalizer gained a
   REL input for it.
 
-Three of these, the range steering, the downward help's gain and the keep-alive, change block ports and the slew help, so they change the
+Three of these, the range steering, the downward help's gain and the
+keep-alive, change block ports and the slew help, so they change the
 architecture, and the specification asks that such work gets the same
 review as the plan. No such review has been held for them. Each is covered
 by the rows named above.
