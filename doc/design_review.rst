@@ -154,17 +154,18 @@ its own bench, fixed at its cause where a fix was found, and kept as a row.
      - unsafe
      - The stalls were the solver's (see the supply ramp failure note). VDD
        ramped with EN low and high, and the logic rail ramped with EN low
-       and high, now run. With EN high the sink reaches 129 % of the setting
-       while VDD passes 2.5 V, below the operating range, which is a listed
-       miss.
+       and high, now run. With EN high the sink reaches 128 % to 164 % of
+       the setting while VDD passes 2.5 V, below the operating range, which
+       is a listed miss.
      - own rows ``powerup_off``, ``powerup_peak``, ``powerup_fault``,
        ``supplies_off``, ``supplies_peak``, ``supplies_fault``
 
 3. Cases from a second review of the plan
 =========================================
 
-Three cases were found by reading the plan and the specification. Each held
-when it was run.
+Three cases were found by reading the plan and the specification. The
+second and third held when they were run. The first was already handled by
+the design, and its run is kept as a row.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +180,7 @@ when it was run.
        sat on ground.
      - blocks a row
      - The pass devices sit in isolated p-wells tied to their inner nodes,
-       which the run confirmed: 65.3 deg of equalizer margin there.
+       which the run confirmed: 65.5 deg of equalizer margin there.
      - own row ``pm_equalizer_slow_5v5``
    * - Settling was judged only near a 1.0 V cathode. At 0.41 V the 50 mA
        step took 2.39 us at tt.
