@@ -86,7 +86,7 @@ The figures below come from the `signoff run` of `.ci/run` on a clean clone of c
 | accuracy_10ma_sigma (own, stretch) | at most 1.05 % | 0.84 % | 1.00 % | 0.75 % | met |
 | accuracy_50ma_sigma (own, stretch) | at most 0.7 % | 0.48 % | 0.57 % | 0.42 % | met |
 
-The planted circuit fault, a reference mirror with three range units instead of four, is caught by `function_typical`. The settling bench judges thirteen enable steps: both ranges, the cathode settling at 0.41 V, 1.0 V and VDD - 1.5 V, 10 nH and 1 uH wiring, RANGE changed 1 us before every enable edge but the first, which follows an idle time. The fault bench runs on 10 nH wiring, because on 1 uH the dark LED rang with a Q near 90 at the slow corner and the run outlasted its time-out. The off currents of the fault and supply benches are means over 0.4 us, two periods of the cathode's ringing, so that the array's drain displacement current is not counted as sink current.
+The planted circuit fault, a reference mirror with three range units instead of four, is caught by `function_typical`. The settling bench judges thirteen enable steps: both ranges, the cathode settling at 0.41 V, 1.0 V and VDD - 1.5 V, 10 nH and 1 uH wiring, RANGE changed 1 us before every enable edge but the first, which follows an idle time. The fault bench runs on 10 nH wiring, because on 1 uH the dark LED rang with a Q near 90 at the slow corner and the run outlasted its time-out. ngspice runs with Gear integration and an absolute current tolerance of 1 nA, a thousand times below the 1 uA off-current limits, because at the default 1 pA the mixed-signal transients stalled (see the failure note on the supply ramp stalls). The off currents of the fault and supply benches are means over 0.4 us, two periods of the cathode's ringing, so that the array's drain displacement current is not counted as sink current.
 
 Three rows stay open for reasons of the circuit. After a cathode short, the LED's own short-circuit current, 419 mA at fast, is stored in the 1 uH wiring and reaches the pin at release, whatever the gate does. With EN high during a VDD ramp, the sink overshoots while VDD passes through 2.5 V, below the operating range, and a supply monitor that holds the clamp would need a change of the architecture. A 10 % shortfall on 10 mA at fast reaches the detector too late, because the trickle that lifted the gate for small errors also spoiled the settling time, and was removed (see the failure note on the gate pull-up). The unpowered rows first had no figure on the extracted array, because the sense drain strap's coupling to K drove the sense cascode's well junction into conduction and ngspice aborted. A grounded met3 plate over the strap removed that (see the failure note on the unpowered ramp).
 
