@@ -86,6 +86,8 @@ The figures below come from the `signoff run` of `.ci/run` on a clean clone of c
 | accuracy_10ma_sigma (own, stretch) | at most 1.05 % | 0.84 % | 1.00 % | 0.75 % | met |
 | accuracy_50ma_sigma (own, stretch) | at most 0.7 % | 0.48 % | 0.57 % | 0.42 % | met |
 
+`make montecarlo CORNER=tt` at commit e51ae6e, with 300 fixed-seed samples (extracted array), gave a worst error of 3.16 % on 10 mA and 1.46 % on 50 mA, against 6 %, with a sigma of 0.85 % and 0.41 % against the budgeted 1.05 % and 0.7 %. The slow and fast corners were not run with 300 samples.
+
 The planted circuit fault, a reference mirror with three range units instead of four, is caught by `function_typical`. The settling bench judges thirteen enable steps: both ranges, the cathode settling at 0.41 V, 1.0 V and VDD - 1.5 V, 10 nH and 1 uH wiring, RANGE changed 1 us before every enable edge but the first, which follows an idle time. The fault bench runs on 10 nH wiring, because on 1 uH the dark LED rang with a Q near 90 at the slow corner and the run outlasted its time-out. ngspice runs with Gear integration and an absolute current tolerance of 1 nA, a thousand times below the 1 uA off-current limits, because at the default 1 pA the mixed-signal transients stalled (see the failure note on the supply ramp stalls). The off currents of the fault and supply benches are means over 0.4 us, two periods of the cathode's ringing, so that the array's drain displacement current is not counted as sink current.
 
 Three rows stay open for reasons of the circuit. After a cathode short, the LED's own short-circuit current, 419 mA at fast, is stored in the 1 uH wiring and reaches the pin at release, whatever the gate does. With EN high during a VDD ramp, the sink overshoots while VDD passes through 2.5 V, below the operating range, and a supply monitor that holds the clamp would need a change of the architecture. A 10 % shortfall on 10 mA at fast reaches the detector too late, because the trickle that lifted the gate for small errors also spoiled the settling time, and was removed (see the failure note on the gate pull-up). The unpowered rows first had no figure on the extracted array, because the sense drain strap's coupling to K drove the sense cascode's well junction into conduction and ngspice aborted. A grounded met3 plate over the strap removed that (see the failure note on the unpowered ramp).
@@ -127,7 +129,7 @@ Two rows miss at the crossings, and both are listed. The detector's trip, set by
 The following were not run, or not in full, and stand in `signoff/pending` where the specification asks for them.
 
 - The real-number model and its agreement row, the timer's self-checking bench, reset test and OpenROAD flow, and the planted logic and model faults are not built yet.
-- The 300-sample accuracy run (`make montecarlo`) has not been recorded. At about 26 s a sample it needs about 6.5 CPU hours for the three corners.
+- The 300-sample accuracy run (`make montecarlo`) was run at tt only (section 3.1). At slow and fast it was not run, because at about 26 s a sample it needs about 4 CPU hours more.
 - The crossed corners were run once, outside CI, and their two misses were not mended.
 - The changes of this work to block ports and the slew help have had no review of their own (design review record, section 4).
 - The wire resistance of the array is not extracted, and its bus drops are an estimate.
