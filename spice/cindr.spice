@@ -10,10 +10,18 @@
 xcore VDD VDDL GND K IREF RANGE_B REL LOR cindr_core
 
 * ---------------------------------------------------------------------------
+* Supply monitor
+* ---------------------------------------------------------------------------
+* NOK stays high on the logic rail until VDD can run the loop, and it holds
+* REL low below that, whatever the timer says.
+xuvlo VDD VDDL nok GND cindr_uvlo
+Cw_nok  nok     GND 5f  $ wire estimate
+
+* ---------------------------------------------------------------------------
 * Input buffers on the logic rail
 * ---------------------------------------------------------------------------
 * Without VDDL every buffer output sits near 0 V, so REL stays low and the
-* core's clamp holds the sink off. Nothing else may drive REL.
+* core's clamp holds the sink off. Only the release gate below drives REL.
 xbuf_en     EN     GND GND VDDL VDDL en_b    sky130_fd_sc_hd__buf_2  $ pin input, smallest cell with 2x drive
 xbuf_range  RANGE  GND GND VDDL VDDL RANGE_B sky130_fd_sc_hd__buf_2  $ drives the core's range switches
 xbuf_clk    CLK    GND GND VDDL VDDL clk_b   sky130_fd_sc_hd__buf_2  $ pin input, sharp edges into the bridge
@@ -47,7 +55,7 @@ adac_out [rel_d fault_d]            [rel_x fault_x]             cindr_from_logic
 * buffer keeps the solver from stalling at the bridge branches.
 Rw_rel   rel_x   rel_a   1k
 Rw_fault fault_x fault_a 1k
-xbuf_rel    rel_a   GND GND VDDL VDDL REL   sky130_fd_sc_hd__buf_2  $ drives the clamp's level shifter gate
+xand_rel    nok rel_a GND GND VDDL VDDL REL sky130_fd_sc_hd__and2b_2  $ release gate: the timer's release while VDD is up, 2x drive as before
 xbuf_fault  fault_a GND GND VDDL VDDL FAULT sky130_fd_sc_hd__buf_2  $ pin output
 
 .ends cindr

@@ -11,7 +11,7 @@ XNB   VBN    VBN   GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=5   l=20  ad=2.5 
 * threshold near VDD - 0.27 V
 * The rising trip lies 0.22 V to 0.28 V below VDD over corners and mismatch,
 * which leaves the gate pull-up about 0.2 V of headroom at the trip.
-XRT   VDD    TH    GND   sky130_fd_pr__res_high_po w=0.35 l=265                                            $ about 270 kOhm
+XRT   VDD    TH    GND   sky130_fd_pr__res_high_po w=0.35 l=240                                            $ about 245 kOhm
 XNT   TH     VBN   GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=5   l=20  ad=2.5  as=2.5  pd=11   ps=11   m=1 mult=1  $ 1.05 uA through XRT
 
 * input followers

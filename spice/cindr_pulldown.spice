@@ -19,7 +19,7 @@
 * ---------------------------------------------------------------------------
 * Gate resistor and native foot
 * ---------------------------------------------------------------------------
-XR1   G    T    GND       sky130_fd_pr__res_high_po    w=0.35 l=166                                  $ 167 kOhm typical, 190 kOhm at res high and 85 C
+XR1   G    T    GND       sky130_fd_pr__res_high_po    w=0.35 l=158                                  $ 159 kOhm typical, 192 kOhm with ff, high R and 85 C
 XMC1  T    T    FOOT GND  sky130_fd_pr__nfet_05v0_nvt  w=50   l=10  ad=25   as=25   pd=101  ps=101   $ cascode diode, matches XMC2
 XM1   FOOT FOOT GND  GND  sky130_fd_pr__nfet_05v0_nvt  w=50   l=10  ad=25   as=25   pd=101  ps=101   $ foot near 0.15 V at 1 uA, 0.3 V at 25 uA
 

@@ -104,6 +104,31 @@ XMU1   P       P       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=1  ad=5   
 XMU2   UO      P       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=1  ad=15   as=15   pd=61   ps=61    $ gain 3
 XSU    G       rel_n   UO   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10  as=10   pd=41   ps=41    $ on while REL is high
 
+* Held trickle
+* A sustained shortfall that stays under the 30 % threshold lifts G with
+* B times the error only: 4 uA for 10 % on the 10 mA range, which needs over
+* 100 us to bring the 110 pF gate to the detector trip at the fast corner.
+* So a comparator flags an error above about 3 %, a slow ramp on PS times
+* how long it lasts, and after about 10 us a fixed 10 uA joins the slew help
+* into G. A settling step (under 2 us) or a short supply sag never reaches
+* the end of the ramp, the ramp is emptied within nanoseconds once the error
+* falls back, and REL low holds it empty. At balance the comparator reads no
+* error, so every device below is off and the sink's accuracy is untouched.
+XCN    P2      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1.67 l=8 ad=0.84 as=0.84 pd=4.3  ps=4.3    $ half a diode third: I1 / 6 on 10 mA, I1 / 8 on 50 mA
+XCI    PT3     NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=8  ad=1    as=1    pd=5    ps=5     $ 1.2 times the same share of Ib
+XCD    PT3     PT3     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4  ad=1    as=1    pd=5    ps=5     $ own diode
+XCU    P2      PT3     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4  ad=1    as=1    pd=5    ps=5     $ P2 falls once I1 exceeds 1.2 Ib: error above 3 %
+XCC    CS0     IBREG   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=16 ad=0.5  as=0.5  pd=3    ps=3     $ ramp current, about 0.25 uA, as one 1/32 device
+XCC2   CS1     IBREG   CS0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=16 ad=0.5  as=0.5  pd=3    ps=3     $ second half of the stack
+XCS    PS      P2      CS1  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ ramps PS while P2 is low
+XCR    PS      P2      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ empties PS once the error falls back
+XCZ    PS      rel_n   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ holds PS empty while REL is low
+XCP    VDD     PS      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=20 ad=10   as=10   pd=41   ps=41 m=3 mult=3  $ ramp capacitor, about 3.6 pF
+XTN    TK      PS      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=1  ad=1    as=1    pd=5    ps=5     $ trips near one threshold, about 10 us of ramp
+XTP    TK      IBREG   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=16 ad=1    as=1    pd=5    ps=5     $ 1 uA pull-up
+XTI    TSRC    IBREG   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=16 ad=10   as=10   pd=41   ps=41    $ trickle, 10 uA
+XTS    UO      TK      TSRC VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=2   as=2    pd=9    ps=9     $ on once TK falls
+
 * ---------------------------------------------------------------------------
 * Slew help down
 * ---------------------------------------------------------------------------

@@ -25,3 +25,14 @@ In the second form the diode node collapsed toward ground once its side was capp
 
 Once the range steering and B = 3 on 50 mA were joined with this change, the trickle broke settling: the 10 mA steps overshot, undershot by 6 % and settled in 2.02 us at tt and 2.60 us at fast (settling bench, extracted array). Moving its threshold to 5.5 % gave 2.00 us and 2.49 us. Without the trickle the same bench settled in 1.51 us at tt and 1.92 us at fast, so the trickle was removed, and the 10 % shortfall on 10 mA at fast again stays short of the trip after 100 us (fault bench, fast, extracted array). That row is listed, with this trickle as its first attempt.
 
+
+## Second attempt: a held trickle
+The trickle came back in a form that cannot act within a settling step. A comparator of its own (half a third of the input diode against 1.2 times the same share of Ib) flags an error above about 3 %. While it does, 0.25 uA ramps a 3.6 pF capacitor, and once the ramp passes one NMOS threshold, after about 10 us, a fixed 10 uA joins the upward slew help into G. The ramp is emptied within nanoseconds once the error falls back, and held empty while REL is low. At balance the comparator reads no error, so none of it conducts and the sink's DC point is untouched. A settling step (under 2 us) and the 4 us supply sag of the recovery bench never reach the end of the ramp.
+
+| Corner | fault_shortfall, 10 mA | fault_shortfall, 50 mA | settle_time |
+|---|---|---|---|
+| tt | 40.5 us | 24.4 us | 1.47 us |
+| slow | 31.5 us | 19.5 us | 1.33 us |
+| fast | 56.5 us | 33.4 us | 1.85 us |
+
+The shortfall figures come from the fault bench, the settling times from the settling bench, each run alone outside CI (schematic blocks with the extracted array). The recovery bench at fast gave a sag peak of 2.2 % and a return within 1.3 %, against 1.9 % and 1.2 % without the held trickle. The row is met at every corner.
