@@ -191,8 +191,9 @@ the design, and its run is kept as a row.
    * - A sustained shortfall of 10 % at 5.5 V never raised the fault,
        because the gate stalled short of the detector trip.
      - unsafe
-     - As DR13: the wider return and output mirrors. The case still fails
-       at fast on 10 mA and is listed.
+     - As DR13: the wider return and output mirrors, and a held trickle
+       (section 4) that adds 10 uA into the gate once an error above about
+       3 % has lasted about 10 us.
      - own row ``fault_shortfall``
 
 4. Later changes
@@ -223,9 +224,23 @@ brought up.
   so that its loop stays closed until release. Without it, the first
   enable after a VDD ramp overshot by 84 % on 50 mA. The equalizer gained a
   REL input for it.
+- The amplifier has a held trickle: its own comparator flags an error above
+  about 3 %, a 3.6 pF ramp times it, and after about 10 us a fixed 10 uA
+  joins the upward slew help. A 10 % shortfall on 10 mA at fast now latches
+  the fault, which the first trickle, acting at once, did only at the cost
+  of ``settle_time`` (``fault_shortfall``, ``settle_time``).
+- A supply monitor, ``cindr_uvlo``, holds REL low at the top level until VDD
+  exceeds about 2.1 V, and the mirror's cascodes are 4 um long instead of
+  20 um. Together they take the sink's peak during a VDD ramp with EN high
+  from 128 % to 164 % down to about 100 % (``supplies_peak``; see the failure
+  note on the power-up overshoot).
+- Rpd is about 159 kOhm instead of 167 kOhm, and the detector's threshold
+  resistor about 245 kOhm instead of 270 kOhm, so that both hold their rows
+  with the passives crossed against the devices (``pulldown_rpd``,
+  ``detect_trip``, make crossed).
 
-Three of these, the range steering, the downward help's gain and the
-keep-alive, change block ports and the slew help, so they change the
-architecture, and the specification asks that such work gets the same
-review as the plan. No such review has been held for them. Each is covered
-by the rows named above.
+Five of these, the range steering, the downward help's gain, the
+keep-alive, the held trickle and the supply monitor, change block ports,
+the slew help or the block list, so they change the architecture, and the
+specification asks that such work gets the same review as the plan. No such
+review has been held for them. Each is covered by the rows named above.

@@ -8,14 +8,16 @@ The regulation loop runs from G through the array, the sense cascode and node A 
 
 ```
 IREF ──▶ cindr_mirror ── IREG, IRNG ──▶ cindr_regota ◀── RANGE ───┬── G ──▶ cindr_detect ── LOR ──▶ cindr_timer ──▶ FAULT
-         (bias sinks IBREG IBEQ IBDET)    ▲ A                      │                                   │ REL
+         (bias sinks IBREG IBEQ IBDET)    ▲ A                      │                                   │ release
+                                          │                        │   VDD ──▶ cindr_uvlo ── NOK ──▶ and2b
+                                          │                        │                                   │ REL
                                           │                        │                                   ▼
                              sense cascode ◀─ cindr_equalizer, REL │    cindr_pulldown: Rpd, foot return, clamp
                                   │ SD          ▲ K  ▲ SDS         │
 K ─────────────────────────(drain)── cindr_array: 1000 power units ── G ── 1 sense unit ──(SD)── GND
 ```
 
-Each block is one SPICE subcircuit in `spice/`. `cindr_core` joins the analog blocks, and `cindr` adds the kit's logic buffers and the timer, which runs inside ngspice as a Verilator model of `rtl/cindr_timer.sv` through XSPICE `d_cosim`. The array is the drawn block. `layout/cindr_array.py` draws it with `klayout.db` (`make layout`), and every bench of the sink simulates its extraction (section 3.2). The drawn array is shown below.
+Each block is one SPICE subcircuit in `spice/`. `cindr_core` joins the analog blocks, and `cindr` adds the kit's logic buffers, the timer and the supply monitor `cindr_uvlo`, which the architecture did not have: it holds REL low until VDD exceeds about 2.1 V, so that a VDD ramp with EN high starts the loop as a normal enable does. The timer runs inside ngspice as a Verilator model of `rtl/cindr_timer.sv` through XSPICE `d_cosim`. The array is the drawn block. `layout/cindr_array.py` draws it with `klayout.db` (`make layout`), and every bench of the sink simulates its extraction (section 3.2). The drawn array is shown below.
 
 ![The drawn power and sense array](doc/cindr_array.png)
 
