@@ -230,10 +230,9 @@ brought up.
   the fault, which the first trickle, acting at once, did only at the cost
   of ``settle_time`` (``fault_shortfall``, ``settle_time``).
 - A supply monitor, ``cindr_uvlo``, holds REL low at the top level until VDD
-  exceeds about 2.1 V, and the mirror's cascodes are 4 um long instead of
-  20 um. Together they take the sink's peak during a VDD ramp with EN high
-  from 128 % to 164 % down to about 100 % (``supplies_peak``; see the failure
-  note on the power-up overshoot).
+  exceeds about 2.1 V. It takes the sink's peak during a VDD ramp with EN
+  high from 128 % to 164 % down to 103 % to 106 % (``supplies_peak``; see
+  the failure note on the power-up overshoot).
 - Rpd is about 159 kOhm instead of 167 kOhm, and the detector's threshold
   resistor about 245 kOhm instead of 270 kOhm, so that both hold their rows
   with the passives crossed against the devices (``pulldown_rpd``,

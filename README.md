@@ -112,19 +112,19 @@ The planted layout fault, the sense unit's drain joined to the centre row's drai
 
 ### 3.3 Crossed corners
 
-`make crossed` runs each block's shortest bench at four corners that the locked set does not cross: ss at 5.5 V and -40 C, ff at 2.7 V and 85 C, and ss and ff at their own supply and temperature with the passives at the other extreme. The run of commit 724e98d, before the sense drain strap was shielded, gave the figures below (schematic blocks, extracted array).
+`make crossed` runs each block's shortest bench at four corners that the locked set does not cross: ss at 5.5 V and -40 C, ff at 2.7 V and 85 C, and ss and ff at their own supply and temperature with the passives at the other extreme. Its run on commit cdfec15, outside CI, gave the figures below (schematic blocks, extracted array).
 
 | Row | Limit | ss, 5.5 V, -40 C | ff, 2.7 V, 85 C | ss, low R and C | ff, high R and C |
 |---|---|---|---|---|---|
-| function | at most 6 % | 1.37 % | 0.80 % | 0.63 % | 2.22 % |
-| pm_regulation | at least 40 deg | 61.9 deg | 67.1 deg | 65.7 deg | 63.6 deg |
-| pm_equalizer | at least 40 deg | 65.3 deg | 50.7 deg | 50.4 deg | 64.9 deg |
-| detect_trip, 30 samples | at most 300 mV | 301 mV | 219 mV | 202 mV | 326 mV |
-| pulldown_return | at most 2 % | 1.30 % | 0.52 % | 0.24 % | 1.41 % |
-| pulldown_rpd | at most 200 kOhm | 178 kOhm | 151 kOhm | 133 kOhm | 202 kOhm |
+| function | at most 6 % | 1.48 % | 0.79 % | 0.64 % | 2.30 % |
+| pm_regulation | at least 40 deg | 61.7 deg | 66.9 deg | 65.5 deg | 63.4 deg |
+| pm_equalizer | at least 40 deg | 65.7 deg | 50.9 deg | 50.7 deg | 65.2 deg |
+| detect_trip, 30 samples | at most 300 mV | 271 mV | 196 mV | 182 mV | 294 mV |
+| pulldown_return | at most 2 % | 1.30 % | 0.51 % | 0.24 % | 1.39 % |
+| pulldown_rpd | at most 200 kOhm | 169 kOhm | 144 kOhm | 127 kOhm | 193 kOhm |
 | array_ratio, 30 samples | at most 6 % | 2.17 % | 1.54 % | 2.15 % | 1.55 % |
 
-Two rows miss at the crossings, and both are listed. The detector's trip, set by a resistor times a current from the reference, moves with the passives, and with ff devices and high-resistance passives it trips 306 mV to 326 mV below VDD. Rpd reaches 202 kOhm with high-resistance passives at 85 C. Neither was mended in this work.
+Every row is met at the four crossings. The run of commit 724e98d had found two misses: the detector tripped 326 mV below VDD with ff devices and high-resistance passives, and 301 mV at ss and 5.5 V, because its threshold is a resistor times a current from the reference; and Rpd reached 202 kOhm with high-resistance passives at 85 C. The threshold resistor was shortened from about 270 kOhm to 245 kOhm and Rpd from 167 kOhm to 159 kOhm. The lowest trip, 164 mV at ss with low-resistance passives, still lets the gate reach it: the fault bench at that corner flagged the drag in 31.2 us and the 10 % shortfall in 33.5 us (run outside CI, commit cdfec15).
 
 ## 4. What was not run
 
