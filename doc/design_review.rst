@@ -225,7 +225,7 @@ brought up.
   enable after a VDD ramp overshot by 84 % on 50 mA. The equalizer gained a
   REL input for it.
 - The amplifier has a held trickle: its own comparator flags an error above
-  about 3 %, a 3.6 pF ramp times it, and after about 10 us a fixed 10 uA
+  about 3 %, a 3.6 pF ramp times it, and after roughly 10 us a fixed 10 uA
   joins the upward slew help. A 10 % shortfall on 10 mA at fast now latches
   the fault, which the first trickle, acting at once, did only at the cost
   of ``settle_time`` (``fault_shortfall``, ``settle_time``).

@@ -109,11 +109,12 @@ XSU    G       rel_n   UO   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10 
 * B times the error only: 4 uA for 10 % on the 10 mA range, which needs over
 * 100 us to bring the 110 pF gate to the detector trip at the fast corner.
 * So a comparator flags an error above about 3 %, a slow ramp on PS times
-* how long it lasts, and after about 10 us a fixed 10 uA joins the slew help
-* into G. A settling step (under 2 us) or a short supply sag never reaches
-* the end of the ramp, the ramp is emptied within nanoseconds once the error
-* falls back, and REL low holds it empty. At balance the comparator reads no
-* error, so every device below is off and the sink's accuracy is untouched.
+* how long it lasts, and after roughly 10 us a fixed 10 uA joins the slew
+* help into G. A settling step (under 2 us) or a short supply sag never
+* reaches the end of the ramp, XCR empties the ramp once the error falls
+* back, and REL low holds it empty. At balance the comparator reads no
+* error, so the ramp stays empty, the trickle is off and the sink's accuracy
+* is untouched.
 XCN    P2      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1.67 l=8 ad=0.84 as=0.84 pd=4.3  ps=4.3    $ half a diode third: I1 / 6 on 10 mA, I1 / 8 on 50 mA
 XCI    PT3     NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=8  ad=1    as=1    pd=5    ps=5     $ 1.2 times the same share of Ib
 XCD    PT3     PT3     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4  ad=1    as=1    pd=5    ps=5     $ own diode

@@ -42,65 +42,65 @@ The IP has the following ports. Logic levels are on the 1.8 V rail.
 
 ### 3.1 The sink
 
-The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 563bfd3, on 2026-12-21 (verdict SIGNOFF OPEN, every failure listed in `signoff/pending`). Every block is simulated from its schematic except the array, which is the reduced extraction of the drawn array (section 3.2). The corners are tt (3.6 V, 27 C), slow (ss, 2.7 V, -40 C, high R and C) and fast (ff, 5.5 V, 85 C, low R and C). The accuracy rows take 30 fixed-seed mismatch samples at each corner, and the figure is the worst sample. The table gives, for each row, its limit, the figure at each corner that was run and where it stands.
+The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 02417fd, on 2026-12-21 (verdict SIGNOFF OPEN, every failure listed in `signoff/pending`). Every block is simulated from its schematic except the array, which is the reduced extraction of the drawn array (section 3.2). The corners are tt (3.6 V, 27 C), slow (ss, 2.7 V, -40 C, high R and C) and fast (ff, 5.5 V, 85 C, low R and C). The accuracy rows take 30 fixed-seed mismatch samples at each corner, and the figure is the worst sample. The table gives, for each row, its limit, the figure at each corner that was run and where it stands.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_typical | at most 6 % | 0.79 % |  |  | met |
-| function | at most 6 % | 0.79 % | 0.63 % | 2.26 % | met |
-| fault_delay | 8 to 11 clocks | 9.09 | 9.96 | 9.91 | met |
-| fault_off | at most 1 uA | 0.54 uA | 0.43 uA | 0.63 uA | met |
-| accuracy_10ma | at most 6 % | 3.16 % | 2.82 % | 4.41 % | met |
-| accuracy_50ma | at most 6 % | 1.22 % | 2.11 % | 2.16 % | met |
-| accuracy_10ma_stretch (stretch) | at most 3 % | 3.16 % | 2.82 % | 4.41 % | missed at tt and fast |
-| accuracy_50ma_stretch (stretch) | at most 3 % | 1.22 % | 2.11 % | 2.16 % | met |
+| function | at most 6 % | 0.79 % | 0.63 % | 2.27 % | met |
+| fault_delay | 8 to 11 clocks | 9.04 | 9.92 | 9.84 | met |
+| fault_off | at most 1 uA | 0.55 uA | 0.44 uA | 0.64 uA | met |
+| accuracy_10ma | at most 6 % | 3.25 % | 2.94 % | 4.47 % | met |
+| accuracy_50ma | at most 6 % | 1.26 % | 2.15 % | 2.18 % | met |
+| accuracy_10ma_stretch (stretch) | at most 3 % | 3.25 % | 2.94 % | 4.47 % | missed at tt and fast |
+| accuracy_50ma_stretch (stretch) | at most 3 % | 1.26 % | 2.15 % | 2.18 % | met |
 | compliance_droop | at most 2 % |  | 0.06 % |  | met |
 | compliance_fault_low | 0 |  | 0 |  | met |
-| pm_regulation | at least 40 deg | 66.0 deg | 65.7 deg | 63.5 deg | met |
-| pm_equalizer | at least 40 deg | 56.9 deg | 63.8 deg | 52.7 deg | met |
-| settle_time | at most 2 us | 1.47 us | 1.35 us | 1.85 us | met |
-| settle_overshoot | at most 20 % | 0.13 % | 4.93 % | 0.39 % | met |
+| pm_regulation | at least 40 deg | 65.8 deg | 65.5 deg | 63.3 deg | met |
+| pm_equalizer | at least 40 deg | 57.1 deg | 63.8 deg | 52.9 deg | met |
+| settle_time | at most 2 us | 1.47 us | 1.33 us | 1.85 us | met |
+| settle_overshoot | at most 20 % | 0.17 % | 5.11 % | 0.39 % | met |
 | unpowered_peak | at most 1 mA | 0.0232 mA | 0.0232 mA | 0.0239 mA | met |
-| unpowered_settled | at most 1 uA |  |  | 0.02 uA | met |
-| unpowered_floating_peak | at most 1 mA | 0.0222 mA | 0.0224 mA | 0.0220 mA | met |
-| unpowered_gate_stress | at most 5.5 V | 0.32 V | 0.35 V | 0.27 V | met |
-| quiescent | at most 350 uA | 336 uA |  |  | met |
+| unpowered_settled | at most 1 uA |  |  | 0.018 uA | met |
+| unpowered_floating_peak | at most 1 mA | 0.0222 mA | 0.0225 mA | 0.0219 mA | met |
+| unpowered_gate_stress | at most 5.5 V | 0.31 V | 0.35 V | 0.27 V | met |
+| quiescent | at most 350 uA | 341 uA |  |  | met |
 | model_agreement | at most 1 % | | | | pending, the model is not built |
 | logic_bench, logic_reset | 0 | | | | pending, the timer's bench is not built |
 | flow_route and the four slack rows | 0 violations, slack at least 0 | | | | pending, the flow is not built |
-| detect_trip (own, 30 samples) | at most 300 mV | 254 mV | 277 mV | 238 mV | met |
-| fault_drag (own) | at most 100 us | 33.2 us | 31.2 us | 37.2 us | met |
-| fault_shortfall (own) | at most 100 us | 83.5 us | 55.5 us | over 102 us, no flag | pending, missed at fast |
-| pm_equalizer_slow_5v5 (own) | at least 40 deg |  | 65.5 deg |  | met |
-| supplies_off (own) | at most 1 uA | 0.48 uA | 0.40 uA | 0.67 uA | met |
-| supplies_peak (own) | at most 120 % | 128 % | 164 % | 137 % | pending, missed |
+| detect_trip (own, 30 samples) | at most 300 mV | 228 mV | 249 mV | 214 mV | met |
+| fault_drag (own) | at most 100 us | 32.2 us | 31.2 us | 36.2 us | met |
+| fault_shortfall (own) | at most 100 us | 40.5 us | 32.5 us | 57.5 us | met |
+| pm_equalizer_slow_5v5 (own) | at least 40 deg |  | 65.6 deg |  | met |
+| supplies_off (own) | at most 1 uA | 0.72 uA | 0.50 uA | 0.83 uA | met |
+| supplies_peak (own) | at most 120 % | 104 % | 103 % | 106 % | met |
 | supplies_fault (own) | 0 | 0 | 0 | 0 | met |
-| powerup_off (own) | at most 1 uA | 0.81 uA | 0.56 uA | 0.97 uA | met |
+| powerup_off (own) | at most 1 uA | 0.66 uA | 0.42 uA | 0.83 uA | met |
 | powerup_peak (own) | at most 120 % | 100 % | 99.4 % | 101 % | met |
 | powerup_fault (own) | 0 | 0 | 0 | 0 | met |
 | recovery_peak (own) | at most 20 % |  |  | 759 % | pending, the LED's own short current |
-| recovery_back (own) | at most 5 % |  |  | 1.75 % | met |
-| recovery_sag_peak (own) | at most 20 % | 0.80 % | -0.62 % | 1.89 % | met |
-| recovery_sag_back (own) | at most 5 % | 0.12 % | 0.65 % | 1.18 % | met |
+| recovery_back (own) | at most 5 % |  |  | 1.78 % | met |
+| recovery_sag_peak (own) | at most 20 % | 0.91 % | -0.55 % | 2.08 % | met |
+| recovery_sag_back (own) | at most 5 % | 0.12 % | 0.65 % | 1.19 % | met |
 | recovery_fault (own) | 0 | 0 | 0 | 0 | met |
-| pulldown_return (own) | at most 2 % | 0.27 % | 0.22 % | 1.31 % | met |
-| pulldown_rpd (own) | at most 200 kOhm | 166 kOhm | 178 kOhm | 151 kOhm | met |
-| accuracy_10ma_sigma (own, stretch) | at most 1.05 % | 0.84 % | 1.00 % | 0.75 % | met |
-| accuracy_50ma_sigma (own, stretch) | at most 0.7 % | 0.48 % | 0.57 % | 0.42 % | met |
+| pulldown_return (own) | at most 2 % | 0.27 % | 0.22 % | 1.30 % | met |
+| pulldown_rpd (own) | at most 200 kOhm | 158 kOhm | 169 kOhm | 144 kOhm | met |
+| accuracy_10ma_sigma (own, stretch) | at most 1.05 % | 0.85 % | 1.02 % | 0.75 % | met |
+| accuracy_50ma_sigma (own, stretch) | at most 0.7 % | 0.47 % | 0.57 % | 0.41 % | met |
 
 `make montecarlo CORNER=tt` at commit e51ae6e, with 300 fixed-seed samples (extracted array), gave a worst error of 3.16 % on 10 mA and 1.46 % on 50 mA, against 6 %, with a sigma of 0.85 % and 0.41 % against the budgeted 1.05 % and 0.7 %. The slow and fast corners were not run with 300 samples.
 
 The planted circuit fault, a reference mirror with three range units instead of four, is caught by `function_typical`. The settling bench judges thirteen enable steps: both ranges, the cathode settling at 0.41 V, 1.0 V and VDD - 1.5 V, 10 nH and 1 uH wiring, RANGE changed 1 us before every enable edge but the first, which follows an idle time. The fault bench runs on 10 nH wiring, because on 1 uH the dark LED rang with a Q near 90 at the slow corner and the run outlasted its time-out. ngspice runs with Gear integration and an absolute current tolerance of 1 nA, a thousand times below the 1 uA off-current limits, because at the default 1 pA the mixed-signal transients stalled (see the failure note on the supply ramp stalls). The off currents of the fault and supply benches are means over 0.4 us, two periods of the cathode's ringing, so that the array's drain displacement current is not counted as sink current.
 
-Three rows stay open for reasons of the circuit. After a cathode short, the LED's own short-circuit current, 419 mA at fast, is stored in the 1 uH wiring and reaches the pin at release, whatever the gate does. With EN high during a VDD ramp, the sink overshoots while VDD passes through 2.5 V, below the operating range, and a supply monitor that holds the clamp would need a change of the architecture. A 10 % shortfall on 10 mA at fast reaches the detector too late, because the trickle that lifted the gate for small errors also spoiled the settling time, and was removed (see the failure note on the gate pull-up). The unpowered rows first had no figure on the extracted array, because the sense drain strap's coupling to K drove the sense cascode's well junction into conduction and ngspice aborted. A grounded met3 plate over the strap removed that (see the failure note on the unpowered ramp).
+One row stays open for a reason of the circuit. After a cathode short, the LED's own short-circuit current, 419 mA at fast, is stored in the 1 uH wiring and reaches the pin at release, whatever the gate does. Two rows that the earlier runs missed are now met. A 10 % shortfall on 10 mA at fast lifted the gate too slowly to reach the detector within 100 us; a held trickle in the amplifier now adds 10 uA into the gate once an error above about 3 % has lasted about 10 us, too late to touch a settling step (see the failure note on the gate pull-up). With EN high during a VDD ramp the sink overshot while VDD passed 2.2 V to 2.5 V, because the mirror's cascode charge lifted the reference and the loop started before the amplifier had headroom; the supply monitor now holds REL until VDD is up (see the failure note on the power-up overshoot). The unpowered rows first had no figure on the extracted array, because the sense drain strap's coupling to K drove the sense cascode's well junction into conduction and ngspice aborted. A grounded met3 plate over the strap removed that (see the failure note on the unpowered ramp).
 
-The whole `.ci/run` of commit 563bfd3 took 19.5 minutes of wall time (116 CPU minutes) on this 8-core machine. The sink's specification check took 12 minutes of it, and the array's configuration about 6.
+The whole `.ci/run` of commit 02417fd took 23.0 minutes of wall time on this 8-core machine, with nothing else running. The sink's specification check took 14.6 minutes of it, and the array's configuration about 8.
 
 ### 3.2 The drawn array
 
 The array is 331 um by 198 um. Its 21 rows of 55 units at a pitch of 5.92 um by 10.4 um hold the 1000 power units and the sense unit at the centre, with a ring of dummies tied to GND. The drain is a met4 plane and the source a met5 plane over met3 columns, and the sense drain leaves the centre row on its own met2 strap, under a met3 plate on GND that shields it from the drain metal. Magic extracts the array as 1155 devices (1000 power units, the sense unit and 154 shorted dummies) with 19.9 pF of wiring capacitance, 29 fF of it between SD and K, and merges nothing, so the array's own configuration simulates every unit with its own mismatch draw. The sink's benches use `layout/reduce_array.py` instead, which collapses the 1000 power units into one `m=1000 mult=1000` line and keeps every wiring capacitor. With `mult`, the kit scales the single draw by 1/sqrt(1000), the spread of the sum of 1000 independent units, so the accuracy rows keep the right statistics. The reason is run time: the function bench with 1000 separate instances ran for over 20 minutes, against about 80 s collapsed. The extraction is capacitance only, and `layout/bus_drop.py` estimates the bus drops at 50 mA as 0.37 mV on the source plane and 0.62 mV on the drain plane with a 20 um feed, so the drain misses the 0.5 mV aim of the plan unless the cathode is fed over a wider area.
 
-The following figures come from the same CI run of commit 563bfd3, on the array's own configuration (`signoff/cindr_array.toml`, extracted array, 30 samples a corner).
+The following figures come from the same CI run of commit 02417fd, on the array's own configuration (`signoff/cindr_array.toml`, extracted array, 30 samples a corner).
 
 | Check or row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -131,9 +131,9 @@ Every row is met at the four crossings. The run of commit 724e98d had found two 
 The following were not run, or not in full, and stand in `signoff/pending` where the specification asks for them.
 
 - The real-number model and its agreement row, the timer's self-checking bench, reset test and OpenROAD flow, and the planted logic and model faults are not built yet.
-- The 300-sample accuracy run (`make montecarlo`) was run at tt only (section 3.1). At slow and fast it was not run, because at about 26 s a sample it needs about 4 CPU hours more.
-- The crossed corners were run once, outside CI, and their two misses were not mended.
-- The changes of this work to block ports and the slew help have had no review of their own (design review record, section 4).
+- The 300-sample accuracy runs (`make montecarlo`) and the crossed corners were run outside CI (sections 3.1 and 3.3).
+- The changes of this work to block ports, the slew help and the block list, among them the held trickle and the supply monitor, have had no review of their own (design review record, section 4).
+- A VDD ramp with EN high was run in 10 us only. The detector reads a missing VDD as loss of regulation, so a slower ramp with EN high and the clock running may latch the fault before VDD is up; that case was not judged.
 - The wire resistance of the array is not extracted, and its bus drops are an estimate.
 
 ## 5. Set-up and use

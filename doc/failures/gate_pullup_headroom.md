@@ -27,12 +27,12 @@ Once the range steering and B = 3 on 50 mA were joined with this change, the tri
 
 
 ## Second attempt: a held trickle
-The trickle came back in a form that cannot act within a settling step. A comparator of its own (half a third of the input diode against 1.2 times the same share of Ib) flags an error above about 3 %. While it does, 0.25 uA ramps a 3.6 pF capacitor, and once the ramp passes one NMOS threshold, after about 10 us, a fixed 10 uA joins the upward slew help into G. The ramp is emptied within nanoseconds once the error falls back, and held empty while REL is low. At balance the comparator reads no error, so none of it conducts and the sink's DC point is untouched. A settling step (under 2 us) and the 4 us supply sag of the recovery bench never reach the end of the ramp.
+The trickle came back in a form that cannot act within a settling step. A comparator of its own (half a third of the input diode against 1.2 times the same share of Ib) flags an error above about 3 %. While it does, about 0.25 uA ramps a 3.6 pF capacitor, and once the ramp passes one NMOS threshold, after roughly 10 us by design estimate, a fixed 10 uA joins the upward slew help into G. A switch empties the ramp once the error falls back, and another holds it empty while REL is low. At balance the comparator reads no error, so the ramp stays empty and the trickle is off, and the sink's DC point is untouched. A settling step (under 2 us) and the 4 us supply sag of the recovery bench never reach the end of the ramp.
 
 | Corner | fault_shortfall, 10 mA | fault_shortfall, 50 mA | settle_time |
 |---|---|---|---|
 | tt | 40.5 us | 24.4 us | 1.47 us |
-| slow | 31.5 us | 19.5 us | 1.33 us |
-| fast | 56.5 us | 33.4 us | 1.85 us |
+| slow | 32.5 us | 20.5 us | 1.33 us |
+| fast | 57.5 us | 33.4 us | 1.85 us |
 
-The shortfall figures come from the fault bench, the settling times from the settling bench, each run alone outside CI (schematic blocks with the extracted array). The recovery bench at fast gave a sag peak of 2.2 % and a return within 1.3 %, against 1.9 % and 1.2 % without the held trickle. The row is met at every corner.
+The figures come from the CI run of commit 02417fd (fault and settling benches, schematic blocks with the extracted array). In the same run the recovery bench at fast gave a sag peak of 2.1 % and a return within 1.2 %, against 1.9 % and 1.2 % in the CI run of commit 563bfd3, without the held trickle. The row is met at every corner.
