@@ -88,7 +88,14 @@ The figures below come from the `signoff run` of `.ci/run` on a clean clone of c
 | accuracy_10ma_sigma (own, stretch) | at most 1.05 % | 0.85 % | 1.02 % | 0.75 % | met |
 | accuracy_50ma_sigma (own, stretch) | at most 0.7 % | 0.47 % | 0.57 % | 0.41 % | met |
 
-`make montecarlo CORNER=tt` at commit e51ae6e, with 300 fixed-seed samples (extracted array), gave a worst error of 3.16 % on 10 mA and 1.46 % on 50 mA, against 6 %, with a sigma of 0.85 % and 0.41 % against the budgeted 1.05 % and 0.7 %. The slow and fast corners were not run with 300 samples.
+`make montecarlo` runs the accuracy bench with 300 fixed-seed mismatch samples at one corner (extracted array). Its runs, outside CI, gave the figures below; the sigma is that of the signed error, against the budgeted 1.05 % on 10 mA and 0.7 % on 50 mA.
+
+| Corner | Commit | 10 mA worst | 10 mA sigma | 50 mA worst | 50 mA sigma |
+|---|---|---|---|---|---|
+| tt | TTCOMMIT | TT10W | TT10S | TT50W | TT50S |
+| slow | 02417fd | 2.94 % | 1.02 % | 2.15 % | 0.50 % |
+| fast | 02417fd | 4.47 % | 0.75 % | 2.57 % | 0.36 % |
+
 
 The planted circuit fault, a reference mirror with three range units instead of four, is caught by `function_typical`. The settling bench judges thirteen enable steps: both ranges, the cathode settling at 0.41 V, 1.0 V and VDD - 1.5 V, 10 nH and 1 uH wiring, RANGE changed 1 us before every enable edge but the first, which follows an idle time. The fault bench runs on 10 nH wiring, because on 1 uH the dark LED rang with a Q near 90 at the slow corner and the run outlasted its time-out. ngspice runs with Gear integration and an absolute current tolerance of 1 nA, a thousand times below the 1 uA off-current limits, because at the default 1 pA the mixed-signal transients stalled (see the failure note on the supply ramp stalls). The off currents of the fault and supply benches are means over 0.4 us, two periods of the cathode's ringing, so that the array's drain displacement current is not counted as sink current.
 
@@ -112,14 +119,14 @@ The planted layout fault, the sense unit's drain joined to the centre row's drai
 
 ### 3.3 Crossed corners
 
-`make crossed` runs each block's shortest bench at four corners that the locked set does not cross: ss at 5.5 V and -40 C, ff at 2.7 V and 85 C, and ss and ff at their own supply and temperature with the passives at the other extreme. Its run on commit cdfec15, outside CI, gave the figures below (schematic blocks, extracted array).
+`make crossed` runs each block's shortest bench at four corners that the locked set does not cross: ss at 5.5 V and -40 C, ff at 2.7 V and 85 C, and ss and ff at their own supply and temperature with the passives at the other extreme. The figures below come from its benches run outside CI (schematic blocks, extracted array): function, detect_trip and the phase margins on commit 02417fd, the pull-down and the array on commit cdfec15, which differs from 02417fd only in the mirror, which neither bench contains.
 
 | Row | Limit | ss, 5.5 V, -40 C | ff, 2.7 V, 85 C | ss, low R and C | ff, high R and C |
 |---|---|---|---|---|---|
-| function | at most 6 % | 1.48 % | 0.79 % | 0.64 % | 2.30 % |
+| function | at most 6 % | 1.37 % | 0.79 % | 0.63 % | 2.21 % |
 | pm_regulation | at least 40 deg | 61.7 deg | 66.9 deg | 65.5 deg | 63.4 deg |
 | pm_equalizer | at least 40 deg | 65.7 deg | 50.9 deg | 50.7 deg | 65.2 deg |
-| detect_trip, 30 samples | at most 300 mV | 271 mV | 196 mV | 182 mV | 294 mV |
+| detect_trip, 30 samples | at most 300 mV | 271 mV | 196 mV | 181 mV | 293 mV |
 | pulldown_return | at most 2 % | 1.30 % | 0.51 % | 0.24 % | 1.39 % |
 | pulldown_rpd | at most 200 kOhm | 169 kOhm | 144 kOhm | 127 kOhm | 193 kOhm |
 | array_ratio, 30 samples | at most 6 % | 2.17 % | 1.54 % | 2.15 % | 1.55 % |

@@ -10,4 +10,4 @@ The threshold was 370 kOhm times 1.05 uA. The spread came from the small input f
 The threshold resistor is now about 270 kOhm, the followers and pair are 20/4 um, the loads 8/8 um and 12/8 um, and the bias copies 5/20 um. Over 30 samples the rising trip lies from 221 mV to 238 mV at fast, 235 mV to 254 mV at tt and 255 mV to 277 mV at slow, with sigma 3.6 mV to 4.6 mV and a hysteresis of 47 mV to 65 mV (detect bench, each corner, 30 samples, schematic).
 
 ## Crossed corners
-With ff devices and high-resistance passives at 5.5 V and 85 C the trip reached 326 mV, and with ss devices at 5.5 V and -40 C 301 mV, because the threshold is a resistor times a current from the reference, and the resistor's sheet moves with the passives but the reference does not (make crossed, commit 724e98d). The resistor was shortened from about 270 kOhm to about 245 kOhm. Over 30 samples the trip now lies from 198 mV to 214 mV at fast, 210 mV to 228 mV at tt and 229 mV to 249 mV at slow, and at most 294 mV at the four crossed corners, with the lowest, 164 mV, at ss with low-resistance passives (detect bench, make crossed, schematic, runs outside CI).
+With ff devices and high-resistance passives at 5.5 V and 85 C the trip reached 326 mV, and with ss devices at 5.5 V and -40 C 301 mV, because the threshold is a resistor times a current from the reference, and the resistor's sheet moves with the passives but the reference does not (make crossed, commit 724e98d). The resistor was shortened from about 270 kOhm to about 245 kOhm. Over 30 samples the trip now lies from 197 mV to 214 mV at fast, 210 mV to 228 mV at tt and 229 mV to 249 mV at slow (CI run of commit 02417fd), and at most 293 mV at the four crossed corners, with the lowest, 164 mV, at ss with low-resistance passives (make crossed's detect bench on commit 02417fd, outside CI; schematic).
