@@ -127,7 +127,7 @@ The planted layout fault, the sense unit's drain joined to the centre row's drai
 |---|---|---|---|---|---|
 | function | at most 6 % | 1.37 % | 0.79 % | 0.63 % | 2.21 % |
 | pm_regulation | at least 40 deg | 61.7 deg | 66.9 deg | 65.5 deg | 63.4 deg |
-| pm_equalizer | at least 40 deg | 65.7 deg | 50.9 deg | 50.7 deg | 65.2 deg |
+| pm_equalizer | at least 40 deg | 65.6 deg | 51.0 deg | 50.7 deg | 65.2 deg |
 | detect_trip, 30 samples | at most 300 mV | 271 mV | 196 mV | 181 mV | 293 mV |
 | pulldown_return | at most 2 % | 1.30 % | 0.51 % | 0.24 % | 1.39 % |
 | pulldown_rpd | at most 200 kOhm | 169 kOhm | 144 kOhm | 127 kOhm | 193 kOhm |
