@@ -16,7 +16,8 @@
 * Sense stack
 * ---------------------------------------------------------------------------
 * Current flows only once VDD exceeds one PMOS and one NMOS threshold. Long
-* narrow diodes keep it under 2 uA at 5.5 V.
+* narrow diodes keep it at 3.3 uA to 4.8 uA at 5.5 V over the corners and
+* temperatures (DC operating point of the block alone).
 XUD   U1     U1    VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=1   l=20  ad=0.5  as=0.5  pd=3    ps=3    $ PMOS diode
 XUN   U1     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.5  as=0.5  pd=3    ps=3    $ NMOS diode
 
@@ -25,8 +26,10 @@ XUN   U1     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.5 
 * ---------------------------------------------------------------------------
 * XUV copies the stack current with gain 20 and pulls NOK down against the
 * weak pull-up. The high gain puts the trip where the stack current still
-* rises steeply, so the pull-up's spread over corners moves it little. Once NOK is low, XUS adds XUH, so VDD must fall further
-* before NOK rises again.
+* rises steeply, so the pull-up's spread over corners moves it less. Once
+* NOK is low, XUS adds XUH, so VDD must fall further before NOK rises again.
+* XUV and XUH draw their current from the logic rail's pull-up, not from
+* VDD.
 XUV   NOK    U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=20  l=20  ad=10   as=10   pd=41   ps=41   $ gain 20 over the stack
 XUH   NH     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=10  l=20  ad=5    as=5    pd=21   ps=21   $ half again once released
 XUS   NOK    OKL   NH    GND    sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3    $ on while OKL is high
