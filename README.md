@@ -96,7 +96,7 @@ The figures below come from the `signoff run` of `.ci/run` on a clean clone of c
 | slow | 02417fd | 2.94 % | 1.02 % | 2.15 % | 0.50 % |
 | fast | 02417fd | 4.47 % | 0.75 % | 2.57 % | 0.36 % |
 
-Every sample meets the 6 % limit at every corner. The 3 % stretch is missed on 10 mA by 1 sample at tt and 51 at fast, where the 10 mA range reads 2.25 % high on average over the 300 samples (0.77 % at tt), mostly from the rise of its current between 2.7 V and 5.5 V.
+Every sample meets the 6 % limit at every corner. The 3 % stretch is missed on 10 mA by 1 sample at tt and 51 at fast, where the 10 mA range reads 2.25 % high on average over the 300 samples (0.77 % at tt).
 
 
 The planted circuit fault, a reference mirror with three range units instead of four, is caught by `function_typical`. The settling bench judges thirteen enable steps: both ranges, the cathode settling at 0.41 V, 1.0 V and VDD - 1.5 V, 10 nH and 1 uH wiring, RANGE changed 1 us before every enable edge but the first, which follows an idle time. The fault bench runs on 10 nH wiring, because on 1 uH the dark LED rang with a Q near 90 at the slow corner and the run outlasted its time-out. ngspice runs with Gear integration and an absolute current tolerance of 1 nA, a thousand times below the 1 uA off-current limits, because at the default 1 pA the mixed-signal transients stalled (see the failure note on the supply ramp stalls). The off currents of the fault and supply benches are means over 0.4 us, two periods of the cathode's ringing, so that the array's drain displacement current is not counted as sink current.
