@@ -9,6 +9,7 @@ PYTHON   ?= python3
 
 include mk/timer.mk
 include mk/logic.mk
+include mk/model.mk
 
 .PHONY: all test signoff montecarlo crossed clean layout extract plot $(BENCHES)
 

@@ -5,39 +5,40 @@
 
 // The cathode pin K is split into its voltage (k, an input from the LED
 // side) and the current the sink draws from it (k_i, in amperes). Supplies
-// and IREF are reals in volts and amperes. Defaults are the design's own
-// values; the model bench overrides them with each corner's block runs.
+// and IREF are reals in volts and amperes. The defaults are the typical
+// corner's, from the model bench at tt (3.6 V, 27 C) on the schematic with
+// the extracted array. The bench overrides them for each corner.
 module cindr_model #(
     // Setting
-    parameter real RATIO          = 1000.0,   // power to sense units
-    parameter real SCALE_HIGH     = 5.0,      // mirror scale with RANGE high
+    parameter real RATIO          = 1000.0,     // power to sense units
+    parameter real SCALE_HIGH     = 5.0,        // mirror scale with RANGE high
 
     // Regulated current, from the core's cathode sweep
-    parameter real ERROR_LOW      = 0.0,      // at a 1.0 V cathode, against the setting
-    parameter real ERROR_HIGH     = 0.0,
-    parameter real SLOPE_LOW      = 0.0,      // relative change for each volt of cathode
-    parameter real SLOPE_HIGH     = 0.0,
+    parameter real ERROR_LOW      = 0.00797,    // at a 1.0 V cathode, against the setting
+    parameter real ERROR_HIGH     = 0.00145,
+    parameter real SLOPE_LOW      = 0.000047,   // relative change for each volt of cathode
+    parameter real SLOPE_HIGH     = 0.000156,
 
     // Power FET, from the array alone
-    parameter real BETA           = 0.4,      // A/V^2
-    parameter real VTH            = 0.75,     // V
+    parameter real BETA           = 0.138,      // A/V^2
+    parameter real VTH            = 0.762,      // V
 
     // Gate drive, from the core's cathode sweep and enable step
-    parameter real GATE_DROP      = 0.1,      // V from VDD to the highest gate
-    parameter real SLEW           = 2.0e6,    // V/s, gate rise after release
-    parameter real DELAY          = 100e-9,   // s, release to the start of the rise
-    parameter real TAU_LOW        = 200e-9,   // s, loop's settling time constant
-    parameter real TAU_HIGH       = 200e-9,
-    parameter real TAU_OFF        = 50e-9,    // s, gate discharge through the clamp
+    parameter real GATE_DROP      = 0.028,      // V from VDD to the highest gate
+    parameter real SLEW           = 1.44e6,     // V/s, gate rise after release
+    parameter real DELAY          = 0.0,        // s, release to the start of the rise
+    parameter real TAU_LOW        = 359e-9,     // s, loop's settling time constant
+    parameter real TAU_HIGH       = 284e-9,
+    parameter real TAU_OFF        = 82e-9,      // s, gate discharge through the clamp
 
     // Detector and supply monitor, from the blocks alone
-    parameter real TRIP           = 0.23,     // V, gate below VDD where LOR is set
-    parameter real VDD_ON         = 2.1,      // V, rising supply that releases the loop
-    parameter real VDD_OFF        = 2.0,      // V, falling supply that stops it
-    parameter real VLOGIC_MIN     = 0.9,      // V, logic rail that runs the timer
+    parameter real TRIP           = 0.218,      // V, gate below VDD where LOR is set
+    parameter real VDD_ON         = 2.158,      // V, rising supply that releases the loop
+    parameter real VDD_OFF        = 1.965,      // V, falling supply that stops it
+    parameter real VLOGIC_MIN     = 0.9,        // V, logic rail that runs the timer
 
     // Time step of the analog state
-    parameter real STEP           = 5e-9      // s
+    parameter real STEP           = 5e-9        // s
 ) (
     input  real  vdd,
     input  real  vddl,
