@@ -1,0 +1,104 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------
+# run_flow.sh  Fault timer through the stock OpenROAD flow
+# ---------------------------------------------------------------------------
+# Only the figures go to stdout, because the bench reads every
+# 'name = number' line there. Tool output goes to logs in the work folder.
+set -euo pipefail
+
+ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+WORK="${1:-${SIGNOFF_DIR:-$ROOT/build/flow}}"
+mkdir -p "$WORK"
+WORK="$(cd "$WORK" && pwd)"
+
+: "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
+: "${PDK_ROOT:?PDK_ROOT must name the PDK}"
+export TMPDIR=/tmp
+OPENROAD="${OPENROAD_EXE:-openroad}"
+PYTHON="${PYTHON:-python3}"
+OR_SEED=42
+NUM_CORES=2
+
+# Corners
+# The Liberty files are those of flow/config.mk. Slow cells take the
+# maximum RC rules and fast cells the minimum.
+LIBRARY_DIR="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
+RULES_DIR="$PDK_ROOT/sky130A/libs.tech/openlane"
+declare -A LIBRARY=([slow]="$LIBRARY_DIR/sky130_fd_sc_hd__ss_100C_1v60.lib"
+                    [fast]="$LIBRARY_DIR/sky130_fd_sc_hd__ff_n40C_1v95.lib")
+declare -A RULES=([slow]="$RULES_DIR/rules.openrcx.sky130A.max.calibre"
+                  [fast]="$RULES_DIR/rules.openrcx.sky130A.min.calibre")
+
+say() { echo "run_flow: $*" >&2; }
+
+fail() {
+  say "$1"
+  if [[ -n "${2:-}" && -f "$2" ]]; then
+    tail -n 40 "$2" >&2
+  fi
+  exit 1
+}
+
+for file in "${LIBRARY[@]}" "${RULES[@]}"; do
+  [[ -f "$file" ]] || fail "missing $file"
+done
+
+# Stock flow
+# The flow's make does not see a changed configuration, so every run starts
+# from scratch.
+rm -rf "$WORK/logs" "$WORK/objects" "$WORK/reports" "$WORK/results" "$WORK/timing"
+mkdir -p "$WORK/timing"
+
+start=$(date +%s)
+say "stock flow in $WORK (flow.log)"
+if ! (cd "$WORK" && make -f "$FLOW_HOME/Makefile" \
+        DESIGN_CONFIG="$ROOT/flow/config.mk" \
+        WORK_HOME="$WORK" \
+        NUM_CORES="$NUM_CORES" \
+        OR_SEED="$OR_SEED" \
+        TMPDIR=/tmp \
+        > "$WORK/flow.log" 2>&1); then
+  fail "the stock flow failed" "$WORK/flow.log"
+fi
+
+LOGS="$WORK/logs/sky130hd/cindr_timer/base"
+REPORTS="$WORK/reports/sky130hd/cindr_timer/base"
+RESULTS="$WORK/results/sky130hd/cindr_timer/base"
+for file in "$RESULTS/6_final.odb" "$RESULTS/6_final.gds" "$LOGS/5_2_route.log"; do
+  [[ -s "$file" ]] || fail "the flow left no $file" "$WORK/flow.log"
+done
+flow_done=$(date +%s)
+
+# Timing, one corner at a time
+for corner in slow fast; do
+  say "timing at $corner (timing/$corner.log)"
+  if ! CINDR_ODB="$RESULTS/6_final.odb" \
+       CINDR_LIB="${LIBRARY[$corner]}" \
+       CINDR_RCX="${RULES[$corner]}" \
+       CINDR_SDC="$ROOT/flow/cindr_timer.sdc" \
+       CINDR_OUT="$WORK/timing/$corner" \
+       "$OPENROAD" -exit -no_init -threads "$NUM_CORES" "$ROOT/flow/time_corner.tcl" \
+       > "$WORK/timing/$corner.log" 2>&1; then
+    fail "timing at $corner failed" "$WORK/timing/$corner.log"
+  fi
+  # OpenROAD can report an error and still exit with 0.
+  if grep -q '^\[ERROR' "$WORK/timing/$corner.log"; then
+    fail "timing at $corner reported an error" "$WORK/timing/$corner.log"
+  fi
+done
+
+# Figures
+# They are written to a file first, so that stdout holds either all five or
+# none.
+drc_report=()
+if [[ -f "$REPORTS/5_route_drc.rpt" ]]; then
+  drc_report=(--drc-report "$REPORTS/5_route_drc.rpt")
+fi
+"$PYTHON" "$ROOT/flow/flow_figures.py" \
+  --route-log "$LOGS/5_2_route.log" "${drc_report[@]}" \
+  --slow "$WORK/timing/slow.rpt" --fast "$WORK/timing/fast.rpt" \
+  > "$WORK/figures.txt" || fail "the figures could not be read"
+
+end=$(date +%s)
+say "flow $((flow_done - start)) s, timing $((end - flow_done)) s, total $((end - start)) s"
+cat "$WORK/figures.txt"
