@@ -10,6 +10,7 @@ PYTHON   ?= python3
 include mk/timer.mk
 include mk/logic.mk
 include mk/model.mk
+include mk/flow.mk
 
 .PHONY: all test signoff montecarlo crossed clean layout extract plot $(BENCHES)
 
