@@ -25,7 +25,8 @@ module cindr_model #(
 
     // Gate drive, from the core's cathode sweep and enable step
     parameter real GATE_DROP      = 0.028,      // V from VDD to the highest gate
-    parameter real SLEW           = 1.44e6,     // V/s, gate rise after release
+    parameter real SLEW_LOW       = 1.44e6,     // V/s, gate rise after release
+    parameter real SLEW_HIGH      = 4.82e6,
     parameter real DELAY          = 0.0,        // s, release to the start of the rise
     parameter real TAU_LOW        = 359e-9,     // s, loop's settling time constant
     parameter real TAU_HIGH       = 284e-9,
@@ -63,6 +64,7 @@ module cindr_model #(
     real  vgate_top;
     real  vgate_target;
     real  rate;
+    real  slew;
     real  released_at;
     logic lor;
     logic rel;
@@ -151,10 +153,11 @@ module cindr_model #(
         end else if ($realtime * 1e-9 - released_at >= DELAY) begin
             vgate_target = vgate_need < vgate_top ? vgate_need : vgate_top;
             rate = (vgate_target - vgate) / (range ? TAU_HIGH : TAU_LOW);
-            if (rate > SLEW)
-                rate = SLEW;
-            else if (rate < -SLEW)
-                rate = -SLEW;
+            slew = range ? SLEW_HIGH : SLEW_LOW;
+            if (rate > slew)
+                rate = slew;
+            else if (rate < -slew)
+                rate = -slew;
             vgate = vgate + rate * STEP;
         end
 

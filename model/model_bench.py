@@ -292,7 +292,8 @@ def main():
     for suffix in ("low", "high"):
         time, step = data(f"core_step_{suffix}.dat", ["isink", "gate", "rel"])
         steps[suffix] = step_figures(time, step["isink"], step["gate"], step["rel"], 7e-6, 8e-6)
-    params["SLEW"] = min(steps["low"]["slew"], steps["high"]["slew"])
+    params["SLEW_LOW"] = steps["low"]["slew"]
+    params["SLEW_HIGH"] = steps["high"]["slew"]
     params["DELAY"] = max(steps["low"]["delay"], steps["high"]["delay"])
     params["TAU_LOW"] = steps["low"]["tau"]
     params["TAU_HIGH"] = steps["high"]["tau"]
@@ -325,7 +326,8 @@ def main():
     print(f"beta_ma_per_v2 = {params['BETA'] * 1e3:.3f}")
     print(f"vth_v = {params['VTH']:.4f}")
     print(f"gate_drop_mv = {params['GATE_DROP'] * 1e3:.2f}")
-    print(f"slew_v_per_us = {params['SLEW'] * 1e-6:.4f}")
+    print(f"slew_10ma_v_per_us = {params['SLEW_LOW'] * 1e-6:.4f}")
+    print(f"slew_50ma_v_per_us = {params['SLEW_HIGH'] * 1e-6:.4f}")
     print(f"delay_ns = {params['DELAY'] * 1e9:.2f}")
     print(f"tau_10ma_ns = {params['TAU_LOW'] * 1e9:.2f}")
     print(f"tau_50ma_ns = {params['TAU_HIGH'] * 1e9:.2f}")
