@@ -8,6 +8,7 @@ BENCHES  := function fault accuracy compliance stability settling unpowered quie
 PYTHON   ?= python3
 
 include mk/timer.mk
+include mk/plots.mk
 
 .PHONY: all test signoff montecarlo crossed clean layout extract plot $(BENCHES)
 
