@@ -11,6 +11,7 @@ include mk/timer.mk
 include mk/logic.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/plots.mk
 
 .PHONY: all test signoff montecarlo crossed clean layout extract plot $(BENCHES)
 
