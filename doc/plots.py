@@ -140,6 +140,20 @@ def bench_folder(runs, bench, corner):
     return folder
 
 
+def read_model_sweep(path):
+    """Cathode voltage and sink current of the model's cathode sweep."""
+    if not os.path.isfile(path):
+        raise BenchDataError(f"missing data file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2, usecols=(0, 1))
+    except ValueError:
+        raise BenchDataError(f"{path}: unparsed line") from None
+    if len(data) < 2 or not np.all(np.isfinite(data)):
+        raise BenchDataError(f"{path}: garbled model sweep")
+    order = np.argsort(data[:, 0])
+    return data[order, 0], data[order, 1]
+
+
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
@@ -222,6 +236,54 @@ def plot_enable(runs, path):
         axis.legend(loc="lower right")
     figure.suptitle("Sink current after the enable edge, corners tt, slow and fast")
     note(figure, "Settling testbench, cathode settling at 1.0 V, 1 uH wiring, RANGE set 1 us before the edge.")
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
+    save(figure, path)
+    plt.close(figure)
+
+
+def plot_model(runs, path):
+    folder = bench_folder(runs, "model", "tt")
+    time, function = post.read_wrdata(os.path.join(folder, "function.dat"), ["isink", "en", "range", "k"])
+    model = read_model_sweep(os.path.join(folder, "model.dat"))
+    model_time, model_current = model
+    sweeps = {}
+    for suffix in ("low", "high"):
+        _, sweep = post.read_wrdata(os.path.join(folder, f"core_sweep_{suffix}.dat"),
+                                    ["isink", "k", "below", "lor"])
+        sweeps[suffix] = (sweep["k"], sweep["isink"],
+                          read_model_sweep(os.path.join(folder, f"model_sweep_{suffix}.dat")))
+    pulses = post.enable_pulses(time, function["en"])
+
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.6))
+    axis = axes[0]
+    for (rise, _), name, colour in zip(pulses, ("10 mA", "50 mA"), ("tab:blue", "tab:red")):
+        shown = (time >= rise - BEFORE_EDGE) & (time <= rise + AFTER_EDGE)
+        axis.plot((time[shown] - rise) * 1e6, function["isink"][shown] * 1e3, color=colour,
+                  label=f"{name}, transistors")
+        shown = (model_time >= rise - BEFORE_EDGE) & (model_time <= rise + AFTER_EDGE)
+        axis.plot((model_time[shown] - rise) * 1e6, model_current[shown] * 1e3, color=colour,
+                  linestyle="--", label=f"{name}, model")
+    axis.set_title("Enable step, function bench stimulus")
+    axis.set_xlabel("Time from the EN edge (us)")
+    axis.set_ylabel("Sink current (mA)")
+    axis.legend(loc="lower right")
+
+    axis = axes[1]
+    for suffix, name, colour in (("low", "10 mA", "tab:blue"), ("high", "50 mA", "tab:red")):
+        cathode, current, (model_cathode, model_sink) = sweeps[suffix]
+        shown = cathode <= 0.6
+        axis.plot(cathode[shown], current[shown] * 1e3, color=colour, marker=".", label=f"{name}, core")
+        shown = model_cathode <= 0.6
+        axis.plot(model_cathode[shown], model_sink[shown] * 1e3, color=colour, linestyle="--",
+                  label=f"{name}, model")
+    axis.axvline(0.4, color="0.5", linestyle=":", linewidth=0.8)
+    axis.set_title("Below compliance, cathode swept")
+    axis.set_xlabel("Cathode voltage V(K) (V)")
+    axis.set_ylabel("Sink current (mA)")
+    axis.legend(loc="lower right")
+    figure.suptitle("Real-number model against the transistors, tt corner")
+    note(figure, "Model bench at tt: function bench and the core's cathode sweep on transistors, model in Icarus.")
     figure.tight_layout(rect=(0, 0.08, 1, 1))
     save(figure, path)
     plt.close(figure)
@@ -398,6 +460,7 @@ PLOTS = {
     "compliance":    ("plot_compliance.png", "sink", plot_compliance),
     "enable":        ("plot_enable.png",     "sink", plot_enable),
     "loop_gain":     ("plot_loop_gain.png",  "loop", plot_loop_gain),
+    "model":         ("plot_model.png",      "model", plot_model),
     "block_diagram": ("block_diagram.png",   None,   draw_block_diagram),
 }
 

@@ -16,6 +16,7 @@ PLOTS_PIP    := "matplotlib==3.11.2" "numpy==2.4.6"
 plots: $(PLOTS_READY) timer extract plot
 	signoff sim $(CONFIG) accuracy settling --corner tt,slow,fast --samples 0 -j $(PLOTS_JOBS) --out $(PLOTS_DIR)/sink
 	signoff sim $(CONFIG) stability --corner tt --samples 0 -j $(PLOTS_JOBS) --out $(PLOTS_DIR)/loop
+	signoff sim $(CONFIG) model --corner tt --out $(PLOTS_DIR)/model
 	$(PLOTS_VENV)/bin/python doc/plots.py --runs $(PLOTS_DIR) --doc doc
 
 # ---------------------------------------------------------------------------

@@ -31,6 +31,7 @@ module cindr_model #(
     parameter real TAU_LOW        = 359e-9,     // s, loop's settling time constant
     parameter real TAU_HIGH       = 284e-9,
     parameter real TAU_OFF        = 82e-9,      // s, gate discharge through the clamp
+    parameter real HELP_STOP      = 0.15,       // current error below which slew help stops
 
     // Detector and supply monitor, from the blocks alone
     parameter real TRIP           = 0.218,      // V, gate below VDD where LOR is set
@@ -65,6 +66,7 @@ module cindr_model #(
     real  vgate_target;
     real  rate;
     real  slew;
+    real  error;
     real  released_at;
     logic lor;
     logic rel;
@@ -119,8 +121,9 @@ module cindr_model #(
     // ---------------------------------------------------------------------------
     // Regulation loop
     // ---------------------------------------------------------------------------
-    // The gate slews up after release and then settles on the gate that
-    // carries the regulated current, or on the amplifier's top when the
+    // The gate slews while the current is more than HELP_STOP off the
+    // regulated current, as the amplifier's slew help does, and then settles
+    // on the gate that carries it, or on the amplifier's top when the
     // cathode is too low for it (the current then collapses).
     always #(STEP * 1e9) begin
         // Supply monitor with its hysteresis, and release
@@ -152,13 +155,25 @@ module cindr_model #(
             vgate = vgate * $exp(-STEP / TAU_OFF);
         end else if ($realtime * 1e-9 - released_at >= DELAY) begin
             vgate_target = vgate_need < vgate_top ? vgate_need : vgate_top;
-            rate = (vgate_target - vgate) / (range ? TAU_HIGH : TAU_LOW);
             slew = range ? SLEW_HIGH : SLEW_LOW;
+            error = regulated > 0.0 ? (regulated - k_i) / regulated : 0.0;
+            if (error > HELP_STOP)
+                rate = slew;
+            else if (error < -HELP_STOP)
+                rate = -slew;
+            else
+                rate = (vgate_target - vgate) / (range ? TAU_HIGH : TAU_LOW);
             if (rate > slew)
                 rate = slew;
             else if (rate < -slew)
                 rate = -slew;
-            vgate = vgate + rate * STEP;
+
+            // Slew help never carries the gate past its target
+            if ((rate > 0.0 && vgate + rate * STEP > vgate_target) ||
+                (rate < 0.0 && vgate + rate * STEP < vgate_target))
+                vgate = vgate_target;
+            else
+                vgate = vgate + rate * STEP;
         end
 
         k_i = drain_current(vgate, vk);

@@ -148,6 +148,17 @@ def settled_currents(time, isink, enable, window=2e-6):
     return currents
 
 
+def settle_times(time, isink, enable, tolerance=0.05, window=2e-6):
+    """Time from each enable edge until the current stays within tolerance
+    of its own settled value up to the end of the pulse."""
+    times = []
+    for rise, fall in post.enable_pulses(time, enable):
+        inside = (time >= rise) & (time <= fall)
+        settled = post.window_mean(time, isink, fall - window, fall)
+        times.append(post.settle_time(time[inside], isink[inside], rise, settled, tolerance))
+    return times
+
+
 def agreement(model, transistors):
     """Signed difference of each pulse's settled current in percent of the
     transistors', and the worst magnitude."""
@@ -221,26 +232,30 @@ def run_deck(path, folder):
     return log
 
 
-def run_model(folder, params, vdd, vlogic):
-    """Compile and run the model on the function stimulus in Icarus."""
+def write_params(folder, params, vdd, vlogic):
+    """The model's parameters for this corner, as a header for the benches."""
     lines = [f"    .{name:<12} ({value:.6e})" for name, value in params.items()]
     with open(os.path.join(folder, "cindr_model_params.svh"), "w") as handle:
         handle.write("// Written by model_bench.py for corner "
                      f"{os.environ.get('SIGNOFF_CORNER', 'unknown')}\n")
         handle.write("`define CINDR_MODEL_PARAMS \\\n" + ", \\\n".join(lines) + "\n")
         handle.write(f"`define CINDR_VDD {vdd:.6f}\n`define CINDR_VLOGIC {vlogic:.6f}\n")
+
+
+def run_icarus(folder, bench, output, columns, defines=()):
+    """Compile and run one model bench in Icarus, and read what it wrote."""
     sources = [os.path.join(ROOT, name) for name in
-               ("model/cindr_model.sv", "rtl/cindr_timer.sv", "model/function_tb.sv")]
-    binary = os.path.join(folder, "function_tb.vvp")
-    subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary] + sources,
+               ("model/cindr_model.sv", "rtl/cindr_timer.sv", f"model/{bench}.sv")]
+    binary = os.path.join(folder, f"{bench}.vvp")
+    subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary] + list(defines) + sources,
                    cwd=folder, check=True)
     subprocess.run(["vvp", "-n", binary], cwd=folder, check=True, stdout=subprocess.DEVNULL)
-    path = os.path.join(folder, "model.dat")
+    path = os.path.join(folder, output)
     try:
-        data = np.loadtxt(path, ndmin=2, usecols=(0, 1, 2, 3))
+        data = np.loadtxt(path, ndmin=2, usecols=columns)
     except (OSError, ValueError):
         raise BenchDataError(f"missing or unparsed {path}") from None
-    if data.shape[1] != 4 or len(data) < 100 or not np.all(np.isfinite(data)):
+    if data.shape[1] != len(columns) or len(data) < 100 or not np.all(np.isfinite(data)):
         raise BenchDataError(f"{path}: garbled model output")
     return data
 
@@ -305,18 +320,30 @@ def main():
     _, monitor = data("uvlo_ramp.dat", ["vdd", "nok"])
     params["VDD_ON"], params["VDD_OFF"] = monitor_thresholds(monitor["vdd"], monitor["nok"])
 
+    # Model on the function stimulus and over the cathode
+    write_params(folder, params, vdd, vlogic)
+    model = run_icarus(folder, "function_tb", "model.dat", (0, 1, 2, 3))
+    model_lor = {}
+    for suffix, high in (("low", 0), ("high", 1)):
+        sweep = run_icarus(folder, "sweep_tb", f"model_sweep_{suffix}.dat", (0, 1, 2),
+                           [f"-Psweep_tb.RANGE_HIGH={high}"])
+        model_lor[suffix] = lor_cathode(sweep[:, 0], sweep[:, 2] * 1.8)
+
     # Model against transistors
-    model = run_model(folder, params, vdd, vlogic)
     time, function = data("function.dat", ["isink", "en", "range", "k"])
     simulated = settled_currents(time, function["isink"], function["en"])
     modelled = settled_currents(model[:, 0], model[:, 1], model[:, 2])
     differences, worst = agreement(modelled, simulated)
+    model_settle = settle_times(model[:, 0], model[:, 1], model[:, 2])
+    transistor_settle = settle_times(time, function["isink"], function["en"])
 
     for index, (model_a, transistor_a, difference) in enumerate(
             zip(modelled, simulated, differences), 1):
         print(f"pulse{index}_model_ma = {model_a * 1e3:.4f}")
         print(f"pulse{index}_transistor_ma = {transistor_a * 1e3:.4f}")
         print(f"pulse{index}_diff_pct = {difference:.4f}")
+        print(f"pulse{index}_settle_model_us = {model_settle[index - 1] * 1e6:.3f}")
+        print(f"pulse{index}_settle_transistor_us = {transistor_settle[index - 1] * 1e6:.3f}")
     print(f"err_pct = {worst:.4f}")
 
     print(f"error_10ma_pct = {params['ERROR_LOW'] * 100:.4f}")
@@ -337,6 +364,8 @@ def main():
     print(f"vdd_off_v = {params['VDD_OFF']:.4f}")
     print(f"lor_cathode_10ma_v = {lor_points['low']:.4f}")
     print(f"lor_cathode_50ma_v = {lor_points['high']:.4f}")
+    print(f"model_lor_cathode_10ma_v = {model_lor['low']:.4f}")
+    print(f"model_lor_cathode_50ma_v = {model_lor['high']:.4f}")
     return 0
 
 

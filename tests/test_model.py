@@ -172,6 +172,16 @@ def test_settled_currents_known_answer():
     assert currents == pytest.approx([10.1e-3, 49.5e-3], rel=1e-3)
 
 
+def test_settle_times_known_answer():
+    time = np.arange(0.0, 40e-6, 10e-9)
+    enable = np.where(((time > 5e-6) & (time < 15e-6)) | ((time > 25e-6) & (time < 35e-6)), 1.8, 0.0)
+    level = np.where(time < 20e-6, 10e-3, 50e-3)
+    ramp = np.clip((time % 20e-6 - 5e-6) / 2e-6, 0.0, 1.0)
+    isink = level * ramp * (enable > 0.9)
+    times = bench.settle_times(time, isink, enable)
+    assert times == pytest.approx([1.9e-6, 1.9e-6], abs=2e-8)
+
+
 def test_agreement_signs_and_worst_in_both_orders():
     differences, worst = bench.agreement([10.05e-3, 49.6e-3], [10.0e-3, 50.0e-3])
     assert differences == pytest.approx([0.5, -0.8])

@@ -183,3 +183,20 @@ def test_garbled_sweep_fails_without_a_plot(tmp_path, capsys):
     assert plots.main(["plots.py", "--runs", str(tmp_path), "--doc", str(tmp_path), "compliance"]) == 1
     assert "fast/accuracy_50ma.dat" in capsys.readouterr().err
     assert not any(path.suffix == ".png" for path in tmp_path.iterdir())
+
+
+# ---------------------------------------------------------------------------
+# Model sweep
+# ---------------------------------------------------------------------------
+
+def test_model_sweep_is_sorted_by_cathode():
+    cathode, current = plots.read_model_sweep(case("model_sweep.dat"))
+    assert cathode == pytest.approx([0.1, 0.2, 0.3])
+    assert current == pytest.approx([8.0e-3, 9.5e-3, 9.9e-3])
+
+
+def test_model_sweep_fails_when_missing_or_garbled():
+    with pytest.raises(BenchDataError):
+        plots.read_model_sweep(case("no_such_sweep.dat"))
+    with pytest.raises(BenchDataError):
+        plots.read_model_sweep(case("model_sweep_garbled.dat"))
