@@ -120,10 +120,13 @@ def figures(route_log, slow_report, fast_report, drc_report=None):
         with open(drc_report, errors="replace") as handle:
             drc_text = handle.read()
     items = [("route_violations", route_violations(read_text(route_log, "route log"), drc_text))]
-    for corner, path in (("slow", slow_report), ("fast", fast_report)):
-        text = read_text(path, f"{corner} timing report")
-        items.append((f"setup_slack_{corner}_ns", worst_slack(text, "max")))
-        items.append((f"hold_slack_{corner}_ns", worst_slack(text, "min")))
+    for corner, paths in (("slow", slow_report), ("fast", fast_report)):
+        paths = [paths] if isinstance(paths, str) else list(paths)
+        if not paths:
+            raise FlowFigureError(f"no {corner} timing report")
+        texts = [read_text(path, f"{corner} timing report") for path in paths]
+        items.append((f"setup_slack_{corner}_ns", min(worst_slack(text, "max") for text in texts)))
+        items.append((f"hold_slack_{corner}_ns", min(worst_slack(text, "min") for text in texts)))
     return items
 
 
@@ -141,8 +144,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the timer's OpenROAD flow")
     parser.add_argument("--route-log", required=True, help="5_2_route.log of the flow")
     parser.add_argument("--drc-report", help="5_route_drc.rpt of the flow, if written")
-    parser.add_argument("--slow", required=True, help="timing report at the slow corner")
-    parser.add_argument("--fast", required=True, help="timing report at the fast corner")
+    parser.add_argument("--slow", required=True, nargs="+", help="timing reports at the slow corners")
+    parser.add_argument("--fast", required=True, nargs="+", help="timing reports at the fast corners")
     args = parser.parse_args(argv)
     try:
         items = figures(args.route_log, args.slow, args.fast, args.drc_report)

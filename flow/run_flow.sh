@@ -20,14 +20,22 @@ OR_SEED=42
 NUM_CORES=2
 
 # Corners
-# The Liberty files are those of flow/config.mk. Slow cells take the
-# maximum RC rules and fast cells the minimum.
+# The flow repairs against ss_100C_1v60 and ff_n40C_1v95 (flow/config.mk).
+# The routed design is also timed at the other temperature of each, the
+# Liberty files nearest the sink's own logic corners (1.62 V at -40 C and
+# 1.98 V at 85 C), and each figure is the worst of its pair. Slow cells take
+# the maximum RC rules and fast cells the minimum.
 LIBRARY_DIR="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 RULES_DIR="$PDK_ROOT/sky130A/libs.tech/openlane"
-declare -A LIBRARY=([slow]="$LIBRARY_DIR/sky130_fd_sc_hd__ss_100C_1v60.lib"
-                    [fast]="$LIBRARY_DIR/sky130_fd_sc_hd__ff_n40C_1v95.lib")
-declare -A RULES=([slow]="$RULES_DIR/rules.openrcx.sky130A.max.calibre"
-                  [fast]="$RULES_DIR/rules.openrcx.sky130A.min.calibre")
+declare -A LIBRARY=([slow_hot]="$LIBRARY_DIR/sky130_fd_sc_hd__ss_100C_1v60.lib"
+                    [slow_cold]="$LIBRARY_DIR/sky130_fd_sc_hd__ss_n40C_1v60.lib"
+                    [fast_cold]="$LIBRARY_DIR/sky130_fd_sc_hd__ff_n40C_1v95.lib"
+                    [fast_hot]="$LIBRARY_DIR/sky130_fd_sc_hd__ff_100C_1v95.lib")
+declare -A RULES=([slow_hot]="$RULES_DIR/rules.openrcx.sky130A.max.calibre"
+                  [slow_cold]="$RULES_DIR/rules.openrcx.sky130A.max.calibre"
+                  [fast_cold]="$RULES_DIR/rules.openrcx.sky130A.min.calibre"
+                  [fast_hot]="$RULES_DIR/rules.openrcx.sky130A.min.calibre")
+TIMED_CORNERS=(slow_hot slow_cold fast_cold fast_hot)
 
 say() { echo "run_flow: $*" >&2; }
 
@@ -70,7 +78,7 @@ done
 flow_done=$(date +%s)
 
 # Timing, one corner at a time
-for corner in slow fast; do
+for corner in "${TIMED_CORNERS[@]}"; do
   say "timing at $corner (timing/$corner.log)"
   if ! CINDR_ODB="$RESULTS/6_final.odb" \
        CINDR_LIB="${LIBRARY[$corner]}" \
@@ -96,7 +104,8 @@ if [[ -f "$REPORTS/5_route_drc.rpt" ]]; then
 fi
 "$PYTHON" "$ROOT/flow/flow_figures.py" \
   --route-log "$LOGS/5_2_route.log" "${drc_report[@]}" \
-  --slow "$WORK/timing/slow.rpt" --fast "$WORK/timing/fast.rpt" \
+  --slow "$WORK/timing/slow_hot.rpt" "$WORK/timing/slow_cold.rpt" \
+  --fast "$WORK/timing/fast_cold.rpt" "$WORK/timing/fast_hot.rpt" \
   > "$WORK/figures.txt" || fail "the figures could not be read"
 
 end=$(date +%s)

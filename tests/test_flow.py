@@ -17,6 +17,7 @@ ROUTE = os.path.join(CASES, "flow_route.log")
 ROUTE_LEFT = os.path.join(CASES, "flow_route_left.log")
 ROUTE_UNFINISHED = os.path.join(CASES, "flow_route_unfinished.log")
 TIMING = os.path.join(CASES, "flow_timing.rpt")
+TIMING_TIGHT = os.path.join(CASES, "flow_timing_tight.rpt")
 
 
 def read(path):
@@ -172,3 +173,13 @@ def test_command_empty_report_fails(tmp_path, capsys):
     empty.write_text("\n")
     assert flow_figures.main(["--route-log", ROUTE, "--slow", TIMING, "--fast", str(empty)]) == 1
     assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("slow", [[TIMING, TIMING_TIGHT], [TIMING_TIGHT, TIMING]])
+def test_command_takes_the_worst_of_two_corners_in_both_orders(capsys, slow):
+    assert flow_figures.main(["--route-log", ROUTE, "--slow"] + slow + ["--fast", TIMING]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "setup_slack_slow_ns = 597.1200" in lines
+    assert "hold_slack_slow_ns = 0.3100" in lines
+    assert "hold_slack_fast_ns = 0.6227" in lines
+

@@ -17,9 +17,8 @@ module cindr_timer_tb;
     localparam real     TOLERANCE   = 0.1;      // of the setting
     localparam real     OFF_CURRENT = 1e-6;     // A
 
-    // The cathode is dropped to 5 mV rather than 50 mV, because the model's
-    // default power FET (BETA = 0.4 A/V^2) still regulates 50 mA at 50 mV
-    // with its gate short of the trip.
+    // The cathode is dropped to 5 mV, far below the collapse of either range,
+    // so the gate reaches its top whatever the model's parameters.
     localparam real     CATHODE_LOW = 0.005;
 
     int      checks;

@@ -1,0 +1,1101 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  CINDR LED current sink datasheet
+.. ---------------------------------------------------------------------------
+
+===============================
+CINDR low-side LED current sink
+===============================
+
+1. Description
+==============
+
+CINDR sinks 10 mA or 50 mA from the cathode of an LED, chosen by the RANGE
+pin, for the optical front end of a wearable pulse oximeter. It is built in
+SKY130 with the 5 V devices (``g5v0d10v5``) on every node that sees the
+supply or the cathode, and it is not trimmed.
+
+A power NFET of 1000 unit cells carries the LED current, and one more unit
+of the same cell, the senseFET, carries a thousandth of it. An equalizer
+holds the senseFET's drain at the cathode voltage. A single-stage
+regulation amplifier with a common-gate current input compares the sensed
+current with the 10 uA reference, scaled by 1 or 5, and drives the shared
+gate, whose own capacitance is the only compensation. A detector flags loss
+of regulation when the gate comes within 0.20 V to 0.25 V of the supply,
+and a
+synthesisable SystemVerilog fault timer latches the sink off through the
+gate clamp after eight clock periods of it and raises FAULT. A supply
+monitor holds the sink off until VDD can run the loop.
+
+2. Block diagram
+================
+
+The regulation loop runs from the gate G through the array, the sense
+cascode and node A back to G. The equalizer loop runs from the sense drain
+SD through the equalizer and the sense cascode back to SD.
+
+.. image:: block_diagram.png
+   :width: 800
+
+Each block is one SPICE subcircuit in ``spice/``. ``cindr_core`` joins the
+analog blocks, and ``cindr`` adds the kit's logic buffers, the timer, the
+release gate and the supply monitor. In the transistor benches the timer
+runs inside ngspice as a Verilator model of ``rtl/cindr_timer.sv`` through
+XSPICE ``d_cosim``. The power and sense array is the drawn block
+(section 9).
+
+3. Pins
+=======
+
+The IP has the following pins. Logic levels are on the 1.8 V rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 2.7 V to 5.5 V
+   * - VDDL
+     - supply
+     - 1.8 V logic rail
+   * - GND
+     - ground
+     - power FET source, analog and logic ground
+   * - K
+     - analog
+     - LED cathode, 0.4 V to VDD - 1.5 V in regulation
+   * - IREF
+     - analog input
+     - 10 uA sourced into the pin
+   * - EN
+     - logic input
+     - sink on while high
+   * - RANGE
+     - logic input
+     - low 10 mA, high 50 mA, changed only while EN is low
+   * - CLK
+     - logic input
+     - 1 MHz
+   * - RST_N
+     - logic input
+     - active low, clears the fault latch
+   * - FAULT
+     - logic output
+     - latched loss of regulation
+
+4. Operating conditions
+=======================
+
+Every figure of section 5 holds over the conditions below. The three
+corners that CI runs are tt (tt devices, 3.6 V, 27 C, 1.8 V logic), slow
+(ss, 2.7 V, -40 C, high R and C, 1.62 V logic) and fast (ff, 5.5 V, 85 C,
+low R and C, 1.98 V logic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - Supply VDD
+     - 2.7 V
+     - 3.6 V
+     - 5.5 V
+   * - Logic rail VDDL
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Reference current into IREF
+     -
+     - 10 uA
+     -
+   * - Clock CLK
+     -
+     - 1 MHz
+     -
+   * - Temperature
+     - \-40 C
+     -
+     - 85 C
+   * - Cathode K in regulation
+     - 0.4 V
+     -
+     - VDD - 1.5 V
+   * - LED wiring inductance
+     - 10 nH
+     -
+     - 1 uH
+   * - Cathode capacitance to GND
+     -
+     - 1 nF
+     -
+
+The LED in every bench is a diode with 2 Ohm of series resistance behind
+the wiring, and the logic pins are driven through 200 Ohm with 5 ns edges.
+
+5. Electrical characteristics
+=============================
+
+The figures of this section come from the ``signoff run`` of ``.ci/run`` on
+a clean clone of commit 9c79637, on 2026-12-21, unless a table says
+otherwise. Its verdicts were SIGNOFF OPEN for the sink, with every failure
+listed in ``signoff/pending``, and SIGNOFF PASS for the array. It took
+26.3 minutes of wall time on an 8-core machine, with other runs beside it.
+The accuracy rows take 30 fixed-seed mismatch samples at each corner, and
+the figure is the worst sample. A row with no figure at a corner is not
+judged there (for example, quiescent current at tt alone).
+
+5.1 Rows of the specification
+-----------------------------
+
+The table gives each row of the specification, its limit, its figure at
+each corner that was run, where the figure comes from, and its standing.
+"Schematic" means every block simulated from its schematic with the
+reduced extraction of the drawn array in its place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 11 11 11 17 14
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Standing
+   * - function_typical
+     - at most 6 %
+     - 0.79 %
+     -
+     -
+     - schematic
+     - met
+   * - function
+     - at most 6 %
+     - 0.79 %
+     - 0.63 %
+     - 2.27 %
+     - schematic
+     - met
+   * - fault_delay
+     - 8 to 11 clocks
+     - 9.04 clocks
+     - 9.92 clocks
+     - 9.84 clocks
+     - schematic
+     - met
+   * - fault_off
+     - at most 1 uA
+     - 0.55 uA
+     - 0.44 uA
+     - 0.64 uA
+     - schematic
+     - met
+   * - accuracy_10ma
+     - at most 6 %
+     - 3.25 %
+     - 2.94 %
+     - 4.47 %
+     - schematic, 30 samples
+     - met
+   * - accuracy_50ma
+     - at most 6 %
+     - 1.26 %
+     - 2.15 %
+     - 2.18 %
+     - schematic, 30 samples
+     - met
+   * - accuracy_10ma_stretch
+     - at most 3 % (stretch)
+     - 3.25 %
+     - 2.94 %
+     - 4.47 %
+     - schematic, 30 samples
+     - missed at tt and fast, gates nothing
+   * - accuracy_50ma_stretch
+     - at most 3 % (stretch)
+     - 1.26 %
+     - 2.15 %
+     - 2.18 %
+     - schematic, 30 samples
+     - met
+   * - compliance_droop
+     - at most 2 %
+     -
+     - 0.06 %
+     -
+     - schematic
+     - met
+   * - compliance_fault_low
+     - 0 (flag low)
+     -
+     - 0
+     -
+     - schematic
+     - met
+   * - pm_regulation
+     - at least 40 deg
+     - 65.8 deg
+     - 65.5 deg
+     - 63.3 deg
+     - schematic
+     - met
+   * - pm_equalizer
+     - at least 40 deg
+     - 57.1 deg
+     - 63.8 deg
+     - 52.9 deg
+     - schematic
+     - met
+   * - settle_time
+     - at most 2 us
+     - 1.47 us
+     - 1.33 us
+     - 1.85 us
+     - schematic
+     - met
+   * - settle_overshoot
+     - at most 20 %
+     - 0.17 %
+     - 5.11 %
+     - 0.39 %
+     - schematic
+     - met
+   * - unpowered_peak
+     - at most 1 mA
+     - 0.0232 mA
+     - 0.0232 mA
+     - 0.0239 mA
+     - schematic
+     - met
+   * - unpowered_settled
+     - at most 1 uA
+     -
+     -
+     - 0.02 uA
+     - schematic
+     - met
+   * - unpowered_floating_peak
+     - at most 1 mA
+     - 0.0222 mA
+     - 0.0225 mA
+     - 0.0219 mA
+     - schematic
+     - met
+   * - unpowered_gate_stress
+     - at most 5.5 V
+     - 0.31 V
+     - 0.35 V
+     - 0.27 V
+     - schematic
+     - met
+   * - quiescent
+     - at most 350 uA
+     - 341 uA
+     -
+     -
+     - schematic
+     - met
+   * - model_agreement
+     - at most 1 %
+     - 0.0039 %
+     -
+     -
+     - model against schematic
+     - met
+
+The rows of the timer and its flow run once, without corners, and are
+given below. The slack rows name their own Liberty corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 14 28 18
+
+   * - Row
+     - Limit
+     - Figure
+     - Source
+     - Standing
+   * - logic_bench
+     - 0 failed checks
+     - 0 of 58
+     - RTL and model in Icarus
+     - met
+   * - logic_reset
+     - 0 unknown outputs
+     - 0 of 128
+     - RTL and model in Icarus
+     - met
+   * - flow_route
+     - 0 violations
+     - 0
+     - routed timer
+     - met
+   * - flow_setup_slow
+     - at least 0 ns
+     - 598.45 ns
+     - routed timer, OpenSTA
+     - met
+   * - flow_hold_slow
+     - at least 0 ns
+     - 0.62 ns
+     - routed timer, OpenSTA
+     - met
+   * - flow_setup_fast
+     - at least 0 ns
+     - 599.35 ns
+     - routed timer, OpenSTA
+     - met
+   * - flow_hold_fast
+     - at least 0 ns
+     - 0.15 ns
+     - routed timer, OpenSTA
+     - met
+
+The array's own row, array_ratio, is given in section 9. The 10 mA stretch
+row is missed by 1 sample of 30 at tt and 6 at fast, and gates nothing.
+
+5.2 Rows of the design review
+-----------------------------
+
+The design review added the rows below (design review record, section 1).
+They are judged in the same run and gate CI as the rows of section 5.1 do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 11 11 11 17 14
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Standing
+   * - supplies_off
+     - at most 1 uA
+     - 0.72 uA
+     - 0.50 uA
+     - 0.83 uA
+     - schematic
+     - met
+   * - supplies_peak
+     - at most 120 %
+     - 104 %
+     - 103 %
+     - 106 %
+     - schematic
+     - met
+   * - supplies_fault
+     - 0 (flag low)
+     - 0
+     - 0
+     - 0
+     - schematic
+     - met
+   * - powerup_off
+     - at most 1 uA
+     - 0.66 uA
+     - 0.42 uA
+     - 0.83 uA
+     - schematic
+     - met
+   * - powerup_peak
+     - at most 120 %
+     - 100 %
+     - 99.37 %
+     - 101 %
+     - schematic
+     - met
+   * - powerup_fault
+     - 0 (flag low)
+     - 0
+     - 0
+     - 0
+     - schematic
+     - met
+   * - recovery_peak
+     - at most 20 %
+     -
+     -
+     - 759 %
+     - schematic
+     - missed, listed in signoff/pending
+   * - recovery_back
+     - at most 5 %
+     -
+     -
+     - 1.78 %
+     - schematic
+     - met
+   * - recovery_sag_peak
+     - at most 20 %
+     - 0.91 %
+     - \-0.55 %
+     - 2.08 %
+     - schematic
+     - met
+   * - recovery_sag_back
+     - at most 5 %
+     - 0.12 %
+     - 0.65 %
+     - 1.19 %
+     - schematic
+     - met
+   * - recovery_fault
+     - 0 (flag low)
+     - 0
+     - 0
+     - 0
+     - schematic
+     - met
+   * - fault_drag
+     - at most 100 us
+     - 32.2 us
+     - 31.2 us
+     - 36.2 us
+     - schematic
+     - met
+   * - fault_shortfall
+     - at most 100 us
+     - 40.5 us
+     - 32.5 us
+     - 57.5 us
+     - schematic
+     - met
+   * - pm_equalizer_slow_5v5
+     - at least 40 deg
+     -
+     - 65.6 deg
+     -
+     - schematic, 5.5 V
+     - met
+   * - detect_trip
+     - at most 300 mV
+     - 228 mV
+     - 249 mV
+     - 214 mV
+     - schematic, 30 samples
+     - met
+   * - pulldown_return
+     - at most 2 %
+     - 0.27 %
+     - 0.22 %
+     - 1.30 %
+     - schematic
+     - met
+   * - pulldown_rpd
+     - at most 200 kOhm
+     - 158 kOhm
+     - 169 kOhm
+     - 144 kOhm
+     - schematic
+     - met
+   * - accuracy_10ma_sigma
+     - at most 1.05 % (stretch)
+     - 0.85 %
+     - 1.02 %
+     - 0.75 %
+     - schematic, sigma of 30 samples
+     - met
+   * - accuracy_50ma_sigma
+     - at most 0.7 % (stretch)
+     - 0.47 %
+     - 0.57 %
+     - 0.41 %
+     - schematic, sigma of 30 samples
+     - met
+   * - model_trip
+     - at most 300 mV
+     - 218 mV
+     -
+     -
+     - model bench, detector alone
+     - met
+
+One row stays open for a reason of the circuit. After a cathode short, the
+LED's own short-circuit current, 419 mA at fast, is stored in the 1 uH
+wiring and reaches the pin at release, whatever the gate does. Refusing it
+would fly the cathode to about 13 V across the 1 nF, above its rating. The
+recovery after a supply sag, which the gate's wind-up does set, is met.
+
+5.3 Accuracy over 300 mismatch samples
+--------------------------------------
+
+``make montecarlo`` runs the accuracy bench with 300 fixed-seed mismatch
+samples at one corner on the schematic with the extracted array. Its runs,
+outside CI on commit 02417fd, whose circuit is the present one, gave the
+figures below. The sigma is that of the signed error, against the budgeted
+1.05 % on 10 mA and 0.7 % on 50 mA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - 10 mA worst
+     - 10 mA sigma
+     - 50 mA worst
+     - 50 mA sigma
+   * - tt
+     - 3.25 %
+     - 0.85 %
+     - 1.55 %
+     - 0.41 %
+   * - slow
+     - 2.94 %
+     - 1.02 %
+     - 2.15 %
+     - 0.50 %
+   * - fast
+     - 4.47 %
+     - 0.75 %
+     - 2.57 %
+     - 0.36 %
+
+Every sample meets the 6 % limit at every corner. The 3 % stretch is missed
+on 10 mA by 1 sample at tt and 51 at fast, where the 10 mA range reads
+2.25 % high on average over the 300 samples (0.77 % at tt).
+
+5.4 Crossed corners
+-------------------
+
+``make crossed`` runs each block's shortest bench at four corners that the
+locked set does not cross: ss at 5.5 V and -40 C, ff at 2.7 V and 85 C,
+and ss and ff at their own supply and temperature with the passives at the
+other extreme. The figures below come from its runs outside CI (schematic
+blocks, extracted array): function, detect_trip and the phase margins on
+commit 02417fd, the pull-down and the array on commit cdfec15, which
+differs from 02417fd only in the mirror, which neither bench contains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 15 15 15 15
+
+   * - Row
+     - Limit
+     - ss, 5.5 V, -40 C
+     - ff, 2.7 V, 85 C
+     - ss, low R and C
+     - ff, high R and C
+   * - function
+     - at most 6 %
+     - 1.37 %
+     - 0.79 %
+     - 0.63 %
+     - 2.21 %
+   * - pm_regulation
+     - at least 40 deg
+     - 61.7 deg
+     - 66.9 deg
+     - 65.5 deg
+     - 63.4 deg
+   * - pm_equalizer
+     - at least 40 deg
+     - 65.6 deg
+     - 51.0 deg
+     - 50.7 deg
+     - 65.2 deg
+   * - detect_trip, 30 samples
+     - at most 300 mV
+     - 271 mV
+     - 196 mV
+     - 181 mV
+     - 293 mV
+   * - pulldown_return
+     - at most 2 %
+     - 1.30 %
+     - 0.51 %
+     - 0.24 %
+     - 1.39 %
+   * - pulldown_rpd
+     - at most 200 kOhm
+     - 169 kOhm
+     - 144 kOhm
+     - 127 kOhm
+     - 193 kOhm
+   * - array_ratio, 30 samples
+     - at most 6 %
+     - 2.17 %
+     - 1.54 %
+     - 2.15 %
+     - 1.55 %
+
+Every row is met at the four crossings. The run of commit 724e98d had found
+two misses. The detector tripped 326 mV below VDD with ff devices and
+high-resistance passives, and 301 mV at ss and 5.5 V, because its threshold
+is a resistor times a current from the reference. Rpd reached 202 kOhm with
+high-resistance passives at 85 C. The threshold resistor was shortened from
+about 270 kOhm to 245 kOhm and Rpd from 167 kOhm to 159 kOhm. The lowest
+trip, 164 mV at ss with low-resistance passives, still lets the gate reach
+it: the fault bench at that corner flagged the drag in 31.2 us and the
+10 % shortfall in 33.5 us (run outside CI, commit cdfec15).
+
+6. Typical curves
+=================
+
+The curves below were made by ``make plots`` (``doc/plots.py``), which runs
+the accuracy, settling and stability benches through ``signoff sim`` on the
+schematic with the extracted array, without mismatch, on commit 000dc14.
+
+The sink current holds its setting from 0.4 V to VDD - 1.5 V on both ranges
+at the three corners (accuracy bench, DC sweep of the cathode).
+
+.. image:: plot_compliance.png
+   :width: 800
+
+After the enable edge the current rises in about 1 us and settles within
+5 % well inside 2 us (settling bench, cathode settling at 1.0 V, 1 uH
+wiring).
+
+.. image:: plot_enable.png
+   :width: 800
+
+The loop gain of each loop is shown with the other loop closed, at tt, for
+the worst case of its phase margin and one other case (stability bench,
+double injection). On the equalizer loop the return
+ratio starts near -180 degrees at low frequency. With the cathode held by a
+source instead of the LED, the same bench at tt gave 75 dB of low-frequency
+gain with the phase near 0 degrees and the same margins (57 and 73 degrees
+on 10 mA and 50 mA, run outside CI on commit 9c79637). The cathode's
+impedance is the only difference between the two runs, so the low-frequency
+inversion comes through the cathode: with the regulation loop closed, a
+change of the sense drain moves the power current and, through the LED,
+the cathode that the equalizer compares it with.
+
+.. image:: plot_loop_gain.png
+   :width: 800
+
+7. Fault timer
+==============
+
+7.1 Function
+------------
+
+The timer (``rtl/cindr_timer.sv``) synchronises LOR and EN through two
+flip-flops each and counts clocks while both are high. The count clears on
+any clock where either is low. On the eighth consecutive count FAULT is set
+and stays set until RST_N is asserted. The release to the analog core is
+EN and not FAULT, taken from the pin, so an enable costs no clock. From an
+asynchronous LOR edge the flag rises 9 to 10 clock periods later (the
+``fault_delay`` row, 8 to 11 periods, judges it on transistors). The top
+level gates the release with the supply monitor's NOK.
+
+7.2 Logic verification and implementation
+-----------------------------------------
+
+The timer is judged in three ways, each a command bench of
+``signoff/cindr.toml`` run once, without corners, in the run of section 5.
+
+- ``benches/logic/cindr_timer_tb.sv`` is a self-checking Icarus testbench
+  around the timer and the model's fault path. It checks that eight
+  consecutive LOR clocks inside an enable pulse latch FAULT and drop the
+  release and seven do not, that a gap restarts the count, that EN falling
+  clears a count but not a latched fault, that reset clears the fault, and
+  that the synchronizers add their two clocks (an LOR edge placed 10 ns to
+  990 ns after a clock edge). Through the model, on both ranges, a 4 us
+  cathode dip does not latch FAULT, a held drop latches it on the tenth
+  rising edge after LOR and the sink then stays below 1 uA with EN high,
+  and reset lets the sink regulate again. It prints the count of failed
+  checks, and a run with no checks fails.
+- ``benches/logic/cindr_reset_tb.sv`` applies reset from an unknown state
+  with CLK, EN, LOR and RANGE at each of their 16 combinations, and counts
+  every output of the timer and of the model that is unknown after reset.
+- ``flow/run_flow.sh`` takes the timer through the stock OpenROAD flow on
+  sky130hd (``flow/config.mk``, ``flow/cindr_timer.sdc``) on a 60 um by
+  60 um die, with both Liberty extremes given to the flow for repair, and
+  then times the routed design in OpenSTA with one Liberty corner loaded at
+  a time, the kit's maximum RC rules at the slow corners and minimum at the
+  fast ones, and a 5 % derate on cells and nets, early and late. The flow
+  repairs against ``ss_100C_1v60`` and ``ff_n40C_1v95``. The routed design
+  is also timed at ``ss_n40C_1v60`` and ``ff_100C_1v95``, the Liberty files
+  nearest the sink's own logic corners (1.62 V at -40 C and 1.98 V at
+  85 C), and each slow or fast figure is the worse of its pair. The
+  constraints give the 1 MHz clock and a fifth of the period to each side
+  of every port.
+
+The following figures come from the run of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Row
+   * - checks of the timer testbench
+     - 58, 0 failed
+     - ``logic_bench``
+   * - outputs checked after reset
+     - 128, 0 unknown
+     - ``logic_reset``
+   * - route and antenna violations
+     - 0
+     - ``flow_route``
+   * - worst setup slack, slow
+     - 598.45 ns
+     - ``flow_setup_slow``
+   * - worst hold slack, slow
+     - 0.62 ns
+     - ``flow_hold_slow``
+   * - worst setup slack, fast
+     - 599.35 ns
+     - ``flow_setup_fast``
+   * - worst hold slack, fast
+     - 0.15 ns
+     - ``flow_hold_fast``
+
+The setup slack is large because the clock is 1 MHz. The worst hold paths
+are the synchronizer stages. The flow took about 2 minutes on 2 cores.
+
+8. Real-number model
+====================
+
+8.1 Ports and equations
+-----------------------
+
+``model/cindr_model.sv`` is a real-number SystemVerilog model of the whole
+sink for chip-level simulation. It has the pins of section 3, with K split
+into the cathode voltage (``k``, a real input) and the sink current
+(``k_i``, a real output in amperes), and the supplies, GND and IREF as
+reals in volts and amperes. It contains the synthesisable timer itself, so
+the fault path is the RTL's. The analog state is updated every 5 ns
+(``STEP``).
+
+The model computes the following, in this order, at each step:
+
+- The setting is IREF x 1000 x 1 on 10 mA and x 5 on 50 mA.
+- The regulated current is the setting times (1 + ERROR) times
+  (1 + SLOPE x (V(K) - 1.0 V)), with ERROR and SLOPE for each range.
+- The power FET is a square law with its triode region (BETA, VTH). The
+  gate that carries the regulated current at the cathode voltage is solved
+  from it and limited to VDD - GATE_DROP, the amplifier's top. Below
+  compliance the gate sits at the top and the current collapses along the
+  triode curve.
+- After release the gate moves toward that target at the rate
+  (target - gate) / TAU, limited to SLEW, both for each range. Without
+  release it decays with TAU_OFF, the clamp's time constant.
+- LOR is set while VDD minus the gate is less than TRIP, as the detector
+  sees the gate, and the timer counts it.
+- The release is the timer's, held off until VDD exceeds VDD_ON and again
+  once VDD falls below VDD_OFF, or while VDDL is below 0.9 V.
+
+8.2 Parameters
+--------------
+
+The model bench (``model/model_bench.py``, the ``model`` bench of
+``signoff/cindr.toml``) takes the parameters from block runs at the corner
+it is given: the core's cathode sweep on both ranges (ERROR, SLOPE,
+GATE_DROP), the array alone with its gate swept at 1.0 V of drain
+(BETA and VTH, a square law through the 10 mA and 50 mA points), the core's
+release and clamp with the cathode held at 1.0 V (SLEW, DELAY, TAU,
+TAU_OFF), the detector alone (TRIP) and the supply monitor alone under a
+slow VDD ramp (VDD_ON, VDD_OFF). The model's defaults are the tt values.
+``make model-params`` prints them at the three corners. The table below comes from its run on commit 000dc14
+(schematic blocks with the extracted array).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 38 12 11 11 12
+
+   * - Parameter
+     - Meaning
+     - Unit
+     - tt
+     - slow
+     - fast
+   * - ERROR_LOW
+     - 10 mA current at a 1.0 V cathode against the setting
+     - \%
+     - 0.7972
+     - \-0.0578
+     - 2.277
+   * - ERROR_HIGH
+     - 50 mA current at a 1.0 V cathode against the setting
+     - \%
+     - 0.1448
+     - \-0.6259
+     - 1.199
+   * - SLOPE_LOW
+     - 10 mA change for each volt of cathode
+     - %/V
+     - 0.0047
+     - 0.0054
+     - 0.0046
+   * - SLOPE_HIGH
+     - 50 mA change for each volt of cathode
+     - %/V
+     - 0.0145
+     - 0.0194
+     - 0.0115
+   * - BETA
+     - power FET gain factor
+     - mA/V2
+     - 138
+     - 209.4
+     - 101.8
+   * - VTH
+     - power FET threshold
+     - V
+     - 0.7618
+     - 0.8806
+     - 0.6531
+   * - GATE_DROP
+     - highest gate below VDD
+     - mV
+     - 27.67
+     - 21.3
+     - 40.21
+   * - SLEW_LOW
+     - gate slew after release, 10 mA
+     - V/us
+     - 1.438
+     - 1.514
+     - 1.442
+   * - SLEW_HIGH
+     - gate slew after release, 50 mA
+     - V/us
+     - 4.821
+     - 4.929
+     - 4.945
+   * - DELAY
+     - release to the start of the gate's rise
+     - ns
+     - 0
+     - 0
+     - 0
+   * - TAU_LOW
+     - settling time constant, 10 mA
+     - ns
+     - 358.9
+     - 474
+     - 322.5
+   * - TAU_HIGH
+     - settling time constant, 50 mA
+     - ns
+     - 283.5
+     - 375.3
+     - 274.1
+   * - TAU_OFF
+     - gate discharge through the clamp
+     - ns
+     - 82.04
+     - 122.2
+     - 52.48
+   * - TRIP
+     - gate below VDD where LOR is set
+     - mV
+     - 218
+     - 238
+     - 204.6
+   * - VDD_ON
+     - rising VDD that allows the release
+     - V
+     - 2.158
+     - 2.247
+     - 2.113
+   * - VDD_OFF
+     - falling VDD that stops it
+     - V
+     - 1.965
+     - 2.034
+     - 1.914
+
+Two parameters are design values, not measured: HELP_STOP (0.15), the
+current error below which the amplifier's slew help stops, and VLOGIC_MIN
+(0.9 V), the logic rail below which the release is held off. RATIO and
+SCALE_HIGH are the unit counts of the array and the mirror.
+
+8.3 Agreement with the transistors
+----------------------------------
+
+The model bench simulates the transistor function bench (both ranges,
+cathode at 1.0 V, the logic acting) beside the model, which it runs in
+Icarus on the same stimulus with the cathode held at 1.0 V. The
+``model_agreement`` row compares the mean current over the last 2 us of
+each enable pulse. The table below gives the bench's figures at the three
+corners from the run of ``make model-params`` named in section 8.2. The row
+itself is judged at tt, where CI gave 0.0039 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - 10 mA settled, model against transistors
+     - +0.0039 %
+     - +0.0003 %
+     - +0.0072 %
+   * - 50 mA settled, model against transistors
+     - +0.0022 %
+     - +0.0005 %
+     - +0.0015 %
+   * - 10 mA settling to 5 %, model / transistors
+     - 1.19 / 1.03 us
+     - 1.31 / 1.99 us
+     - 1.11 / 1.12 us
+   * - 50 mA settling to 5 %, model / transistors
+     - 0.56 / 0.71 us
+     - 0.65 / 0.44 us
+     - 0.61 / 0.77 us
+   * - highest cathode with LOR set on 50 mA, model / core
+     - 0.141 / 0.103 V
+     - 0.157 / 0.114 V
+     - 0.108 / 0.100 V
+
+The settled current agrees closely because the model's ERROR comes from the
+core's own DC sweep at 1.0 V, so the row shows that the whole circuit with
+its logic, wiring and LED settles where the core does. The settling times
+are each measured against the pulse's own settled value. Below compliance
+the square law, fitted in saturation, gives too little current in the
+triode region at full gate drive. At tt the model reads 7.7 mA at a 20 mV
+cathode against 8.7 mA and 8.8 mA from the core, and 38.1 mA at 0.10 V
+on 50 mA against 43.9 mA from the core at 0.103 V. It flags LOR at a
+cathode up to 43 mV higher than the core does. The curves are shown below (model bench at tt, commit
+000dc14).
+
+.. image:: plot_model.png
+   :width: 800
+
+9. Drawn array
+==============
+
+The array is 331 um by 198 um. Its 21 rows of 55 units at a pitch of
+5.92 um by 10.4 um hold the 1000 power units and the sense unit at the
+centre, with a ring of dummies tied to GND. The drain is a met4 plane and
+the source a met5 plane over met3 columns, and the sense drain leaves the
+centre row on its own met2 strap, under a met3 plate on GND that shields
+it from the drain metal. ``layout/cindr_array.py`` draws it with
+``klayout.db`` (``make layout``).
+
+Magic extracts the array as 1155 devices (1000 power units, the sense unit
+and 154 shorted dummies) with 19.9 pF of wiring capacitance, 29 fF of it
+between SD and K, and merges nothing, so the array's own configuration
+(``signoff/cindr_array.toml``) simulates every unit with its own mismatch
+draw. The sink's benches use ``layout/reduce_array.py`` instead, which
+collapses the 1000 power units into one ``m=1000 mult=1000`` line and keeps
+every wiring capacitor. With ``mult``, the kit scales the single draw by
+1/sqrt(1000), the spread of the sum of 1000 independent units, so the
+accuracy rows keep the right statistics. The reason is run time: the
+function bench with 1000 separate instances ran for over 20 minutes,
+against about 80 s collapsed. The extraction is capacitance only.
+``layout/bus_drop.py`` estimates the bus drops at 50 mA as 0.37 mV on the
+source plane and 0.62 mV on the drain plane with a 20 um feed, so the drain
+misses the 0.5 mV aim of the plan unless the cathode is fed over a wider
+area.
+
+The array's own configuration gave the figures below in the run of
+section 5 (extracted array, 30 samples a corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 12 12 12 12
+
+   * - Check or row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Standing
+   * - DRC (KLayout deck and Magic's full rules)
+     - 0 errors
+     - 0
+     -
+     -
+     - met
+   * - LVS (Magic and netgen)
+     - match
+     - match
+     -
+     -
+     - met
+   * - array_ratio, 30 samples
+     - at most 6 %
+     - 1.77 %
+     - 2.15 %
+     - 1.55 %
+     - met
+
+.. image:: cindr_array.png
+   :width: 800
+
+10. Planted faults
+==================
+
+Each planted fault is a patch that sign-off applies to a copy of the
+project, and each must turn a passing item into a failing one. The table
+gives each fault and the item that caught it in the run of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 44 22
+
+   * - Fault
+     - Kind
+     - Slip
+     - Caught by
+   * - ``mirror_range_units``
+     - circuit
+     - The reference mirror's range units are written as three units
+       instead of four, so the 50 mA range sinks about 40 mA.
+     - ``function_typical``
+   * - ``detect_threshold_length``
+     - circuit, model
+     - The detector's threshold resistor is drawn 420 um long instead of
+       240 um. The model's TRIP, taken from the detector alone, moves from
+       218 mV to 401 mV at tt.
+     - ``model_trip``
+   * - ``sense_drain_short``
+     - layout
+     - The sense unit gets the drain patch of the other units in its row, so
+       its drain lands on K and the sense drain strap is left open.
+     - LVS of the drawn array
+   * - ``timer_count_seven``
+     - logic
+     - The timer's count limit is seven instead of eight.
+     - ``logic_bench``
+
+In the run of section 5 the sink's configuration caught its three faults:
+``function_typical`` read 19.3 % with the mirror fault, ``model_trip``
+401 mV with the detector fault and ``logic_bench`` 13 failed checks with
+the timer fault. The array's configuration caught the layout fault by
+LVS.
+
+11. What was run and what was not
+=================================
+
+The following were not run, or not in full.
+
+- The 300-sample accuracy runs and the crossed corners run outside CI, as
+  make targets (sections 5.3 and 5.4).
+- ``recovery_peak`` is missed and stays in ``signoff/pending`` (section
+  5.2). Two attempts on the gate's wind-up are recorded in the failure note
+  on recovery wind-up. No attempt can bring the LED's own stored current
+  under the limit.
+- The changes made after the design review to block ports, the slew help
+  and the block list, among them the held trickle and the supply monitor,
+  have had no review of their own (design review record, section 4).
+- A VDD ramp with EN high was run in 10 us only. The detector reads a
+  missing VDD as loss of regulation, so a slower ramp with EN high and the
+  clock running may latch the fault before VDD is up. That case was not
+  judged.
+- The wire resistance of the array is not extracted, and its bus drops are
+  an estimate.
+- The equalizer's return ratio was not checked for encirclement on a
+  Nyquist plot (section 6). The margins are read at the unity crossing,
+  and the transient benches settle at every corner.
+- The model is held to the transistors on the settled current at tt alone
+  in CI. Its settling and its current below compliance are compared in
+  section 8.3 only, outside CI.
+- The timer's routed netlist was not simulated at gate level, and its GDS
+  was not checked by KLayout or Magic. The flow's router and antenna checks
+  are the only layout checks of the timer.
