@@ -641,8 +641,10 @@ it: the fault bench at that corner flagged the drag in 31.2 us and the
 =================
 
 The curves below were made by ``make plots`` (``doc/plots.py``), which runs
-the accuracy, settling and stability benches through ``signoff sim`` on the
-schematic with the extracted array, without mismatch, on commit 000dc14.
+the accuracy, settling, stability and model benches through ``signoff sim``
+on the schematic with the extracted array, without mismatch. The
+compliance, enable and loop-gain curves were made on commit b6e12ed and the
+model's curves on commit 000dc14, both with the circuit of commit 9c79637.
 
 The sink current holds its setting from 0.4 V to VDD - 1.5 V on both ranges
 at the three corners (accuracy bench, DC sweep of the cathode).
@@ -651,8 +653,8 @@ at the three corners (accuracy bench, DC sweep of the cathode).
    :width: 800
 
 After the enable edge the current rises in about 1 us and settles within
-5 % well inside 2 us (settling bench, cathode settling at 1.0 V, 1 uH
-wiring).
+5 % in at most 1.85 us, at fast (settling bench, cathode settling at 1.0 V,
+1 uH wiring).
 
 .. image:: plot_enable.png
    :width: 800
@@ -778,9 +780,11 @@ The model computes the following, in this order, at each step:
   from it and limited to VDD - GATE_DROP, the amplifier's top. Below
   compliance the gate sits at the top and the current collapses along the
   triode curve.
-- After release the gate moves toward that target at the rate
-  (target - gate) / TAU, limited to SLEW, both for each range. Without
-  release it decays with TAU_OFF, the clamp's time constant.
+- From DELAY after release the gate slews at SLEW while the current is more
+  than HELP_STOP from the regulated current, as the amplifier's slew help
+  does, and then moves toward its target at the rate (target - gate) / TAU.
+  SLEW and TAU are given for each range. Without release the gate decays
+  with TAU_OFF, the clamp's time constant.
 - LOR is set while VDD minus the gate is less than TRIP, as the detector
   sees the gate, and the timer counts it.
 - The release is the timer's, held off until VDD exceeds VDD_ON and again
@@ -797,8 +801,9 @@ GATE_DROP), the array alone with its gate swept at 1.0 V of drain
 release and clamp with the cathode held at 1.0 V (SLEW, DELAY, TAU,
 TAU_OFF), the detector alone (TRIP) and the supply monitor alone under a
 slow VDD ramp (VDD_ON, VDD_OFF). The model's defaults are the tt values.
-``make model-params`` prints them at the three corners. The table below comes from its run on commit 000dc14
-(schematic blocks with the extracted array).
+``make model-params`` prints them at the three corners. The table below
+comes from its run on commit 000dc14 (schematic blocks with the extracted
+array).
 
 .. list-table::
    :header-rows: 1
