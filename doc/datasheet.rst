@@ -142,10 +142,10 @@ the wiring, and the logic pins are driven through 200 Ohm with 5 ns edges.
 =============================
 
 The figures of this section come from the ``signoff run`` of ``.ci/run`` on
-a clean clone of commit 9c79637, on 2026-12-21, unless a table says
+a clean clone of commit 64080bc, on 2026-12-21, unless a table says
 otherwise. Its verdicts were SIGNOFF OPEN for the sink, with every failure
 listed in ``signoff/pending``, and SIGNOFF PASS for the array. It took
-26.3 minutes of wall time on an 8-core machine, with other runs beside it.
+28.7 minutes of wall time on an 8-core machine.
 The accuracy rows take 30 fixed-seed mismatch samples at each corner, and
 the figure is the worst sample. A row with no figure at a corner is not
 judged there (for example, quiescent current at tt alone).

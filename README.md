@@ -6,11 +6,11 @@ CINDR is a low-side LED current sink for the optical front end of a wearable pul
 
 The datasheet in `doc/` is the reference for integrators. It gives the block diagram, the pins, the operating conditions, every row of the specification with its limit and its figure at each corner, where each figure comes from (model, schematic or extracted array) and the run that made it, the typical curves, the fault timer and its implementation, the real-number model and its parameters at each corner, the drawn array, the planted faults, and what was run and what was not.
 
-The table below summarises the standing in the `.ci/run` of a clean clone of commit 9c79637: SIGNOFF OPEN for the sink, with 42 of its 43 specification items passing and the miss listed in `signoff/pending`, and SIGNOFF PASS for the array, in 26.3 minutes of wall time.
+The table below summarises the standing in the `.ci/run` of a clean clone of commit 64080bc: SIGNOFF OPEN for the sink, with 42 of its 43 specification items passing and the miss listed in `signoff/pending`, and SIGNOFF PASS for the array, in 28.7 minutes of wall time.
 
 | Part | Standing | Datasheet section |
 |---|---|---|
-| Sink on transistors (function, accuracy, compliance, stability, settling, unpowered, quiescent) | every row met at every corner | 5.1 |
+| Sink on transistors (function, accuracy, compliance, stability, settling, unpowered, quiescent) | every row met at every corner, the 10 mA stretch row of 3 % missed at tt and fast | 5.1 |
 | Rows of the design review | every row met but recovery_peak, which stays in `signoff/pending` | 5.2 |
 | Real-number model against the transistors | model_agreement met | 5.1, 8 |
 | Fault timer: self-checking bench, reset test, stock OpenROAD flow | met | 5.1, 7 |
