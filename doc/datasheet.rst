@@ -89,10 +89,10 @@ The IP has the following pins. Logic levels are on the 1.8 V rail.
 4. Operating conditions
 =======================
 
-Every figure of section 5 holds over the conditions below. The three
-corners that CI runs are tt (tt devices, 3.6 V, 27 C, 1.8 V logic), slow
-(ss, 2.7 V, -40 C, high R and C, 1.62 V logic) and fast (ff, 5.5 V, 85 C,
-low R and C, 1.98 V logic).
+The IP is specified over the conditions below. CI judges it at three
+corners within them: tt (tt devices, 3.6 V, 27 C, 1.8 V logic), slow (ss,
+2.7 V, -40 C, high R and C, 1.62 V logic) and fast (ff, 5.5 V, 85 C, low R
+and C, 1.98 V logic). Section 5.4 adds four crossed corners.
 
 .. list-table::
    :header-rows: 1
@@ -965,8 +965,8 @@ the square law, fitted in saturation, gives too little current in the
 triode region at full gate drive. At tt the model reads 7.7 mA at a 20 mV
 cathode against 8.7 mA and 8.8 mA from the core, and 38.1 mA at 0.10 V
 on 50 mA against 43.9 mA from the core at 0.103 V. It flags LOR at a
-cathode up to 43 mV higher than the core does. The curves are shown below (model bench at tt, commit
-000dc14).
+cathode up to 43 mV higher than the core does. The curves are shown below
+(model bench at tt, commit 000dc14).
 
 .. image:: plot_model.png
    :width: 800
@@ -995,8 +995,7 @@ function bench with 1000 separate instances ran for over 20 minutes,
 against about 80 s collapsed. The extraction is capacitance only.
 ``layout/bus_drop.py`` estimates the bus drops at 50 mA as 0.37 mV on the
 source plane and 0.62 mV on the drain plane with a 20 um feed, so the drain
-misses the 0.5 mV aim of the plan unless the cathode is fed over a wider
-area.
+misses its 0.5 mV budget unless the cathode is fed over a wider area.
 
 The array's own configuration gave the figures below in the run of
 section 5 (extracted array, 30 samples a corner).
