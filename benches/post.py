@@ -323,16 +323,20 @@ def range_setting(time, range_pin, instant):
     return SETTINGS_A[1] if high else SETTINGS_A[0]
 
 
-def settled_errors(time, isink, enable, range_pin, window=2e-6):
-    """Signed error in percent of each pulse's mean over its last window."""
-    errors = []
+def settled_means(time, isink, enable, window=2e-6):
+    """(end of pulse, mean over its last window) for each enable pulse."""
+    means = []
     for rise, fall in enable_pulses(time, enable):
         if fall - rise < 2 * window:
             raise BenchDataError("enable pulse shorter than twice the window")
-        setting = range_setting(time, range_pin, fall - window)
-        mean = window_mean(time, isink, fall - window, fall)
-        errors.append((mean / setting - 1.0) * 100.0)
-    return errors
+        means.append((fall, window_mean(time, isink, fall - window, fall)))
+    return means
+
+
+def settled_errors(time, isink, enable, range_pin, window=2e-6):
+    """Signed error in percent of each pulse's mean over its last window."""
+    return [(mean / range_setting(time, range_pin, fall - window) - 1.0) * 100.0
+            for fall, mean in settled_means(time, isink, enable, window)]
 
 
 def bench_function(folder):

@@ -754,7 +754,9 @@ The following figures come from the run of section 5.
      - ``flow_hold_fast``
 
 The setup slack is large because the clock is 1 MHz. The worst hold paths
-are the synchronizer stages. The flow took about 2 minutes on 2 cores.
+are the synchronizer stages. The flow took about 2.5 minutes on 2 cores
+(155 s in a run of ``flow/run_flow.sh`` with the flow files of commit
+64080bc).
 
 8. Real-number model
 ====================

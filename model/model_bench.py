@@ -140,12 +140,7 @@ def monitor_thresholds(vdd, nok):
 
 def settled_currents(time, isink, enable, window=2e-6):
     """Mean sink current over the last window of each enable pulse."""
-    currents = []
-    for rise, fall in post.enable_pulses(time, enable):
-        if fall - rise < 2 * window:
-            raise BenchDataError("enable pulse shorter than twice the window")
-        currents.append(post.window_mean(time, isink, fall - window, fall))
-    return currents
+    return [mean for _, mean in post.settled_means(time, isink, enable, window)]
 
 
 def settle_times(time, isink, enable, tolerance=0.05, window=2e-6):

@@ -10,7 +10,7 @@ The table below summarises the standing in the `.ci/run` of a clean clone of com
 
 | Part | Standing | Datasheet section |
 |---|---|---|
-| Sink on transistors (function, accuracy, compliance, stability, settling, unpowered, quiescent) | every row met at every corner, the 10 mA stretch row of 3 % missed at tt and fast | 5.1 |
+| Sink on transistors (function, accuracy, compliance, stability, settling, unpowered, quiescent) | every row met at each corner where it is judged, the 10 mA stretch row of 3 % missed at tt and fast | 5.1 |
 | Rows of the design review | every row met but recovery_peak, which stays in `signoff/pending` | 5.2 |
 | Real-number model against the transistors | model_agreement met | 5.1, 8 |
 | Fault timer: self-checking bench, reset test, stock OpenROAD flow | met | 5.1, 7 |
@@ -28,7 +28,7 @@ make function CORNER=tt
 make test
 ```
 
-Every bench has a make target that runs it at one corner (`make settling CORNER=slow`). `make layout` draws the array into `build/layout/`, `make extract` extracts and reduces it, and `make plot` remakes the layout picture. `make montecarlo CORNER=tt` runs the accuracy bench with 300 mismatch samples, `make crossed` runs each block's shortest bench at the crossed corners, and `make signoff` runs the sign-off of the sink as CI does (`.ci/run` runs both configurations). `make logic` runs the timer's Icarus benches, `make flow` runs the timer through the stock OpenROAD flow on sky130hd (about 2 minutes), and `make model-params` runs the model bench at the three corners and prints the model's parameters. `make plots` remakes the datasheet's PNG files (about 10 minutes on 2 cores); it installs matplotlib from PyPI into `build/plots-venv`.
+Every bench has a make target that runs it at one corner (`make settling CORNER=slow`). `make layout` draws the array into `build/layout/`, `make extract` extracts and reduces it, and `make plot` remakes the layout picture. `make montecarlo CORNER=tt` runs the accuracy bench with 300 mismatch samples, `make crossed` runs each block's shortest bench at the crossed corners, and `make signoff` runs the sign-off of the sink as CI does (`.ci/run` runs both configurations). `make logic` runs the timer's Icarus benches, `make flow` runs the timer through the stock OpenROAD flow on sky130hd (about 2.5 minutes on 2 cores), and `make model-params` runs the model bench at the three corners and prints the model's parameters. `make plots` remakes the datasheet's PNG files (7 to 8 minutes on 2 cores for the bench plots, and about 3 more for the model bench); it installs matplotlib from PyPI into `build/plots-venv`.
 
 ## 3. Files
 
