@@ -81,23 +81,28 @@ XNW   GND    VDD    sky130_fd_pr__model__parasitic__diode_ps2dn area=0.01 perim=
 .ends cindr_equalizer_cascode
 
 * ---------------------------------------------------------------------------
-* Equalizer
+* Keep-alive on the sense drain
 * ---------------------------------------------------------------------------
-* SDS is the sense input, a Kelvin tap on the sense drain. The core joins it
-* to SD at the sense unit, and the stability bench breaks the loop there.
-*
 * While REL is low the sense unit is off and carries nothing, so the loop is
 * open and GATE drifts to a rail. A small keep-alive sink on SD holds the
 * loop closed until release, so GATE starts from its working level. Left at
 * the rail after a VDD ramp, it took 0.2 us to come up at the next enable,
 * and the 50 mA step overshot by 84 %.
-.subckt cindr_equalizer VDD K SD SDS A IBEQ REL GND
-XOTA  VDD    K      SDS    GATE   IBEQ   GND    cindr_equalizer_ota
-XCAS  VDD    A      GATE   SD     GND    cindr_equalizer_cascode
-
-* keep-alive until release
+.subckt cindr_equalizer_keepalive VDD SD IBEQ REL GND
 XKP   KA     IBEQ   VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=4   l=4   ad=2   as=2   pd=9   ps=9   m=1 mult=1  $ 0.5 uA, a twentieth of the IBEQ diode
 XKN   KA     REL    GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1   as=1   pd=5   ps=5   m=1 mult=1  $ shorts the diode once REL is high
 XKD   KA     KA     GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   ad=1   as=1   pd=5   ps=5   m=1 mult=1  $ keep-alive diode
 XKM   SD     KA     GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   ad=1   as=1   pd=5   ps=5   m=5 mult=5  $ 2.5 uA through the cascode
+.ends cindr_equalizer_keepalive
+
+* ---------------------------------------------------------------------------
+* Equalizer
+* ---------------------------------------------------------------------------
+* SDS is the sense input, a Kelvin tap on the sense drain. The core joins it
+* to SD at the sense unit. The stability bench wires the three parts itself,
+* so that it can break the loop between the OTA output and the cascode gate.
+.subckt cindr_equalizer VDD K SD SDS A IBEQ REL GND
+XOTA  VDD    K      SDS    GATE   IBEQ   GND    cindr_equalizer_ota
+XCAS  VDD    A      GATE   SD     GND    cindr_equalizer_cascode
+XKA   VDD    SD     IBEQ   REL    GND    cindr_equalizer_keepalive
 .ends cindr_equalizer
