@@ -592,30 +592,59 @@ def recovery_figures(time, isink, start, setting, back_after=2e-6):
     return (peak / setting - 1.0) * 100, abs(back / setting - 1.0) * 100
 
 
+def hold_error(time, isink, start, stop, setting):
+    """Largest error, in percent of the setting, between two instants."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchDataError("no record in the hold window")
+    return float(np.max(np.abs(isink[inside] / setting - 1.0))) * 100
+
+
 def bench_recovery(folder):
-    """A cathode short, judged from its release, then an LED supply sag,
-    judged from the end of the supply's return edge."""
-    time, data = read_wrdata(os.path.join(folder, "recovery.dat"), ["isink", "ishort", "short", "sag", "fault"])
-    setting = SETTINGS_A[1]
-    released = edges(time, data["short"], 0.5, rising=False)
-    if not released:
-        raise BenchDataError("the short is never released")
-    release = released[0]
-    peak, back = recovery_figures(time, data["isink"], release, setting)
-    print(f"peak_pct = {peak:.3f}")
-    print(f"back_err_pct = {back:.3f}")
-    # The wiring's current is read just before the switch opens.
-    print(f"short_ma = {float(np.interp(release - 20e-9, time, data['ishort'])) * 1e3:.2f}")
+    """On each range, a cathode short judged from its release, then an LED
+    supply sag judged from the end of the supply's return edge. The sink must
+    also hold its setting from 2 us after each event until the next one, or
+    until the end of the pulse."""
+    time, data = read_wrdata(os.path.join(folder, "recovery.dat"),
+                             ["isink", "ishort", "short", "sag", "fault", "range", "en"])
+    pulses = enable_pulses(time, data["en"])
+    releases = edges(time, data["short"], 0.5, rising=False)
     depth = float(np.max(data["sag"]))
     if depth < 0.1:
         raise BenchDataError("the LED supply never sags")
-    # The supply is back once the sag is within 1 % of its depth again.
-    returned = edges(time, data["sag"], 0.01 * depth, rising=False)
-    if not returned:
-        raise BenchDataError("the LED supply never returns")
-    peak, back = recovery_figures(time, data["isink"], returned[-1], setting)
-    print(f"sag_peak_pct = {peak:.3f}")
-    print(f"sag_back_err_pct = {back:.3f}")
+    # A sag starts once the supply is 1 % of its depth down, and the supply is
+    # back once the sag is within 1 % of its depth again.
+    returns = edges(time, data["sag"], 0.01 * depth, rising=False)
+    sags = edges(time, data["sag"], 0.01 * depth, rising=True)
+    if not len(pulses) == len(releases) == len(returns) == len(sags) == 2:
+        raise BenchDataError(f"{len(pulses)} pulses, {len(releases)} shorts and {len(returns)} sags, expected two each")
+    figures = {"back": [], "sag_peak": [], "sag_back": [], "hold": []}
+    for (rise, fall), release, back_at, sag_at in zip(pulses, releases, returns, sags):
+        if not rise < release < sag_at < back_at < fall:
+            raise BenchDataError("a short or a sag lies outside its enable pulse")
+        setting = range_setting(time, data["range"], release)
+        name = f"{setting * 1e3:.0f}ma"
+        peak, back = recovery_figures(time, data["isink"], release, setting)
+        print(f"peak_{name}_pct = {peak:.3f}")
+        print(f"back_{name}_err_pct = {back:.3f}")
+        # The wiring's current is read just before the switch opens.
+        print(f"short_{name}_ma = {float(np.interp(release - 20e-9, time, data['ishort'])) * 1e3:.2f}")
+        sag_peak, sag_back = recovery_figures(time, data["isink"], back_at, setting)
+        print(f"sag_peak_{name}_pct = {sag_peak:.3f}")
+        print(f"sag_back_{name}_err_pct = {sag_back:.3f}")
+        hold = max(hold_error(time, data["isink"], release + 2e-6, sag_at, setting),
+                   hold_error(time, data["isink"], back_at + 2e-6, fall, setting))
+        print(f"hold_{name}_err_pct = {hold:.3f}")
+        if setting == SETTINGS_A[1]:
+            print(f"peak_pct = {peak:.3f}")
+        for key, value in (("back", back), ("sag_peak", sag_peak), ("sag_back", sag_back), ("hold", hold)):
+            figures[key].append(value)
+    if sorted(range_setting(time, data["range"], release) for release in releases) != list(SETTINGS_A):
+        raise BenchDataError("the two shorts are not one on each range")
+    print(f"back_err_pct = {max(figures['back']):.3f}")
+    print(f"sag_peak_pct = {max(figures['sag_peak']):.3f}")
+    print(f"sag_back_err_pct = {max(figures['sag_back']):.3f}")
+    print(f"hold_err_pct = {max(figures['hold']):.3f}")
     print(f"fault_flag = {int(np.max(data['fault']) > 0.5)}")
 
 

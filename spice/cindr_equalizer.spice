@@ -83,16 +83,23 @@ XNW   GND    VDD    sky130_fd_pr__model__parasitic__diode_ps2dn area=0.01 perim=
 * ---------------------------------------------------------------------------
 * Keep-alive on the sense drain
 * ---------------------------------------------------------------------------
-* While REL is low the sense unit is off and carries nothing, so the loop is
-* open and GATE drifts to a rail. A small keep-alive sink on SD holds the
-* loop closed until release, so GATE starts from its working level. Left at
-* the rail after a VDD ramp, it took 0.2 us to come up at the next enable,
-* and the 50 mA step overshot by 84 %.
-.subckt cindr_equalizer_keepalive VDD SD IBEQ REL GND
-XKP   KA     IBEQ   VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=4   l=4   ad=2   as=2   pd=9   ps=9   m=1 mult=1  $ 0.5 uA, a twentieth of the IBEQ diode
-XKN   KA     REL    GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1   as=1   pd=5   ps=5   m=1 mult=1  $ shorts the diode once REL is high
-XKD   KA     KA     GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   ad=1   as=1   pd=5   ps=5   m=1 mult=1  $ keep-alive diode
-XKM   SD     KA     GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   ad=1   as=1   pd=5   ps=5   m=5 mult=5  $ 2.5 uA through the cascode
+* Whenever the sense unit carries little, the loop opens and GATE drifts to
+* a rail, and SD then comes back far below K. A keep-alive sink on SD holds
+* the loop closed: 0.5 uA at all times, matched by 0.5 uA into A so that the
+* amplifier does not read it as sense current, and 2 uA more while REL is
+* low. Left at the rail after a VDD ramp, GATE took 0.2 us to come up at the
+* next enable, and the 50 mA step overshot by 84 %.
+.subckt cindr_equalizer_keepalive VDD A SD IBEQ REL GND
+XKP   KA     IBEQ   VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=8   l=8   ad=4   as=4   pd=17  ps=17  m=1 mult=1  $ 0.5 uA, large for matching with XKC
+XKC   A      IBEQ   VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=8   l=8   ad=4   as=4   pd=17  ps=17  m=1 mult=1  $ returns the keep-alive into A
+XKD   KA     KA     GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=4   l=8   ad=2   as=2   pd=9   ps=9   m=1 mult=1  $ keep-alive diode
+XKM   SD     KA     GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=4   l=8   ad=2   as=2   pd=9   ps=9   m=1 mult=1  $ 0.5 uA through the cascode
+
+* more until release
+XKQ   KB     IBEQ   VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=4   l=4   ad=2   as=2   pd=9   ps=9   m=1 mult=1  $ 0.5 uA, a twentieth of the IBEQ diode
+XKN   KB     REL    GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1   as=1   pd=5   ps=5   m=1 mult=1  $ shorts the diode once REL is high
+XKE   KB     KB     GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   ad=1   as=1   pd=5   ps=5   m=1 mult=1
+XKL   SD     KB     GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   ad=1   as=1   pd=5   ps=5   m=4 mult=4  $ 2 uA through the cascode
 .ends cindr_equalizer_keepalive
 
 * ---------------------------------------------------------------------------
@@ -104,5 +111,5 @@ XKM   SD     KA     GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   ad=1 
 .subckt cindr_equalizer VDD K SD SDS A IBEQ REL GND
 XOTA  VDD    K      SDS    GATE   IBEQ   GND    cindr_equalizer_ota
 XCAS  VDD    A      GATE   SD     GND    cindr_equalizer_cascode
-XKA   VDD    SD     IBEQ   REL    GND    cindr_equalizer_keepalive
+XKA   VDD    A      SD     IBEQ   REL    GND    cindr_equalizer_keepalive
 .ends cindr_equalizer

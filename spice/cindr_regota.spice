@@ -69,6 +69,16 @@ XQID   DI4     range_n GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1  
 XMCG   N1      IBREG     A    A    sky130_fd_pr__pfet_g5v0d10v5 w=20  l=1  ad=10   as=10   pd=41   ps=41    $ weak inversion, low input impedance
 CWA    A       GND     50f                                                                                $ wire estimate
 
+* Sense current above the copy pulls A down. Two PMOS diodes catch it
+* about two thresholds below VDD, so A comes back within a few tens of
+* nanoseconds once the excess ends, and a quarter of the excess goes
+* straight into R to start the downward help without waiting for N1 to
+* decay. At balance A sits 0.6 V to 0.8 V below VDD, where neither diode
+* conducts.
+XAC1   AC      AC      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=50  l=1  ad=25   as=25   pd=101  ps=101
+XAC2   A       A       AC   AC   sky130_fd_pr__pfet_g5v0d10v5 w=50  l=1  ad=25   as=25   pd=101  ps=101   $ own n-well, body on AC
+XACM   R       AC      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=1 ad=6.25 as=6.25 pd=27   ps=27    $ a quarter of the clamp current into R
+
 * The input diode is three thirds of a unit, and a fourth third joins it on
 * the 50 mA range, so B is 3 there. The array in triode at a 0.4 V cathode
 * slows the 50 mA loop, which B = 2 left too slow to settle in 2 us.
@@ -133,21 +143,26 @@ XTS    UO      TK      TSRC VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=2  
 * ---------------------------------------------------------------------------
 * Slew help down
 * ---------------------------------------------------------------------------
-* The twin of the above: R rises once B x I1 falls below B Ib / 3 (sense
+* The twin of the above: R rises once k x I1 falls below 7.5 uA (sense
 * current about 10 % above IREG), and the shortfall, times 500, is pulled out
-* of G. At balance the copy holds R near ground. The gain is that high
-* because after a loss of regulation G sits at VDD, and it must come back to
-* about 1.6 V before the returning cathode drives the array far past the
-* setting.
-XSW0   SW0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=1    as=1    pd=5    ps=5     $ dummy switch, 2 uA
-XSW4   SW4     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.7  as=0.7  pd=3.8  ps=3.8 m=4 mult=4
-XMW0   R       IREG    SW0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=16 ad=5    as=5    pd=21   ps=21    $ B Ib / 3 on 10 mA: 2 uA
-XMW4   DW4     IRNG    SW4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=6.875 l=16 ad=3.44 as=3.44 pd=14.8 ps=14.8 m=4 mult=4  $ B Ib / 3 on 50 mA: 7.5 uA
-XQW    DW4     range_p R    GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1    as=1    pd=5    ps=5     $ 5.5 uA into R
-XQWD   DW4     range_n GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1    as=1    pd=5    ps=5     $ dump
-XMN4   R       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 against B Ib / 3
-XMD1   R       R       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=1  ad=1    as=1    pd=5    ps=5     $ takes the shortfall only
-XMD2   DO      R       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=500 l=0.5 ad=250 as=250  pd=1001 ps=1001  $ gain 500 at short L, so R stays light
-XSD    G       REL     DO   GND  sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 ad=500 as=500 pd=2001 ps=2001  $ on while REL is high
+* of G. k is 15 on 10 mA and 3 on 50 mA, so the help is as fast and as strong
+* on both ranges, 3.75 mA at the most. At balance the copy holds R near
+* ground. The gain is that high because after a loss of regulation G sits at
+* VDD, and it must come back to about 1.6 V before the returning cathode
+* drives the array far past the setting.
+XSW0   SW0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=0.5 ad=3.75 as=3.75 pd=16  ps=16    $ dummy switch, 7.5 uA
+XMW0   R       IREG    SW0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=37.5 l=16 ad=18.75 as=18.75 pd=76 ps=76  $ 7.5 uA on both ranges
+XMN4   R       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ 3 x I1 on 50 mA
+XMN5   R       N1      SN5  GND  sky130_fd_pr__nfet_g5v0d10v5 w=5   l=4  ad=2.5  as=2.5  pd=11   ps=11 m=11 mult=11  $ 11 more on 10 mA, short to keep N1 light
+XSN5   SN5     range_n GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21
+XMD1   R       R       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ takes the shortfall only
+XMD2   DO      R       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 ad=125 as=125  pd=501  ps=501   $ gain 500 at short L, so R stays light
+
+* The help reaches G through a diode of the array's own device type, so it
+* fades as G nears the array threshold and never turns the sense unit fully
+* off. Pulled to 0 V, the sense unit carried nothing, the equalizer railed,
+* and the 10 mA sink cycled between 0 and twice its setting.
+XFD    G       G       FD   GND  sky130_fd_pr__nfet_g5v0d10v5 w=300 l=1  ad=150  as=150  pd=601  ps=601   $ stops near 0.85 V at tt, unit cell near 1 uA
+XSD    FD      REL     DO   GND  sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 ad=500 as=500 pd=2001 ps=2001  $ on while REL is high
 
 .ends cindr_regota

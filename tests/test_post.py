@@ -522,48 +522,101 @@ def test_supplies_missing_record(tmp_path):
         post.bench_supplies(str(tmp_path))
 
 
-def recovery_record(path, time, isink, short_current=None):
-    short = np.where((time > 2e-6) & (time < 6e-6), 1.0, 0.0)
-    sag = np.interp(time, [0, 10e-6, 10.1e-6, 14e-6, 15e-6, 30e-6], [0, 0, 1.2, 1.2, 0, 0])
-    ishort = np.where(short > 0, 0.44, 0.0) if short_current is None else short_current
-    write_wrdata(path / "recovery.dat", time, isink, ishort, short, sag, np.zeros_like(time))
+RECOVERY_TIME = np.linspace(0, 60e-6, 60001)
+
+
+def recovery_record(path, isink, first_range=1.8, ishort=None, time=RECOVERY_TIME):
+    """Two enable pulses, the first on the range that first_range sets: a
+    short from 2 us to 6 us and a sag back at 15 us in the first, the same
+    30 us later in the second."""
+    short = np.where(((time > 2e-6) & (time < 6e-6)) | ((time > 32e-6) & (time < 36e-6)), 1.0, 0.0)
+    sag = np.interp(time, [0, 10e-6, 10.1e-6, 14e-6, 15e-6, 40e-6, 40.1e-6, 44e-6, 45e-6, 60e-6],
+                    [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2, 0, 0])
+    if ishort is None:
+        ishort = np.where(short > 0, 0.44, 0.0)
+    rng = np.where(time < 29e-6, first_range, 1.8 - first_range)
+    en = np.where(((time > 1e-6) & (time < 28e-6)) | ((time > 31e-6) & (time < 59e-6)), 1.8, 0.0)
+    write_wrdata(path / "recovery.dat", time, isink, ishort, short, sag, np.zeros_like(time), rng, en)
+
+
+def recovery_sink(first, second, events):
+    """Sink current of first then second amperes, with (start, stop, value)
+    events laid over it."""
+    isink = np.where(RECOVERY_TIME < 30e-6, first, second)
+    for start, stop, value in events:
+        isink = np.where((RECOVERY_TIME > start) & (RECOVERY_TIME < stop), value, isink)
+    return isink
 
 
 def test_recovery_known_answer(tmp_path, capsys):
-    time = np.linspace(0, 30e-6, 30001)
-    isink = np.full_like(time, 50e-3)
-    isink = np.where((time > 6.5e-6) & (time < 6.6e-6), 200e-3, isink)
-    isink = np.where(time > 7.9e-6, 52e-3, isink)
-    isink = np.where((time > 15.5e-6) & (time < 15.6e-6), 75e-3, isink)
-    isink = np.where(time > 16.9e-6, 48e-3, isink)
-    recovery_record(tmp_path, time, isink)
+    isink = recovery_sink(50e-3, 10e-3, [(6.5e-6, 6.6e-6, 200e-3), (7.9e-6, 10e-6, 52e-3),
+                                         (15.5e-6, 15.6e-6, 75e-3), (16.9e-6, 28e-6, 48e-3),
+                                         (20e-6, 20.1e-6, 53.5e-3),
+                                         (36.5e-6, 36.6e-6, 30e-3), (37.9e-6, 40e-6, 10.3e-3),
+                                         (45.5e-6, 45.6e-6, 11e-3), (46.9e-6, 59e-6, 9.9e-3)])
+    recovery_record(tmp_path, isink)
     post.bench_recovery(str(tmp_path))
     out = capsys.readouterr().out
     assert "peak_pct = 300.000" in out
+    assert "peak_10ma_pct = 200.000" in out
+    assert "back_50ma_err_pct = 4.000" in out
+    assert "back_10ma_err_pct = 3.000" in out
     assert "back_err_pct = 4.000" in out
-    assert "short_ma = 440.00" in out
+    assert "short_50ma_ma = 440.00" in out
     assert "sag_peak_pct = 50.000" in out
+    assert "sag_peak_10ma_pct = 10.000" in out
     assert "sag_back_err_pct = 4.000" in out
+    assert "hold_50ma_err_pct = 7.000" in out
+    assert "hold_10ma_err_pct = 3.000" in out
+    assert "hold_err_pct = 7.000" in out
+    assert "fault_flag = 0" in out
+
+
+def test_recovery_worst_in_either_order(tmp_path, capsys):
+    # The same two ranges with the 10 mA pulse first: the worst still wins.
+    isink = recovery_sink(10e-3, 50e-3, [(7.9e-6, 10e-6, 10.6e-3), (37.9e-6, 40e-6, 51e-3),
+                                         (46.9e-6, 59e-6, 49.5e-3)])
+    recovery_record(tmp_path, isink, first_range=0.0)
+    post.bench_recovery(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "back_err_pct = 6.000" in out
+    assert "back_50ma_err_pct = 2.000" in out
+    assert "sag_back_err_pct = 1.000" in out
+    assert "hold_err_pct = 6.000" in out
 
 
 def test_recovery_sign_of_the_error(tmp_path, capsys):
-    time = np.linspace(0, 30e-6, 30001)
-    recovery_record(tmp_path, time, np.full_like(time, 45e-3))
+    recovery_record(tmp_path, recovery_sink(45e-3, 9e-3, []))
     post.bench_recovery(str(tmp_path))
     out = capsys.readouterr().out
     assert "peak_pct = -10.000" in out
     assert "back_err_pct = 10.000" in out
+    assert "hold_err_pct = 10.000" in out
 
 
 def test_recovery_record_too_short(tmp_path):
-    time = np.linspace(0, 15.5e-6, 3001)
-    recovery_record(tmp_path, time, np.full_like(time, 50e-3))
+    time = RECOVERY_TIME[RECOVERY_TIME < 40.5e-6]
+    recovery_record(tmp_path, np.full_like(time, 50e-3), time=time)
+    with pytest.raises(post.BenchDataError):
+        post.bench_recovery(str(tmp_path))
+
+
+def test_recovery_both_shorts_on_one_range(tmp_path):
+    recovery_record(tmp_path, recovery_sink(50e-3, 50e-3, []), first_range=1.8)
+    data = np.loadtxt(tmp_path / "recovery.dat")
+    data[:, 11] = 1.8
+    np.savetxt(tmp_path / "recovery.dat", data)
     with pytest.raises(post.BenchDataError):
         post.bench_recovery(str(tmp_path))
 
 
 def test_recovery_garbled(tmp_path):
     (tmp_path / "recovery.dat").write_text("0 1 0 2\n")
+    with pytest.raises(post.BenchDataError):
+        post.bench_recovery(str(tmp_path))
+
+
+def test_recovery_missing(tmp_path):
     with pytest.raises(post.BenchDataError):
         post.bench_recovery(str(tmp_path))
 
