@@ -678,8 +678,18 @@ def bench_accuracy(folder):
         print(f"signed_{name}_pct = {signed:.4f}")
 
 
+def low_frequency_gain(gain):
+    """Magnitude in dB at the lowest frequency. A return ratio that starts
+    near -180 degrees is not the loop's gain: the break leaves a second path
+    closed, or the loop has positive feedback."""
+    if abs(math.degrees(np.angle(gain[0]))) > 90.0:
+        raise BenchDataError("loop gain starts in positive feedback")
+    return float(20 * np.log10(np.abs(gain[0])))
+
+
 def bench_stability(folder):
     margins = {"regulation": [], "equalizer": []}
+    gains = {"regulation": [], "equalizer": []}
     for loop in margins:
         for case in STABILITY_CASES:
             stem = os.path.join(folder, f"stability_{loop}_{case}")
@@ -688,11 +698,16 @@ def bench_stability(folder):
             if not np.array_equal(frequency, current_frequency):
                 raise BenchDataError(f"{stem}: the two injections differ in frequency")
             gain = loop_gain(voltages["vx"], voltages["vy"], currents["iz"])
+            try:
+                gains[loop].append(low_frequency_gain(gain))
+            except BenchDataError as error:
+                raise BenchDataError(f"{stem}: {error}") from None
             margin = phase_margin(frequency, gain)
             print(f"pm_{loop}_{case}_deg = {margin:.2f}")
             margins[loop].append(margin)
-    print(f"pm_regulation_deg = {min(margins['regulation']):.2f}")
-    print(f"pm_equalizer_deg = {min(margins['equalizer']):.2f}")
+    for loop in margins:
+        print(f"pm_{loop}_deg = {min(margins[loop]):.2f}")
+        print(f"lf_gain_{loop}_db = {min(gains[loop]):.2f}")
 
 
 def trip_points(below, lor):

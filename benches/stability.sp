@@ -1,6 +1,10 @@
 * CINDR stability: regulation and equalizer loops, each broken in turn
 .include $ROOT/benches/harness.spice
 
+* signoff supplies only the cells that a deck instantiates by name, and this
+* deck wires the equalizer's parts instead, so it reads their file itself.
+.include $ROOT/spice/cindr_equalizer.spice
+
 .param range_high=0 cathode_high=0 wiring=10n
 
 XPOWER VDD VDDL IREF cindr_power
@@ -18,16 +22,25 @@ XBRNG  RNGP  0 0 VDDL VDDL RANGE sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------------------
 * Core, wired as cindr_core with a probe in each loop
 * ---------------------------------------------------------------------------
-* The regulation probe sits between the amplifier output and the array gate,
-* the equalizer probe between the sense drain and the equalizer's sense input.
 * Each probe is a series voltage source and a current injector (Middlebrook's
-* double injection); the one not in use has both sources at zero.
+* double injection), and the one not in use has both sources at zero. The
+* regulation probe sits between the amplifier output and the array gate.
+* The equalizer is wired from its parts so that its probe can sit between
+* the OTA output and the sense cascode gate, which carries both of its
+* paths. Broken at the sense input, the loop stayed closed through the
+* cathode input, the regulation loop and the LED, and the bench read the
+* inverse of that path's gain, starting near -180 deg.
 xarray     K     SD    GA     0                             cindr_array
 xmirror    IREF  IREG  IRNG   IBEQ  IBREG IBDET 0           cindr_mirror
 xregota    VDD   A     IREG   IRNG  IBREG RANGE REL   GO    0     cindr_regota
-xequalizer VDD   K     SD     SDS   A     IBEQ  REL   0       cindr_equalizer
 xpulldown  VDD   GA    REL    0                             cindr_pulldown
 xdetect    VDD   VDDL  GA     IBDET LOR   0                 cindr_detect
+
+* equalizer parts, the sense input joined to SD as in the core
+xeqota     VDD   K     SD     EQO   IBEQ  0                 cindr_equalizer_ota
+xeqcascode VDD   A     EQG    SD    0                       cindr_equalizer_cascode
+xeqkeep    VDD   SD    IBEQ   REL   0                       cindr_equalizer_keepalive
+
 CWIREG     IREG  0 40f
 CWIRNG     IRNG  0 40f
 CWIBEQ     IBEQ  0 40f
@@ -38,8 +51,8 @@ CWLOR      LOR   0 20f
 
 VZREG  GA    GO   dc 0 ac 0
 IZREG  0     GO   dc 0 ac 0
-VZEQ   SDS   SD   dc 0 ac 0
-IZEQ   0     SD   dc 0 ac 0
+VZEQ   EQG   EQO  dc 0 ac 0
+IZEQ   0     EQO  dc 0 ac 0
 
 * ---------------------------------------------------------------------------
 * LED and cathode bias
@@ -66,21 +79,21 @@ foreach rng 0 1
 
       * regulation loop
       alter vzreg acmag=1
-      ac dec 20 1k 100meg
+      ac dec 20 10 100meg
       wrdata stability_regulation_range{$rng}_cathode{$end}_{$wire}_v.dat v(go) v(ga)
       alter vzreg acmag=0
       alter izreg acmag=1
-      ac dec 20 1k 100meg
+      ac dec 20 10 100meg
       wrdata stability_regulation_range{$rng}_cathode{$end}_{$wire}_i.dat i(vzreg)
       alter izreg acmag=0
 
       * equalizer loop
       alter vzeq acmag=1
-      ac dec 20 1k 100meg
-      wrdata stability_equalizer_range{$rng}_cathode{$end}_{$wire}_v.dat v(sd) v(sds)
+      ac dec 20 10 100meg
+      wrdata stability_equalizer_range{$rng}_cathode{$end}_{$wire}_v.dat v(eqo) v(eqg)
       alter vzeq acmag=0
       alter izeq acmag=1
-      ac dec 20 1k 100meg
+      ac dec 20 10 100meg
       wrdata stability_equalizer_range{$rng}_cathode{$end}_{$wire}_i.dat i(vzeq)
       alter izeq acmag=0
     end

@@ -169,6 +169,13 @@ def test_phase_margin_no_crossing():
         post.phase_margin(frequency, np.full(11, 0.1 + 0j))
 
 
+def test_low_frequency_gain():
+    assert post.low_frequency_gain(np.array([1000.0 + 1.0j, 1.0])) == pytest.approx(60.0, abs=1e-3)
+    assert post.low_frequency_gain(np.array([0.5 - 10.0j, 1.0])) == pytest.approx(20.011, abs=1e-3)
+    with pytest.raises(post.BenchDataError):
+        post.low_frequency_gain(np.array([-1000.0 + 1.0j, 1.0]))
+
+
 # ---------------------------------------------------------------------------
 # Bench figures on written cases
 # ---------------------------------------------------------------------------
@@ -273,6 +280,106 @@ def test_settling_missing_column(tmp_path):
     write_wrdata(tmp_path / "settling.dat", time, time, time, time)
     with pytest.raises(post.BenchDataError):
         post.bench_settling(str(tmp_path))
+
+
+# Stability cases: one pole at 1 kHz with a gain of 1000, so unity falls at
+# sqrt(1000^2 - 1) kHz and the pole leaves 0.06 deg of margin beyond 90 deg.
+# A delay removes a chosen number of degrees there.
+STABILITY_FREQUENCY = np.logspace(1, 8, 701)
+STABILITY_CROSSING  = 1e3 * math.sqrt(1000 ** 2 - 1)
+POLE_MARGIN         = 180 - math.degrees(math.atan(STABILITY_CROSSING / 1e3))
+
+
+def delayed_pole(margin, gain=1000.0):
+    """Loop gain whose phase margin is margin degrees, for gain = 1000."""
+    delay = math.radians(POLE_MARGIN - margin) / (2 * math.pi * STABILITY_CROSSING)
+    s = 2j * np.pi * STABILITY_FREQUENCY
+    return gain / (1 + s / (2 * np.pi * 1e3)) * np.exp(-s * delay)
+
+
+def write_complex(path, frequency, *columns):
+    with open(path, "w") as handle:
+        for k, f in enumerate(frequency):
+            handle.write(" ".join(f"{f:.12e} {c[k].real:.12e} {c[k].imag:.12e}" for c in columns) + "\n")
+
+
+def write_loop(folder, loop, case, gain):
+    """Injection files whose double-injection result is gain: with equal
+    voltage and current ratios t, T = (t - 1) / 2."""
+    ratio = 2 * gain + 1
+    stem = os.path.join(folder, f"stability_{loop}_{case}")
+    write_complex(stem + "_v.dat", STABILITY_FREQUENCY, -ratio, np.ones_like(ratio))
+    write_complex(stem + "_i.dat", STABILITY_FREQUENCY, -1 / (1 + ratio))
+
+
+def stability_case(folder, worst, regulation=70.0, equalizer=60.0, low=(52.0, 45.0)):
+    for case in post.STABILITY_CASES:
+        write_loop(folder, "regulation", case, delayed_pole(low[0] if case == worst else regulation))
+        write_loop(folder, "equalizer", case, delayed_pole(low[1] if case == worst else equalizer))
+
+
+def printed(text):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in text.splitlines() if "=" in line)}
+
+
+def test_stability_known_margins(tmp_path, capsys):
+    worst = post.STABILITY_CASES[-1]
+    stability_case(str(tmp_path), worst)
+    post.bench_stability(str(tmp_path))
+    figures = printed(capsys.readouterr().out)
+    assert figures["pm_regulation_deg"] == pytest.approx(52.0, abs=0.3)
+    assert figures["pm_equalizer_deg"] == pytest.approx(45.0, abs=0.3)
+    assert figures[f"pm_equalizer_{post.STABILITY_CASES[0]}_deg"] == pytest.approx(60.0, abs=0.3)
+    assert figures["lf_gain_regulation_db"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_stability_worst_in_either_order(tmp_path, capsys):
+    for worst in (post.STABILITY_CASES[0], post.STABILITY_CASES[-1]):
+        stability_case(str(tmp_path), worst, low=(55.0, 41.0))
+        post.bench_stability(str(tmp_path))
+        figures = printed(capsys.readouterr().out)
+        assert figures["pm_regulation_deg"] == pytest.approx(55.0, abs=0.3)
+        assert figures["pm_equalizer_deg"] == pytest.approx(41.0, abs=0.3)
+
+
+def test_stability_lowest_gain(tmp_path, capsys):
+    folder = str(tmp_path)
+    for case in post.STABILITY_CASES:
+        write_loop(folder, "regulation", case, delayed_pole(70.0))
+        write_loop(folder, "equalizer", case, delayed_pole(60.0, 100.0 if case == post.STABILITY_CASES[3] else 1000.0))
+    post.bench_stability(folder)
+    figures = printed(capsys.readouterr().out)
+    assert figures["lf_gain_equalizer_db"] == pytest.approx(40.0, abs=0.01)
+    assert figures["lf_gain_regulation_db"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_stability_second_path_fails(tmp_path):
+    # The sense-input break returned 1/Q, starting at -180 deg.
+    stability_case(str(tmp_path), post.STABILITY_CASES[0])
+    write_loop(str(tmp_path), "equalizer", post.STABILITY_CASES[2], -delayed_pole(60.0))
+    with pytest.raises(post.BenchDataError):
+        post.bench_stability(str(tmp_path))
+
+
+def test_stability_missing_case(tmp_path):
+    stability_case(str(tmp_path), post.STABILITY_CASES[0])
+    os.remove(tmp_path / f"stability_equalizer_{post.STABILITY_CASES[5]}_i.dat")
+    with pytest.raises(post.BenchDataError):
+        post.bench_stability(str(tmp_path))
+
+
+def test_stability_garbled_or_mismatched(tmp_path):
+    stability_case(str(tmp_path), post.STABILITY_CASES[0])
+    path = tmp_path / f"stability_regulation_{post.STABILITY_CASES[1]}_v.dat"
+    path.write_text(path.read_text().replace("e+01", "e+0x", 1))
+    with pytest.raises(post.BenchDataError):
+        post.bench_stability(str(tmp_path))
+    stability_case(str(tmp_path), post.STABILITY_CASES[0])
+    stem = str(tmp_path / f"stability_equalizer_{post.STABILITY_CASES[4]}")
+    write_complex(stem + "_i.dat", STABILITY_FREQUENCY * 1.01, -1 / (2 + 2 * delayed_pole(60.0)))
+    with pytest.raises(post.BenchDataError):
+        post.bench_stability(str(tmp_path))
 
 
 # Pulses of the fault bench: (enable rise, enable fall, 50 mA range)
