@@ -27,6 +27,7 @@ BEFORE_EDGE   = 0.5e-6
 AFTER_EDGE    = 3.5e-6
 
 LOOPS          = ("regulation", "equalizer")
+BREAK_POINTS   = {"regulation": "broken at the array gate", "equalizer": "broken at the OTA output"}
 REPRESENTATIVE = "range1_cathode0_1u"
 RANGE_NAMES    = {"0": "10 mA", "1": "50 mA"}
 CATHODE_NAMES  = {"0": "K at 0.4 V", "1": "K at VDD - 1.5 V"}
@@ -316,7 +317,7 @@ def plot_loop_gain(runs, path):
             phase_axis.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), linestyle=style, label=label)
         magnitude_axis.axhline(0, color="0.5", linewidth=0.8)
         phase_axis.axhline(-180, color="0.5", linewidth=0.8)
-        magnitude_axis.set_title(f"{loop.capitalize()} loop broken")
+        magnitude_axis.set_title(f"{loop.capitalize()} loop, {BREAK_POINTS[loop]}")
         magnitude_axis.set_ylabel("Loop gain (dB)")
         phase_axis.set_ylabel("Phase (deg)")
         phase_axis.set_xlabel("Frequency (Hz)")

@@ -8,7 +8,7 @@ PLOTS_VENV   := build/plots-venv
 PLOTS_READY  := $(PLOTS_VENV)/ready
 PLOTS_PIP    := "matplotlib==3.11.2" "numpy==2.4.6"
 
-.PHONY: plots
+.PHONY: plots plots-loop
 
 # The PNG files are committed, so they are remade only on request. The
 # benches run without mismatch samples, which keeps the whole target
@@ -18,6 +18,11 @@ plots: $(PLOTS_READY) timer extract plot
 	signoff sim $(CONFIG) stability --corner tt --samples 0 -j $(PLOTS_JOBS) --out $(PLOTS_DIR)/loop
 	signoff sim $(CONFIG) model --corner tt --out $(PLOTS_DIR)/model
 	$(PLOTS_VENV)/bin/python doc/plots.py --runs $(PLOTS_DIR) --doc doc
+
+# The loop-gain plot alone, about a minute on two cores
+plots-loop: $(PLOTS_READY) timer extract
+	signoff sim $(CONFIG) stability --corner tt --samples 0 -j $(PLOTS_JOBS) --out $(PLOTS_DIR)/loop
+	$(PLOTS_VENV)/bin/python doc/plots.py --runs $(PLOTS_DIR) --doc doc loop_gain
 
 # ---------------------------------------------------------------------------
 # Plotting environment
