@@ -44,7 +44,9 @@ column are in ``signoff/cindr.toml`` or in the locked limits.
        run the LED and ignore EN.
      - unsafe
      - The clamp gate is pulled up to VDD, and only the logic's release
-       pulls it down through a 5 V level shifter.
+       pulls it down through a 5 V level shifter. The supply ramps, first
+       left out, were later run and fixed with a supply monitor (DR3,
+       continued, in section 2).
      - own row ``supplies_off``: VDD up with the rail at 0 V (EN low and
        high) and floating (EN high)
    * - DR4
@@ -133,13 +135,18 @@ its own bench, fixed at its cause where a fix was found, and kept as a row.
        3.8 mA with FAULT low, because SD stayed above K. On 50 mA the return
        mirror lost its headroom short of the trip.
      - unsafe
-     - The equalizer's fold nodes sit lower, so SD follows K to 20 mV. The
-       return mirror and the amplifier's output mirror are wider. A capped
-       trickle that lifted G for errors above 2.25 % broke the settling
-       time and was removed, so a 10 % shortfall at fast is still flagged
-       too late.
+     - The equalizer's output floor was lowered (fold nodes at 0.2 V to
+       0.3 V), so SD stays within 0.6 mV of K down to a 20 mV cathode at
+       fast (DC sweep of the core, schematic, outside the benches). The
+       return mirror and the amplifier's output mirror are wider, and a
+       held trickle (section 4) lifts G for a small sustained shortfall.
+       Both fault bench cases are met at every corner: the drag is flagged
+       within 32.2 us, 31.2 us and 36.2 us of the sink falling 6 % low and
+       a 10 % shortfall within 40.5 us, 32.5 us and 57.5 us at tt, slow
+       and fast (CI run of a clean clone of commit 64080bc, schematic with
+       the extracted array).
      - own rows ``fault_drag`` and ``fault_shortfall`` on both ranges at
-       every corner; ``fault_shortfall`` is a listed miss
+       every corner
    * - DR14
      - RANGE falling 1 us before EN left a current tail from the mirror's
        floating range units, and the 10 mA step settled in 2.36 us at fast.
@@ -152,11 +159,17 @@ its own bench, fixed at its cause where a fix was found, and kept as a row.
    * - DR3
      - The supply ramps were never run, because the runs stalled.
      - unsafe
-     - The stalls were the solver's (see the supply ramp failure note). VDD
-       ramped with EN low and high, and the logic rail ramped with EN low
-       and high, now run. With EN high the sink reaches 128 % to 164 % of
-       the setting while VDD passes 2.5 V, below the operating range, which
-       is a listed miss.
+     - The stalls were the solver's (see the supply ramp failure note), and
+       VDD and the logic rail are now ramped with EN low and high. With EN
+       high the sink first reached 128 % to 164 % of the setting while VDD
+       passed 2.5 V. A supply monitor (``cindr_uvlo``) now holds REL low
+       until VDD can run the loop. At tt, slow and fast the peak after
+       release is 104 %, 103 % and 106 % of the setting with EN high
+       through the ramps (supplies bench), and 100 %, 99.4 % and 101 % at
+       the first enable after a VDD ramp with EN low (power-up bench). The
+       sink stays at or under 0.83 uA while held, and FAULT stays low (CI
+       run of a clean clone of commit 64080bc, schematic with the
+       extracted array). Slow VDD ramps with EN high are DR17.
      - own rows ``powerup_off``, ``powerup_peak``, ``powerup_fault``,
        ``supplies_off``, ``supplies_peak``, ``supplies_fault``
 
@@ -180,7 +193,8 @@ the design, and its run is kept as a row.
        sat on ground.
      - blocks a row
      - The pass devices sit in isolated p-wells tied to their inner nodes,
-       which the run confirmed: 65.5 deg of equalizer margin there.
+       which the run confirmed: 65.6 deg of equalizer margin there, with
+       the loop broken at the OTA output (DR19).
      - own row ``pm_equalizer_slow_5v5``
    * - Settling was judged only near a 1.0 V cathode. At 0.41 V the 50 mA
        step took 2.39 us at tt.
@@ -203,8 +217,10 @@ The changes below were made after the review, while the circuit was
 brought up.
 
 - The equalizer gained a separate sense input (SDS), joined to SD at the
-  sense unit in the core, so that the stability bench can break the
-  equalizer loop at a high-impedance node.
+  sense unit in the core, and the stability bench broke the equalizer loop
+  there. Its OTA, sense cascode and keep-alive are now subcircuits of their
+  own, so that the bench can break the loop at the OTA output instead
+  (DR19).
 - The upward slew help stops at a 30 % error instead of 15 %, and the
   downward help has a gain of 100 instead of a few, both for DR5 on the
   10 mA range at the slow corner (``settle_overshoot``) and, for the
@@ -240,6 +256,112 @@ brought up.
 
 Five of these, the range steering, the downward help's gain, the
 keep-alive, the held trickle and the supply monitor, change block ports,
-the slew help or the block list, so they change the architecture, and the
-specification asks that such work gets the same review as the plan. No such
-review has been held for them. Each is covered by the rows named above.
+the slew help or the block list, so they change the architecture. They were
+reviewed in turn, and section 5 gives the findings.
+
+5. Review of the later changes
+==============================
+
+The later changes were read against the specification and the plan, and
+each fault below was confirmed by a run on the schematic with the extracted
+array. The standby current and the crossed-corner margin come from runs
+outside the project's benches. The rows named in the last column come with
+the fixes, and the datasheet (section 5.2) gives their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - Recovery bench on 10 mA (1 uH, cathode at 1.0 V): after the 4 us
+       supply sag the sink peaks at 15 to 18 times its setting (166 mA at
+       tt, 178 mA at slow, 146 mA at fast). At fast it then cycles between
+       0 mA and 21.7 mA every 2.75 us or so with FAULT low. The downward
+       help's reference is a quarter of its 50 mA value, and once it pulls
+       G to 0 V the sense unit carries nothing, the equalizer loop opens
+       and SD returns 0.7 V below K.
+     - unsafe
+     - The downward help stops at a floor near the array threshold while
+       REL is high and is as strong on 10 mA as on 50 mA. The equalizer
+       loop is held closed whenever the sense current is small, not only
+       while REL is low.
+     - recovery bench on both ranges at every corner, with the recovery
+       rows judged on each range, and own row ``recovery_hold`` (within
+       5 % from 2 us after each release to the end of the run)
+   * - DR16
+     - tt, 50 mA, VDD dipping from 3.6 V to 1.2 V for 2 us or to 1.8 V for
+       5 us: NOK never rises, and on the return the sink reaches 122 mA and
+       79 mA, with the cathode at 4.4 V. The monitor needs 7 us to 15 us to
+       raise NOK, because about 600 um2 of gate on one node discharges
+       through a small diode.
+     - unsafe
+     - A supply monitor that raises NOK well under a microsecond after VDD
+       falls, and holds it long enough for the clamp, the keep-alive and
+       the trickle's ramp to reset before the next release.
+     - dips of 1 us, 2 us and 6 us to 1.2 V and 2.0 V on both ranges, own
+       rows ``dip_peak`` (at most 120 % of the setting) and ``dip_fault``
+   * - DR17
+     - slow, logic rail and EN high, VDD ramped in 30 us: the detector
+       reads the gate near a low VDD as a loss of regulation, the timer
+       counts it and FAULT latches at 10.5 us, with VDD at 0.77 V. Any
+       ramp slower than about 16 us at slow or 36 us at tt does the same.
+     - blocks the sink until reset
+     - NOK, made fast by DR16, holds the timer's count clear.
+     - supplies bench with 100 us VDD ramps, EN high and low, in CI, and a
+       1 ms ramp as a make target whose result is recorded: sink at most
+       1 uA until release, peak after release within 120 %, FAULT low
+   * - DR18
+     - DC probe of the amplifier at balance, 30 samples, 10 mA: the
+       trickle starts at a drop of 1.5 % to 6.8 % at tt and 4.1 % to 9.1 %
+       at fast. Three samples at fast start it only at 6.5 % to 6.8 %, and
+       without the trickle a 6 % shortfall takes 150 us to 190 us to reach
+       the trip. The comparator devices are 8 um2 to 16 um2.
+     - blocks a row
+     - The comparator is resized for matching (at least 200 um2 a device,
+       ratios set by whole units), with its nominal trip near 3 % at every
+       corner.
+     - DC bench of the amplifier, 30 samples at every corner, own row
+       ``trickle_trip`` (at most 5 %), and a 6.5 % shortfall on 10 mA in
+       the fault bench
+   * - DR19
+     - The stability bench broke the equalizer loop at its sense input.
+       The cathode input, through the regulation loop and the LED, closed
+       a second path, so the bench read T = A / (1 - A Q), which starts
+       near -180 degrees at 14 dB to 36 dB and is 1/Q, not a loop gain.
+     - method
+     - The loop is broken at the OTA output, between the OTA and the sense
+       cascode gate, which both paths share. At tt the loop gain now
+       starts at 77 dB to 81 dB near 0 degrees. The worst margins are
+       57.0, 63.7 and 52.9 degrees at tt, slow and fast and 65.6 degrees
+       at slow and 5.5 V, within 0.2 degrees of the old readings, and no
+       single case moved by more than 1.9 degrees (stability bench of
+       commit 8f18d2b, run outside CI, schematic with the extracted
+       array). The datasheet's loop-gain section is rewritten from the
+       new break.
+     - ``pm_equalizer``, ``pm_equalizer_slow_5v5``
+   * - DR20
+     - tt, 50 mA, IREF on, EN low: the sink draws 750 uA from VDD against
+       338 uA enabled, 703 uA of it in the amplifier, which sits at full
+       error with the gate clamped and no sense current.
+     - costs the product
+     - The amplifier is held near balance while REL is low, and
+       ``settle_time`` is kept. A sleep mode with IREF removed is added
+       (datasheet, section 3.2).
+     - own rows ``standby``, ``sleep``, ``sleep_off``, ``sleep_fault``,
+       ``wake_settle``, ``wake_overshoot``, and ``settle_time``
+   * - DR21
+     - ``make crossed`` runs no settling bench, and at ff, 2.7 V and 85 C
+       the 50 mA step at a 0.4 V cathode settled within a few nanoseconds
+       of 2 us. The 10 mA range reads about 1.4 % higher at 5.5 V than at
+       2.7 V at both temperature ends, most of the stretch row's miss.
+     - costs margin
+     - None yet. This item stays open for later work: the supply
+       sensitivity of the 10 mA range is to be found and removed, and
+       settling margin recovered at low VDD with the array in triode.
+     - settling bench in ``make crossed`` and the stretch rows, once the
+       fix is made
