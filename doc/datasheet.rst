@@ -24,7 +24,8 @@ of regulation when the gate comes within 0.20 V to 0.25 V of the supply,
 and a
 synthesisable SystemVerilog fault timer latches the sink off through the
 gate clamp after eight clock periods of it and raises FAULT. A supply
-monitor holds the sink off until VDD can run the loop.
+monitor holds the sink off until VDD can run the loop. With EN low the sink
+waits in standby, and with IREF removed as well it sleeps (section 3.2).
 
 2. Block diagram
 ================
@@ -43,8 +44,11 @@ runs inside ngspice as a Verilator model of ``rtl/cindr_timer.sv`` through
 XSPICE ``d_cosim``. The power and sense array is the drawn block
 (section 9).
 
-3. Pins
-=======
+3. Pins and modes
+=================
+
+3.1 Pins
+--------
 
 The IP has the following pins. Logic levels are on the 1.8 V rail.
 
@@ -85,6 +89,47 @@ The IP has the following pins. Logic levels are on the 1.8 V rail.
    * - FAULT
      - logic output
      - latched loss of regulation
+
+3.2 Modes
+---------
+
+The sink has four states, set by the supplies, IREF and EN as the table
+below gives. A fault moves the sink from On to a latched off state, which
+only RST_N clears. A VDD dip below the supply monitor's threshold moves it
+from On to Off and back without a fault, and the current after the return
+must stay within 120 % of the setting. The supply currents are those of
+the rows named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 20 20 20
+
+   * - State
+     - Condition
+     - Sink
+     - Supply current
+     - Rows
+   * - Off
+     - VDD or VDDL missing, or VDD below the supply monitor's threshold
+     - clamped, at most 1 uA
+     - supply monitor only
+     - ``supplies_off``, ``powerup_off``, ``dip_peak``, ``dip_fault``
+   * - Sleep
+     - IREF removed, EN low
+     - clamped
+     - FIGURE-PENDING
+     - ``sleep``, ``sleep_off``, ``sleep_fault``, ``wake_settle``,
+       ``wake_overshoot``
+   * - Standby
+     - IREF on, EN low
+     - clamped, biases held for a 2 us enable
+     - FIGURE-PENDING
+     - ``standby``, ``settle_time``
+   * - On
+     - EN high, no fault
+     - regulating
+     - 341 uA at tt on 50 mA (section 5.1)
+     - ``quiescent``
 
 4. Operating conditions
 =======================
@@ -155,8 +200,12 @@ judged there (for example, quiescent current at tt alone).
 
 The table gives each row of the specification, its limit, its figure at
 each corner that was run, where the figure comes from, and its standing.
-"Schematic" means every block simulated from its schematic with the
-reduced extraction of the drawn array in its place.
+The drawn array is simulated from its reduced extraction
+(``signoff/cindr.toml``, ``[[cell]] cindr_array``) and every other block
+from its schematic. ``signoff`` reports such a run as "on the schematic"
+and lists the schematic blocks, so the tables below say "schematic,
+extracted array" for it and "schematic" alone for a bench that holds no
+array (the detector and pull-down benches).
 
 .. list-table::
    :header-rows: 1
@@ -174,140 +223,140 @@ reduced extraction of the drawn array in its place.
      - 0.79 %
      -
      -
-     - schematic
+     - schematic, extracted array
      - met
    * - function
      - at most 6 %
      - 0.79 %
      - 0.63 %
      - 2.27 %
-     - schematic
+     - schematic, extracted array
      - met
    * - fault_delay
      - 8 to 11 clocks
      - 9.04 clocks
      - 9.92 clocks
      - 9.84 clocks
-     - schematic
+     - schematic, extracted array
      - met
    * - fault_off
      - at most 1 uA
      - 0.55 uA
      - 0.44 uA
      - 0.64 uA
-     - schematic
+     - schematic, extracted array
      - met
    * - accuracy_10ma
      - at most 6 %
      - 3.25 %
      - 2.94 %
      - 4.47 %
-     - schematic, 30 samples
+     - schematic, extracted array, 30 samples
      - met
    * - accuracy_50ma
      - at most 6 %
      - 1.26 %
      - 2.15 %
      - 2.18 %
-     - schematic, 30 samples
+     - schematic, extracted array, 30 samples
      - met
    * - accuracy_10ma_stretch
      - at most 3 % (stretch)
      - 3.25 %
      - 2.94 %
      - 4.47 %
-     - schematic, 30 samples
+     - schematic, extracted array, 30 samples
      - missed at tt and fast, gates nothing
    * - accuracy_50ma_stretch
      - at most 3 % (stretch)
      - 1.26 %
      - 2.15 %
      - 2.18 %
-     - schematic, 30 samples
+     - schematic, extracted array, 30 samples
      - met
    * - compliance_droop
      - at most 2 %
      -
      - 0.06 %
      -
-     - schematic
+     - schematic, extracted array
      - met
    * - compliance_fault_low
      - 0 (flag low)
      -
      - 0
      -
-     - schematic
+     - schematic, extracted array
      - met
    * - pm_regulation
      - at least 40 deg
      - 65.8 deg
      - 65.5 deg
      - 63.3 deg
-     - schematic
+     - schematic, extracted array
      - met
    * - pm_equalizer
      - at least 40 deg
-     - 57.1 deg
-     - 63.8 deg
+     - 57.0 deg
+     - 63.7 deg
      - 52.9 deg
-     - schematic
+     - schematic, extracted array, outside CI (below)
      - met
    * - settle_time
      - at most 2 us
      - 1.47 us
      - 1.33 us
      - 1.85 us
-     - schematic
+     - schematic, extracted array
      - met
    * - settle_overshoot
      - at most 20 %
      - 0.17 %
      - 5.11 %
      - 0.39 %
-     - schematic
+     - schematic, extracted array
      - met
    * - unpowered_peak
      - at most 1 mA
      - 0.0232 mA
      - 0.0232 mA
      - 0.0239 mA
-     - schematic
+     - schematic, extracted array
      - met
    * - unpowered_settled
      - at most 1 uA
      -
      -
      - 0.02 uA
-     - schematic
+     - schematic, extracted array
      - met
    * - unpowered_floating_peak
      - at most 1 mA
      - 0.0222 mA
      - 0.0225 mA
      - 0.0219 mA
-     - schematic
+     - schematic, extracted array
      - met
    * - unpowered_gate_stress
      - at most 5.5 V
      - 0.31 V
      - 0.35 V
      - 0.27 V
-     - schematic
+     - schematic, extracted array
      - met
    * - quiescent
      - at most 350 uA
      - 341 uA
      -
      -
-     - schematic
+     - schematic, extracted array
      - met
    * - model_agreement
      - at most 1 %
      - 0.0039 %
      -
      -
-     - model against schematic
+     - model against schematic, extracted array
      - met
 
 The rows of the timer and its flow run once, without corners, and are
@@ -361,11 +410,22 @@ given below. The slack rows name their own Liberty corner.
 The array's own row, array_ratio, is given in section 9. The 10 mA stretch
 row is missed by 1 sample of 30 at tt and 6 at fast, and gates nothing.
 
+The equalizer's margins, pm_equalizer here and pm_equalizer_slow_5v5 in
+section 5.2, come from the stability bench with the loop broken at the OTA
+output (design review record, DR19), in runs outside CI of the bench of
+commit 8f18d2b, whose circuit is that of commit 64080bc. The CI run of
+section 5 broke the loop at the sense input and read 57.1, 63.8 and
+52.9 degrees. The commands were ``make plots-loop`` (tt) and ``signoff sim
+signoff/cindr.toml stability --corner slow,fast -j 2``, which also runs
+each corner at 5.5 V for pm_equalizer_slow_5v5.
+
 5.2 Rows of the design review
 -----------------------------
 
-The design review added the rows below (design review record, section 1).
-They are judged in the same run and gate CI as the rows of section 5.1 do.
+The design review added the rows below (design review record, sections 1
+to 3). They are judged in the same run and gate CI as the rows of section
+5.1 do. In that run the recovery rows were judged on the 50 mA range
+alone.
 
 .. list-table::
    :header-rows: 1
@@ -383,98 +443,98 @@ They are judged in the same run and gate CI as the rows of section 5.1 do.
      - 0.72 uA
      - 0.50 uA
      - 0.83 uA
-     - schematic
+     - schematic, extracted array
      - met
    * - supplies_peak
      - at most 120 %
      - 104 %
      - 103 %
      - 106 %
-     - schematic
+     - schematic, extracted array
      - met
    * - supplies_fault
      - 0 (flag low)
      - 0
      - 0
      - 0
-     - schematic
+     - schematic, extracted array
      - met
    * - powerup_off
      - at most 1 uA
      - 0.66 uA
      - 0.42 uA
      - 0.83 uA
-     - schematic
+     - schematic, extracted array
      - met
    * - powerup_peak
      - at most 120 %
      - 100 %
      - 99.37 %
      - 101 %
-     - schematic
+     - schematic, extracted array
      - met
    * - powerup_fault
      - 0 (flag low)
      - 0
      - 0
      - 0
-     - schematic
+     - schematic, extracted array
      - met
    * - recovery_peak
      - at most 20 %
      -
      -
      - 759 %
-     - schematic
+     - schematic, extracted array
      - missed, listed in signoff/pending
    * - recovery_back
      - at most 5 %
      -
      -
      - 1.78 %
-     - schematic
+     - schematic, extracted array
      - met
    * - recovery_sag_peak
      - at most 20 %
      - 0.91 %
      - \-0.55 %
      - 2.08 %
-     - schematic
+     - schematic, extracted array
      - met
    * - recovery_sag_back
      - at most 5 %
      - 0.12 %
      - 0.65 %
      - 1.19 %
-     - schematic
+     - schematic, extracted array
      - met
    * - recovery_fault
      - 0 (flag low)
      - 0
      - 0
      - 0
-     - schematic
+     - schematic, extracted array
      - met
    * - fault_drag
      - at most 100 us
      - 32.2 us
      - 31.2 us
      - 36.2 us
-     - schematic
+     - schematic, extracted array
      - met
    * - fault_shortfall
      - at most 100 us
      - 40.5 us
      - 32.5 us
      - 57.5 us
-     - schematic
+     - schematic, extracted array
      - met
    * - pm_equalizer_slow_5v5
      - at least 40 deg
      -
      - 65.6 deg
      -
-     - schematic, 5.5 V
+     - schematic, extracted array, 5.5 V, outside CI (section 5.1)
      - met
    * - detect_trip
      - at most 300 mV
@@ -502,14 +562,14 @@ They are judged in the same run and gate CI as the rows of section 5.1 do.
      - 0.85 %
      - 1.02 %
      - 0.75 %
-     - schematic, sigma of 30 samples
+     - schematic, extracted array, sigma of 30 samples
      - met
    * - accuracy_50ma_sigma
      - at most 0.7 % (stretch)
      - 0.47 %
      - 0.57 %
      - 0.41 %
-     - schematic, sigma of 30 samples
+     - schematic, extracted array, sigma of 30 samples
      - met
    * - model_trip
      - at most 300 mV
@@ -524,6 +584,92 @@ LED's own short-circuit current, 419 mA at fast, is stored in the 1 uH
 wiring and reaches the pin at release, whatever the gate does. Refusing it
 would fly the cathode to about 13 V across the 1 nF, above its rating. The
 recovery after a supply sag, which the gate's wind-up does set, is met.
+
+The review of the later changes (design review record, section 5) adds the
+rows below. They come with the fixes of DR15 to DR20 and were not part of
+the run of section 5, so their figures are still to be entered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 10 10 10 18 20
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Measured
+   * - standby
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - schematic, extracted array
+     - supply current from VDD with IREF on and EN low, below the enabled figure (DR20)
+   * - sleep
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - schematic, extracted array
+     - supply current with IREF removed and EN low (DR20)
+   * - sleep_off
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - schematic, extracted array
+     - sink current in sleep
+   * - sleep_fault
+     - 0 (flag low)
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - schematic, extracted array
+     - fault flag through sleep and the wake-up
+   * - wake_settle
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - schematic, extracted array
+     - settling to 5 % after a wake-up from sleep
+   * - wake_overshoot
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - schematic, extracted array
+     - overshoot after a wake-up from sleep
+   * - recovery_hold
+     - at most 5 %
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - schematic, extracted array
+     - largest error from 2 us after each release to the end of the run, both ranges (DR15)
+   * - dip_peak
+     - at most 120 %
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - schematic, extracted array
+     - peak sink current after each VDD dip, in percent of the setting (DR16)
+   * - dip_fault
+     - 0 (flag low)
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - schematic, extracted array
+     - fault flag through the VDD dips (DR16)
+   * - trickle_trip
+     - at most 5 %
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - FIGURE-PENDING
+     - drop from balance at which the trickle starts, 30 samples (DR18)
 
 5.3 Accuracy over 300 mismatch samples
 --------------------------------------
@@ -570,9 +716,15 @@ on 10 mA by 1 sample at tt and 51 at fast, where the 10 mA range reads
 locked set does not cross: ss at 5.5 V and -40 C, ff at 2.7 V and 85 C,
 and ss and ff at their own supply and temperature with the passives at the
 other extreme. The figures below come from its runs outside CI (schematic
-blocks, extracted array): function, detect_trip and the phase margins on
-commit 02417fd, the pull-down and the array on commit cdfec15, which
-differs from 02417fd only in the mirror, which neither bench contains.
+blocks, extracted array): function and detect_trip on commit 02417fd, the
+pull-down and the array on commit cdfec15, which differs from 02417fd only
+in the mirror, which neither bench contains. The phase margins come from
+``signoff sim benches/crossed.toml stability --corner
+slow_5v5,fast_2v7,slow_rc_low,fast_rc_high -j 2`` with the stability bench
+of commit 8f18d2b, which breaks the equalizer loop at its OTA output, on
+the circuit of commit 64080bc (the same as that of 02417fd). Broken at the
+sense input on commit 02417fd, the equalizer read 65.6, 51.0, 50.7 and
+65.2 degrees.
 
 .. list-table::
    :header-rows: 1
@@ -601,7 +753,7 @@ differs from 02417fd only in the mirror, which neither bench contains.
      - 65.6 deg
      - 51.0 deg
      - 50.7 deg
-     - 65.2 deg
+     - 65.1 deg
    * - detect_trip, 30 samples
      - at most 300 mV
      - 271 mV
@@ -643,8 +795,11 @@ it: the fault bench at that corner flagged the drag in 31.2 us and the
 The curves below were made by ``make plots`` (``doc/plots.py``), which runs
 the accuracy, settling, stability and model benches through ``signoff sim``
 on the schematic with the extracted array, without mismatch. The
-compliance, enable and loop-gain curves were made on commit b6e12ed and the
-model's curves on commit 000dc14, both with the circuit of commit 9c79637.
+compliance and enable curves were made on commit b6e12ed and the model's
+curves on commit 000dc14, both with the circuit of commit 9c79637. The
+loop-gain curves were remade alone by ``make plots-loop`` on commit
+0bc37aa, with the stability bench of commit 8f18d2b and the circuit of
+commit 64080bc.
 
 The sink current holds its setting from 0.4 V to VDD - 1.5 V on both ranges
 at the three corners (accuracy bench, DC sweep of the cathode).
@@ -661,15 +816,19 @@ After the enable edge the current rises in about 1 us and settles within
 
 The loop gain of each loop is shown with the other loop closed, at tt, for
 the worst case of its phase margin and one other case (stability bench,
-double injection). On the equalizer loop the return
-ratio starts near -180 degrees at low frequency. With the cathode held by a
-source instead of the LED, the same bench at tt gave 75 dB of low-frequency
-gain with the phase near 0 degrees and the same margins (57 and 73 degrees
-on 10 mA and 50 mA, run outside CI on commit 9c79637). The cathode's
-impedance is the only difference between the two runs, so the low-frequency
-inversion comes through the cathode: with the regulation loop closed, a
-change of the sense drain moves the power current and, through the LED,
-the cathode that the equalizer compares it with.
+double injection, schematic with the extracted array). The regulation loop
+is broken between the amplifier output and the array gate, and the
+equalizer loop between its OTA output and the sense cascode gate, a node
+that carries both of the equalizer's paths: from SD through the sense
+input, and from SD through the regulation loop, the LED and the cathode
+input. Both loop gains start near 0 degrees. At 10 Hz the equalizer's is
+77 dB to 81 dB over the eight cases at tt, and it crosses unity between
+6.9 MHz and 7.7 MHz, with its worst margin of 57.0 degrees on 10 mA at a
+0.4 V cathode and 1 uH. The regulation loop crosses unity between 0.21 MHz
+and 0.56 MHz. Earlier issues of this section showed the equalizer broken at
+its sense input, where the reading starts near -180 degrees and is the
+inverse of the cathode path's gain, not the loop gain (design review
+record, DR19).
 
 .. image:: plot_loop_gain.png
    :width: 800
@@ -1087,18 +1246,19 @@ The following were not run, or not in full.
   5.2). Two attempts on the gate's wind-up are recorded in the failure note
   on recovery wind-up. No attempt can bring the LED's own stored current
   under the limit.
-- The changes made after the design review to block ports, the slew help
-  and the block list, among them the held trickle and the supply monitor,
-  have had no review of their own (design review record, section 4).
-- A VDD ramp with EN high was run in 10 us only. The detector reads a
-  missing VDD as loss of regulation, so a slower ramp with EN high and the
-  clock running may latch the fault before VDD is up. That case was not
-  judged.
+- The review of the later changes (design review record, section 5) found
+  DR15 to DR21. The fixes of DR15 to DR20 and their rows (section 5.2) were
+  not part of the run of section 5. DR21, the settling margin at ff, 2.7 V
+  and 85 C and the supply sensitivity of the 10 mA range, stays open, and
+  ``make crossed`` runs no settling bench.
+- A VDD ramp with EN high was run in 10 us only in the run of section 5.
+  A slower ramp latches the fault before VDD is up (DR17). The 100 us ramps
+  in CI and the 1 ms ramp as a make target come with its fix.
 - The wire resistance of the array is not extracted, and its bus drops are
   an estimate.
-- The equalizer's return ratio was not checked for encirclement on a
-  Nyquist plot (section 6). The margins are read at the unity crossing,
-  and the transient benches settle at every corner.
+- Neither loop gain was checked for encirclement on a Nyquist plot. The
+  margins are read at the first unity crossing, both loop gains start near
+  0 degrees (section 6), and the transient benches settle at every corner.
 - The model is held to the transistors on the settled current at tt alone
   in CI. Its settling and its current below compliance are compared in
   section 8.3 only, outside CI.
