@@ -37,7 +37,9 @@ SD through the equalizer and the sense cascode back to SD.
 .. image:: block_diagram.png
    :width: 800
 
-Each block is one SPICE subcircuit in ``spice/``. ``cindr_core`` joins the
+Each block is one SPICE file in ``spice/``. The equalizer's file holds its
+OTA, sense cascode and keep-alive as subcircuits of their own, so that the
+stability bench can break its loop between them. ``cindr_core`` joins the
 analog blocks, and ``cindr`` adds the kit's logic buffers, the timer, the
 release gate and the supply monitor. In the transistor benches the timer
 runs inside ngspice as a Verilator model of ``rtl/cindr_timer.sv`` through
@@ -97,8 +99,8 @@ The sink has four states, set by the supplies, IREF and EN as the table
 below gives. A fault moves the sink from On to a latched off state, which
 only RST_N clears. A VDD dip below the supply monitor's threshold moves it
 from On to Off and back without a fault, and the current after the return
-must stay within 120 % of the setting. The supply currents are those of
-the rows named in the last column.
+must stay within 120 % of the setting. The last column names the rows
+that judge each state.
 
 .. list-table::
    :header-rows: 1
