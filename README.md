@@ -6,7 +6,7 @@ CINDR is a low-side LED current sink for the optical front end of a wearable pul
 
 ## 1. Results
 
-The table below gives the standing in the `.ci/run` of a clean clone of commit 64080bc: SIGNOFF OPEN for the sink, with 42 of its 43 specification items passing and the miss listed in `signoff/pending`, and SIGNOFF PASS for the array, in 28.7 minutes of wall time. Every transistor figure comes from the schematic blocks with the drawn array's reduced extraction in place. The equalizer's phase margins were read again with the loop broken at its OTA output (CINDR design review, DR19), in runs outside CI on the same circuit.
+The table below gives the standing in the `.ci/run` of a clean clone of commit 64080bc: SIGNOFF OPEN for the sink, with 42 of its 43 specification items passing and the miss listed in `signoff/pending`, and SIGNOFF PASS for the array, in 28.7 minutes of wall time. The transistor figures come from the schematic blocks, with the drawn array's reduced extraction in place wherever a bench holds the array. The equalizer's phase margins were read again with the loop broken at its OTA output (CINDR design review, DR19), in runs outside CI on the same circuit.
 
 | Part | Standing | Datasheet section |
 |---|---|---|
