@@ -797,11 +797,13 @@ it: the fault bench at that corner flagged the drag in 31.2 us and the
 The curves below were made by ``make plots`` (``doc/plots.py``), which runs
 the accuracy, settling, stability and model benches through ``signoff sim``
 on the schematic with the extracted array, without mismatch. The
-compliance and enable curves were made on commit b6e12ed and the model's
-curves on commit 000dc14, both with the circuit of commit 9c79637. The
-loop-gain curves were remade alone by ``make plots-loop`` on commit
-0bc37aa, with the stability bench of commit 8f18d2b and the circuit of
-commit 64080bc.
+loop-gain curves were first remade alone by ``make plots-loop`` on commit
+0bc37aa, with the stability bench of commit 8f18d2b. ``make plots`` was
+then run on commit 6b3eda8, whose circuit is that of commit 64080bc, and
+every file it wrote came out identical to the committed one: the
+compliance and enable curves first made on commit b6e12ed, the model's
+curves first made on commit 000dc14, the loop-gain curves, the block
+diagram and the array picture.
 
 The sink current holds its setting from 0.4 V to VDD - 1.5 V on both ranges
 at the three corners (accuracy bench, DC sweep of the cathode).

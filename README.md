@@ -31,7 +31,7 @@ make function CORNER=tt
 make test
 ```
 
-Every bench has a make target that runs it at one corner (`make settling CORNER=slow`). `make layout` draws the array into `build/layout/`, `make extract` extracts and reduces it, and `make plot` remakes the layout picture. `make montecarlo CORNER=tt` runs the accuracy bench with 300 mismatch samples, `make crossed` runs each block's shortest bench at the crossed corners, and `make signoff` runs the sign-off of the sink as CI does (`.ci/run` runs both configurations). `make logic` runs the timer's Icarus benches, `make flow` runs the timer through the stock OpenROAD flow on sky130hd (about 2.5 minutes on 2 cores), and `make model-params` runs the model bench at the three corners and prints the model's parameters. `make plots` remakes the datasheet's PNG files (7 to 8 minutes on 2 cores for the bench plots, and about 3 more for the model bench), and `make plots-loop` remakes the loop-gain plot alone in about a minute. Both install matplotlib from PyPI into `build/plots-venv`.
+Every bench has a make target that runs it at one corner (`make settling CORNER=slow`). `make layout` draws the array into `build/layout/`, `make extract` extracts and reduces it, and `make plot` remakes the layout picture. `make montecarlo CORNER=tt` runs the accuracy bench with 300 mismatch samples, `make crossed` runs each block's shortest bench at the crossed corners, and `make signoff` runs the sign-off of the sink as CI does (`.ci/run` runs both configurations). `make logic` runs the timer's Icarus benches, `make flow` runs the timer through the stock OpenROAD flow on sky130hd (about 2.5 minutes on 2 cores), and `make model-params` runs the model bench at the three corners and prints the model's parameters. `make plots` remakes the datasheet's PNG files (6.4 minutes on 2 cores in its last run, model bench included), and `make plots-loop` remakes the loop-gain plot alone in about a minute. Both install matplotlib from PyPI into `build/plots-venv`.
 
 ## 3. Files
 
