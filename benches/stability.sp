@@ -39,7 +39,7 @@ xdetect    VDD   VDDL  GA     IBDET LOR   0                 cindr_detect
 * equalizer parts, the sense input joined to SD as in the core
 xeqota     VDD   K     SD     EQO   IBEQ  0                 cindr_equalizer_ota
 xeqcascode VDD   A     EQG    SD    0                       cindr_equalizer_cascode
-xeqkeep    VDD   SD    IBEQ   REL   0                       cindr_equalizer_keepalive
+xeqkeep    VDD   A     SD     IBEQ  REL   0                 cindr_equalizer_keepalive
 
 CWIREG     IREG  0 40f
 CWIRNG     IRNG  0 40f
