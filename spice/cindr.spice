@@ -12,8 +12,9 @@ xcore VDD VDDL GND K IREF RANGE_B REL LOR cindr_core
 * ---------------------------------------------------------------------------
 * Supply monitor
 * ---------------------------------------------------------------------------
-* NOK stays high on the logic rail until VDD can run the loop, and it holds
-* REL low below that, whatever the timer says.
+* NOK stays high on the logic rail until VDD can run the loop, and for a
+* hold time after that. It holds REL low, whatever the timer says, and it
+* hides LOR from the timer, so a gate near a low VDD is never counted.
 xuvlo VDD VDDL nok GND cindr_uvlo
 Cw_nok  nok     GND 5f  $ wire estimate
 
@@ -22,11 +23,12 @@ Cw_nok  nok     GND 5f  $ wire estimate
 * ---------------------------------------------------------------------------
 * Without VDDL every buffer output sits near 0 V, so REL stays low and the
 * core's clamp holds the sink off. Only the release gate below drives REL.
+* The timer clears its count whenever lor_b is low.
 xbuf_en     EN     GND GND VDDL VDDL en_b    sky130_fd_sc_hd__buf_2  $ pin input, smallest cell with 2x drive
 xbuf_range  RANGE  GND GND VDDL VDDL RANGE_B sky130_fd_sc_hd__buf_2  $ drives the core's range switches
 xbuf_clk    CLK    GND GND VDDL VDDL clk_b   sky130_fd_sc_hd__buf_2  $ pin input, sharp edges into the bridge
 xbuf_rst    RST_N  GND GND VDDL VDDL rst_n_b sky130_fd_sc_hd__buf_2  $ pin input
-xbuf_lor    LOR    GND GND VDDL VDDL lor_b   sky130_fd_sc_hd__buf_2  $ squares the detector's slow edge
+xand_lor    nok LOR GND GND VDDL VDDL lor_b  sky130_fd_sc_hd__and2b_2  $ LOR while VDD is up, and squares the detector's slow edge
 
 Cw_en   en_b    GND 5f  $ wire estimate
 Cw_clk  clk_b   GND 5f  $ wire estimate

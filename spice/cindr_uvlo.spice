@@ -1,14 +1,10 @@
 * ---------------------------------------------------------------------------
-* cindr_uvlo.spice  Supply monitor that holds the release until VDD is up
+* cindr_uvlo.spice  Supply monitor with a held not-ready flag
 * ---------------------------------------------------------------------------
 * NOK is high on the logic rail until VDD exceeds one PMOS and one NMOS
-* threshold with some overdrive: 2.13 V at tt, and 1.93 V to 2.34 V over the
-* corners from -40 C to 85 C, with 60 mV to 115 mV of hysteresis (DC sweep
-* of the block alone). The top level gates REL with it, so the amplifier, the
-* equalizer and the clamp all stay in their REL-low state until the loop has
-* headroom, as at a normal enable. The thresholds track the amplifier's own
-* headroom, which is set by the same two device types. A missing VDD reads
-* as not ready, because the pull-up is on the logic rail.
+* threshold with some overdrive, and it stays high for a hold time after VDD
+* is back. A missing VDD reads as not ready, because the pull-ups are on the
+* logic rail. The top level gates REL and the timer's LOR with it.
 
 .subckt cindr_uvlo VDD VDDL NOK GND
 
@@ -16,25 +12,44 @@
 * Sense stack
 * ---------------------------------------------------------------------------
 * Current flows only once VDD exceeds one PMOS and one NMOS threshold. Long
-* narrow diodes keep it at 3.3 uA to 4.8 uA at 5.5 V over the corners and
-* temperatures (DC operating point of the block alone).
-XUD   U1     U1    VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=1   l=20  ad=0.5  as=0.5  pd=3    ps=3    $ PMOS diode
-XUN   U1     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20  ad=0.5  as=0.5  pd=3    ps=3    $ NMOS diode
+* narrow diodes keep it near 3.3 uA at 5.5 V and 85 C.
+XUD   U1     U1    VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=1    l=20   ad=0.5  as=0.5  pd=3    ps=3    $ PMOS diode
+XUN   U1     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=20   ad=0.5  as=0.5  pd=3    ps=3    $ NMOS diode
 
 * ---------------------------------------------------------------------------
-* Level shifter to the logic rail, with hysteresis
+* Comparator to the logic rail, with hysteresis
 * ---------------------------------------------------------------------------
-* XUV copies the stack current with gain 20 and pulls NOK down against the
-* weak pull-up. The high gain puts the trip where the stack current still
-* rises steeply, so the pull-up's spread over corners moves it less. Once
-* NOK is low, XUS adds XUH, so VDD must fall further before NOK rises again.
-* XUV and XUH draw their current from the logic rail's pull-up, not from
-* VDD.
-XUV   NOK    U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=20  l=20  ad=10   as=10   pd=41   ps=41   $ gain 20 over the stack
-XUH   NH     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=10  l=20  ad=5    as=5    pd=21   ps=21   $ half again once released
-XUS   NOK    OKL   NH    GND    sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3    $ on while OKL is high
-XPU   NOK    GND   VDDL  VDDL   sky130_fd_pr__pfet_01v8      w=0.42 l=8  ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak pull-up, as the detector's
-XIP   OKL    NOK   VDDL  VDDL   sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ inverter for the hysteresis switch
-XIN   OKL    NOK   GND   GND    sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* XUV copies the stack current with gain 10 and pulls NR down against the
+* weak pull-up. XUV and XUH are kept short, so U1 carries little more gate
+* than the two diodes and follows a falling VDD within about 0.2 us. Once
+* NR is low, XUS adds XUH, so VDD must fall further before NR rises again.
+XUV   NR     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2    ad=0.5  as=0.5  pd=3    ps=3    $ gain 10 over the stack
+XUH   NH     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4    ad=0.5  as=0.5  pd=3    ps=3    $ half again once ready
+XUS   NR     OKR   NH    GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  ad=0.5  as=0.5  pd=3    ps=3    $ on while OKR is high
+XPU   NR     GND   VDDL  VDDL   sky130_fd_pr__pfet_01v8      w=0.42 l=16   ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak pull-up, about 0.7 uA at tt
+XIP   OKR    NR    VDDL  VDDL   sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ inverter for the hysteresis switch
+XIN   OKR    NR    GND   GND    sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* ---------------------------------------------------------------------------
+* Hold
+* ---------------------------------------------------------------------------
+* NR discharges the hold node at once, and a long PMOS stack recharges it
+* once VDD is back, so NOK falls 2.5 us (fast) to 7 us (slow) after NR. That
+* leaves the clamp, the equalizer's keep-alive and the amplifier's trickle
+* ramp time to reset before the next release. The stack's gates are tied
+* low, so NR sees only the small switch.
+XHS   HS     NR    VDDL  VDDL   sky130_fd_pr__pfet_01v8      w=0.42 l=0.5  ad=0.21 as=0.21 pd=1.84 ps=1.84 $ recharge switch
+XHP1  H1     GND   HS    VDDL   sky130_fd_pr__pfet_01v8      w=0.42 l=16   ad=0.21 as=0.21 pd=1.84 ps=1.84 $ recharge current, about 0.3 uA
+XHP2  H2     GND   H1    VDDL   sky130_fd_pr__pfet_01v8      w=0.42 l=16   ad=0.21 as=0.21 pd=1.84 ps=1.84
+XHP3  H      GND   H2    VDDL   sky130_fd_pr__pfet_01v8      w=0.42 l=16   ad=0.21 as=0.21 pd=1.84 ps=1.84
+XHN   H      NR    GND   GND    sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.5  as=0.5  pd=3    ps=3    $ fast discharge
+XCH   H      GND   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=1 mult=1                                              $ 1.25 pF hold
+
+* ---------------------------------------------------------------------------
+* Output
+* ---------------------------------------------------------------------------
+* The long channels limit the crossing current while H rises slowly.
+XOP   NOK    H     VDDL  VDDL   sky130_fd_pr__pfet_01v8      w=0.42 l=1    ad=0.21 as=0.21 pd=1.84 ps=1.84 $ output inverter
+XON   NOK    H     GND   GND    sky130_fd_pr__nfet_01v8      w=0.42 l=1    ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 .ends cindr_uvlo
