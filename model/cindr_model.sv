@@ -69,6 +69,7 @@ module cindr_model #(
     real  error;
     real  released_at;
     logic lor;
+    logic lor_seen;
     logic rel;
     logic supply_ok;
     logic released;
@@ -80,10 +81,14 @@ module cindr_model #(
         .clk   (clk),
         .rst_n (rst_n),
         .en    (en),
-        .lor   (lor),
+        .lor   (lor_seen),
         .rel   (rel),
         .fault (fault)
     );
+
+    // As in the circuit, the supply monitor hides LOR from the timer while
+    // VDD is low, so the count stays clear.
+    assign lor_seen = lor & supply_ok;
 
     // ---------------------------------------------------------------------------
     // Power FET, square law with its triode region

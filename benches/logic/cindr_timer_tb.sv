@@ -16,6 +16,10 @@ module cindr_timer_tb;
     localparam real     CATHODE     = 1.0;      // V, regulated
     localparam real     TOLERANCE   = 0.1;      // of the setting
     localparam real     OFF_CURRENT = 1e-6;     // A
+    localparam realtime RAMP        = 200000.0; // ns, VDD from 0 V, far slower than the filter
+    localparam realtime RAMP_STEP   = 100.0;    // ns
+    localparam realtime VDD_GAP     = 20000.0;  // ns, VDD missing for longer than the filter
+    localparam real     VDD_LOW     = 0.1;      // V, below the detector's trip
 
     // The cathode is dropped to 5 mV, far below the collapse of either range,
     // so the gate reaches its top whatever the model's parameters.
@@ -363,6 +367,55 @@ module cindr_timer_tb;
     endtask
 
     // ---------------------------------------------------------------------------
+    // Supply checks through the model
+    // ---------------------------------------------------------------------------
+    // With VDD below the trip the detector reads a gate near VDD, so these
+    // cases latch FAULT unless the monitor holds the count clear.
+    task automatic supply_dip(input real level, input realtime length);
+        model_fault_rise = -1.0;
+        vdd = level;
+        #(length);
+        vdd = VDD;
+        clocks(2 * FILTER);
+        check(model_fault === 1'b0 && model_fault_rise < 0.0,
+              $sformatf("VDD at %0.2f V for %0.0f ns with EN high latches no FAULT", level, length));
+        #(SETTLE);
+        check(model.released === 1'b1 && near_setting(k_i, model_range),
+              $sformatf("the sink carries %g A after VDD at %0.2f V", k_i, level));
+    endtask
+
+    task automatic supply_checks();
+        model_range = 1'b1;
+        model_en    = 1'b0;
+        k           = CATHODE;
+        vdd         = 0.0;
+        reset_model();
+
+        // Slow power-up with EN high
+        model_en         = 1'b1;
+        model_fault_rise = -1.0;
+        clocks(2 * FILTER);
+        check(model.lor === 1'b1, "LOR is set while VDD is missing");
+        repeat (int'(RAMP / RAMP_STEP)) begin
+            #(RAMP_STEP);
+            vdd = vdd + VDD * RAMP_STEP / RAMP;
+        end
+        vdd = VDD;
+        #(SETTLE);
+        check(model_fault === 1'b0 && model_fault_rise < 0.0,
+              $sformatf("VDD ramped over %0.0f ns with EN high latches no FAULT", RAMP));
+        check(model.released === 1'b1 && near_setting(k_i, 1'b1),
+              $sformatf("the sink carries %g A after the slow power-up", k_i));
+
+        // Dips with EN high
+        supply_dip(1.2, 2000.0);
+        supply_dip(1.2, VDD_GAP);
+        supply_dip(VDD_LOW, VDD_GAP);
+        model_en = 1'b0;
+        clocks(4);
+    endtask
+
+    // ---------------------------------------------------------------------------
     // Sequence
     // ---------------------------------------------------------------------------
     initial begin
@@ -384,6 +437,7 @@ module cindr_timer_tb;
         timer_checks();
         model_checks(1'b0);
         model_checks(1'b1);
+        supply_checks();
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
