@@ -4,7 +4,7 @@
 
 CONFIG   := signoff/cindr.toml
 CORNER   ?= tt
-BENCHES  := function fault accuracy compliance stability settling unpowered quiescent supplies powerup recovery pulldown
+BENCHES  := function fault accuracy compliance stability settling unpowered quiescent supplies powerup dips recovery pulldown
 PYTHON   ?= python3
 
 include mk/timer.mk
@@ -12,6 +12,7 @@ include mk/logic.mk
 include mk/model.mk
 include mk/flow.mk
 include mk/plots.mk
+include mk/ramps.mk
 
 .PHONY: all test signoff montecarlo crossed clean layout extract plot $(BENCHES)
 

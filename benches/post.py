@@ -572,13 +572,73 @@ def supply_figures(path, releases, grace=2e-6, setting=SETTINGS_A[1]):
 
 
 def bench_supplies(folder):
-    """Power-up with EN high, then the rail ramped with EN low and high."""
-    supply_figures(os.path.join(folder, "supplies.dat"), releases=2)
+    """Power-up with EN high, the rail ramped with EN low and high, then
+    slow VDD ramps with EN high and with EN low."""
+    supply_figures(os.path.join(folder, "supplies.dat"), releases=4)
 
 
 def bench_powerup(folder):
     """VDD ramped with EN low, then one ordinary enable."""
     supply_figures(os.path.join(folder, "powerup.dat"), releases=1)
+
+
+DIPS = [(setting, length, depth) for setting in SETTINGS_A[::-1]
+        for length in (1e-6, 2e-6, 6e-6) for depth in (1.2, 2.0)]
+DIP_LEVEL_V = 0.3
+DIP_DEPTH_MISS_V = 0.1
+DIP_LENGTH_MISS = 0.5e-6
+
+
+def dip_spans(time, vdd):
+    """(fall, return, rise, bottom) of every VDD dip: the crossings of a
+    level 0.3 V below the top, the start of the return edge, and the
+    lowest VDD in between."""
+    level = float(np.max(vdd)) - DIP_LEVEL_V
+    falls = edges(time, vdd, level, rising=False)
+    rises = edges(time, vdd, level, rising=True)
+    spans = []
+    for fall in falls:
+        later = [rise for rise in rises if rise > fall]
+        if not later:
+            raise BenchDataError("VDD does not return after a dip")
+        inside = (time >= fall) & (time <= later[0])
+        if np.count_nonzero(inside) < 2:
+            raise BenchDataError("too few points in a dip")
+        bottom = float(np.min(vdd[inside]))
+        low = np.nonzero(inside & (vdd <= bottom + 0.05))[0]
+        spans.append((fall, float(time[low[-1]]), later[0], bottom))
+    return spans
+
+
+def bench_dips(folder):
+    """Twelve VDD dips in the order of DIPS with EN high: the peak sink
+    current from the start of each return edge to the next dip or range
+    change, in percent of the setting."""
+    time, data = read_wrdata(os.path.join(folder, "dips.dat"), ["isink", "vdd", "range", "k", "nok", "fault"])
+    spans = dip_spans(time, data["vdd"])
+    level = logic_level(data["range"])
+    range_edges = edges(time, data["range"], level) + edges(time, data["range"], level, rising=False)
+    if len(spans) != len(DIPS):
+        raise BenchDataError(f"{len(spans)} dips, expected {len(DIPS)}")
+    peaks = []
+    for index, ((fall, back, rise, bottom), (setting, length, depth)) in enumerate(zip(spans, DIPS)):
+        if abs(bottom - depth) > DIP_DEPTH_MISS_V:
+            raise BenchDataError(f"dip {index + 1} reaches {bottom:.3f} V, expected {depth:.1f} V")
+        if abs(rise - fall - length) > DIP_LENGTH_MISS:
+            raise BenchDataError(f"dip {index + 1} lasts {(rise - fall) * 1e6:.2f} us, expected {length * 1e6:.0f} us")
+        if range_setting(time, data["range"], fall) != setting:
+            raise BenchDataError(f"dip {index + 1} is not on the {setting * 1e3:.0f} mA range")
+        stop = spans[index + 1][0] if index + 1 < len(spans) else float(time[-1])
+        stop = min([stop] + [edge for edge in range_edges if edge > back])
+        inside = (time >= back) & (time <= stop)
+        peak = float(np.max(data["isink"][inside])) / setting * 100.0
+        name = f"{setting * 1e3:.0f}ma_{length * 1e6:.0f}us_" + f"{depth:.1f}".replace(".", "v")
+        high = (time >= fall) & (time <= stop) & (data["nok"] > 0.5)
+        print(f"dip_{name}_peak_pct = {peak:.3f}")
+        print(f"dip_{name}_nok = {int(high.any())}")
+        peaks.append(peak)
+    print(f"peak_pct = {max(peaks):.3f}")
+    print(f"fault_flag = {int(np.max(data['fault']) > 0.5)}")
 
 
 def recovery_figures(time, isink, start, setting, back_after=2e-6):
@@ -737,6 +797,7 @@ BENCHES = {
     "accuracy": bench_accuracy,
     "compliance": bench_compliance,
     "detect": bench_detect,
+    "dips": bench_dips,
     "fault": bench_fault,
     "function": bench_function,
     "powerup": bench_powerup,

@@ -1,4 +1,4 @@
-* CINDR supplies: power-up with EN high, rail ramps, then the rail missing or floating
+* CINDR supplies: power-up with EN high, rail ramps, the rail missing or floating, slow VDD ramps
 .include $ROOT/benches/harness.spice
 .include $ROOT/spice/cindr.spice
 .include $ROOT/spice/cindr_core.spice
@@ -7,19 +7,28 @@
 * Supplies
 * ---------------------------------------------------------------------------
 * ngspice cannot reset a deck that holds the co-simulated timer, so every
-* case follows the last in one run. VDD never returns to 0 V within a run,
-* because the solver failed there (see the power-up bench for the ramp with
-* EN low).
-*   2 us    VDD ramps up in 10 us, rail up, EN high
-*   22 us   rail drops and ramps up in 10 us, VDD up, EN low
-*   40 us   rail drops and ramps up again with EN high
-*   62 us   rail held at 0 V, EN rises from an outside domain
-*   71 us   rail floats behind 1 GOhm with EN high
-VSUP   VDDS  0    PWL(0 0 2u 0 12u {vdd})
+* case follows the last in one run. VDD falls to 0.2 V rather than 0 V
+* after the first ramp, because the solver failed when it returned to 0 V
+* with inner nodes still charged.
+*   2 us         VDD ramps up in 10 us, rail up, EN high
+*   22 us        rail drops and ramps up in 10 us, VDD up, EN low
+*   40 us        rail drops and ramps up again with EN high
+*   62 us        rail held at 0 V, EN rises from an outside domain
+*   71 us        rail floats behind 1 GOhm with EN high
+*   76 us        EN low, rail back, VDD falls to 0.2 V over 5 us
+*   88 us        EN high, VDD ramps up over RAMP
+*   110 us+RAMP  EN low, VDD falls to 0.2 V over 5 us, ramps up over RAMP from 118 us+RAMP
+*   128 us+2RAMP EN rises
+* The 1 ms ramps of the ramps target use this deck with RAMP changed.
+.param ramp=100u
+.csparam stop={136u+2*ramp}
+VSUP   VDDS  0    PWL(0 0 2u 0 12u {vdd} 80u {vdd} 85u 0.2 88u 0.2 {88u+ramp} {vdd}
++                     {111u+ramp} {vdd} {116u+ramp} 0.2 {118u+ramp} 0.2 {118u+2*ramp} {vdd})
 RSUP   VDDS  VDD  0.2
-VRAIL  RAIL  0    PWL(0 {vlogic} 22u {vlogic} 24u 0 26u 0 36u {vlogic} 40u {vlogic} 42u 0 44u 0 54u {vlogic} 62u {vlogic} 64u 0)
+VRAIL  RAIL  0    PWL(0 {vlogic} 22u {vlogic} 24u 0 26u 0 36u {vlogic} 40u {vlogic} 42u 0 44u 0 54u {vlogic} 62u {vlogic} 64u 0
++                     77u 0 79u {vlogic})
 SLOG   RAIL  VDDL DRIVE 0 cindr_rail
-VDRIVE DRIVE 0    PWL(0 1 71u 1 71.01u 0)
+VDRIVE DRIVE 0    PWL(0 1 71u 1 71.01u 0 76.5u 0 76.51u 1)
 .model cindr_rail sw vt=0.5 vh=0.1 ron=1 roff=1e12
 RLOGF  VDDL  0    1g
 CLOG   VDDL  0    10p
@@ -30,12 +39,14 @@ RREFS  IREF  0    1g
 * Logic stimulus
 * ---------------------------------------------------------------------------
 * Logic pins come from drivers on the same rail, so each pin's pattern
-* switches the rail onto it. The last EN rise comes from a domain that stays
-* powered, over 1 us, and is the only pin driven while the rail is missing.
+* switches the rail onto it. The EN rise at 66 us comes from a domain that
+* stays powered, over 1 us, and is the only pin driven while the rail is
+* missing.
 * Switches rather than behavioural products, because with ngspice's HSPICE
 * compatibility set a product of two node voltages stalled the transient.
-VENP   ENP   0 PWL(0 1 20.25u 1 20.255u 0 43.25u 0 43.255u 1 60.25u 1 60.255u 0)
-VENXP  ENXP  0 PWL(0 0 65u 0 65.005u 1)
+VENP   ENP   0 PWL(0 1 20.25u 1 20.255u 0 43.25u 0 43.255u 1 60.25u 1 60.255u 0 86.25u 0 86.255u 1
++                  {110.25u+ramp} 1 {110.255u+ramp} 0 {128.25u+2*ramp} 0 {128.255u+2*ramp} 1)
+VENXP  ENXP  0 PWL(0 0 65u 0 65.005u 1 76.25u 1 76.255u 0)
 VENX   ENX   0 PWL(0 0 66u 0 67u {vlogic})
 VRSTP  RSTP  0 PWL(0 0 1.25u 0 1.255u 1)
 VCLKP  CLKP  0 PULSE(0 1 0.5u 5n 5n 495n 1u)
@@ -66,7 +77,7 @@ XDUT   VDD VDDL 0 K IREF EN RANGE CLK RST_N FAULT cindr
 .control
 set num_threads=1
 save i(vprobe) v(vddl) v(vdd) v(xdut.rel) v(fault)
-tran 5n 76u 0 20n
+tran 5n $&stop 0 20n
 let isink = i(vprobe)
 wrdata supplies.dat isink v(vddl) v(vdd) v(xdut.rel) v(fault)
 .endc

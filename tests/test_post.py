@@ -430,9 +430,14 @@ def two_releases(time):
     return np.where(((time > 5e-6) & (time < 10e-6)) | ((time > 15e-6) & (time < 18e-6)), 1.8, 0.0)
 
 
+def four_releases(time):
+    later = ((time > 21e-6) & (time < 24e-6)) | ((time > 26e-6) & (time < 28e-6))
+    return np.where(later, 1.8, two_releases(time))
+
+
 def test_supplies_off_outside_release(tmp_path, capsys):
     time = np.linspace(0, 30e-6, 30001)
-    rel = two_releases(time)
+    rel = four_releases(time)
     isink = np.where(rel > 0, 50e-3, 0.4e-6)
     supplies_record(tmp_path, time, isink, rel)
     post.bench_supplies(str(tmp_path))
@@ -444,7 +449,7 @@ def test_supplies_off_outside_release(tmp_path, capsys):
 
 def test_supplies_grace_after_release(tmp_path, capsys):
     time = np.linspace(0, 30e-6, 30001)
-    rel = two_releases(time)
+    rel = four_releases(time)
     isink = np.where(rel > 0, 50e-3, 0.4e-6)
     isink = np.where((time > 10e-6) & (time < 11e-6), 20e-3, isink)
     supplies_record(tmp_path, time, isink, rel)
@@ -454,7 +459,7 @@ def test_supplies_grace_after_release(tmp_path, capsys):
 
 def test_supplies_counts_current_into_the_pin(tmp_path, capsys):
     time = np.linspace(0, 30e-6, 3001)
-    rel = two_releases(time)
+    rel = four_releases(time)
     isink = np.where(rel > 0, 50e-3, np.where(time < 3e-6, -5e-6, 0.3e-6))
     supplies_record(tmp_path, time, isink, rel)
     post.bench_supplies(str(tmp_path))
@@ -467,7 +472,7 @@ def test_supplies_counts_current_into_the_pin(tmp_path, capsys):
 
 def test_supplies_ringing_is_not_sinking(tmp_path, capsys):
     time = np.linspace(0, 30e-6, 300001)
-    rel = two_releases(time)
+    rel = four_releases(time)
     isink = np.where(rel > 0, 50e-3, 0.2e-6 + 3e-6 * np.sin(2 * np.pi * 5e6 * time))
     supplies_record(tmp_path, time, isink, rel)
     post.bench_supplies(str(tmp_path))
@@ -476,7 +481,7 @@ def test_supplies_ringing_is_not_sinking(tmp_path, capsys):
 
 def test_supplies_worst_peak_either_order(tmp_path, capsys):
     time = np.linspace(0, 30e-6, 30001)
-    rel = two_releases(time)
+    rel = four_releases(time)
     first, second = (time > 6e-6) & (time < 6.5e-6), (time > 16e-6) & (time < 16.5e-6)
     for high, low in ((first, second), (second, first)):
         isink = np.where(rel > 0, 50e-3, 0.0)
@@ -489,15 +494,15 @@ def test_supplies_worst_peak_either_order(tmp_path, capsys):
 
 def test_supplies_fault_flag(tmp_path, capsys):
     time = np.linspace(0, 30e-6, 3001)
-    rel = two_releases(time)
+    rel = four_releases(time)
     supplies_record(tmp_path, time, np.zeros_like(time), rel, np.where(time > 20e-6, 1.8, 0.0))
     post.bench_supplies(str(tmp_path))
     assert "fault_flag = 1" in capsys.readouterr().out
 
 
-def test_supplies_needs_two_releases(tmp_path):
+def test_supplies_needs_four_releases(tmp_path):
     time = np.linspace(0, 30e-6, 3001)
-    rel = np.where((time > 5e-6) & (time < 10e-6), 1.8, 0.0)
+    rel = np.where((time > 26e-6) & (time < 28e-6), 0.0, four_releases(time))
     supplies_record(tmp_path, time, np.zeros_like(time), rel)
     with pytest.raises(post.BenchDataError):
         post.bench_supplies(str(tmp_path))
@@ -520,6 +525,105 @@ def test_powerup_one_release(tmp_path, capsys):
 def test_supplies_missing_record(tmp_path):
     with pytest.raises(post.BenchDataError):
         post.bench_supplies(str(tmp_path))
+
+
+DIP_STARTS = [12.0, 23.4, 34.8, 47.2, 59.6, 76.0, 107.25, 118.65, 130.05, 142.45, 154.85, 171.25]
+
+
+def dips_record(path, bumps=(), fault=None, count=12, depths=None, extra=()):
+    """The dips bench's twelve dips on a 20 ns grid, the sink at its setting
+    but for (dip index, share of the setting, delay after the return) bumps."""
+    time = np.arange(0, 188e-6, 20e-9)
+    knots_t, knots_v = [0.0], [3.6]
+    returns = []
+    for index, (start, (_, length, depth)) in enumerate(zip(DIP_STARTS[:count], post.DIPS)):
+        depth = depth if depths is None else depths[index]
+        start *= 1e-6
+        knots_t += [start, start + 0.2e-6, start + 0.2e-6 + length, start + 0.4e-6 + length]
+        knots_v += [3.6, depth, depth, 3.6]
+        returns.append(start + 0.2e-6 + length)
+    knots_t.append(time[-1])
+    knots_v.append(3.6)
+    vdd = np.interp(time, knots_t, knots_v)
+    range_pin = np.where(time < 94.25e-6, 1.8, 0.0)
+    setting = np.where(range_pin > 0, 50e-3, 10e-3)
+    isink = setting.copy()
+    for index, share, delay in bumps:
+        at = returns[index] + delay
+        isink = np.where((time > at) & (time < at + 0.2e-6), share * setting, isink)
+    for start, stop, current in extra:
+        isink = np.where((time > start) & (time < stop), current, isink)
+    nok = np.where(vdd < 2.1, 1.8, 0.0)
+    fault = np.zeros_like(time) if fault is None else fault
+    write_wrdata(path / "dips.dat", time, isink, vdd, range_pin, np.full_like(time, 1.0), nok, fault)
+    return time
+
+
+def test_dips_known_peak(tmp_path, capsys):
+    dips_record(tmp_path, bumps=[(2, 1.3, 5e-6)])
+    post.bench_dips(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "dip_50ma_2us_1v2_peak_pct = 130.000" in out
+    assert "dip_50ma_1us_1v2_peak_pct = 100.000" in out
+    assert "peak_pct = 130.000" in out
+    assert "fault_flag = 0" in out
+
+
+def test_dips_setting_of_each_range(tmp_path, capsys):
+    dips_record(tmp_path, bumps=[(9, 1.15, 1e-6)])
+    post.bench_dips(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "dip_10ma_2us_2v0_peak_pct = 115.000" in out
+    assert "peak_pct = 115.000" in out
+
+
+def test_dips_worst_either_order(tmp_path, capsys):
+    for bumps in ([(1, 1.25, 1e-6), (10, 1.1, 1e-6)], [(1, 1.1, 1e-6), (10, 1.25, 1e-6)]):
+        dips_record(tmp_path, bumps=bumps)
+        post.bench_dips(str(tmp_path))
+        assert "peak_pct = 125.000" in capsys.readouterr().out
+
+
+def test_dips_peak_before_the_return_is_not_judged(tmp_path, capsys):
+    dips_record(tmp_path, bumps=[(4, 1.5, -3e-6)])
+    post.bench_dips(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "dip_50ma_6us_1v2_peak_pct = 100.000" in out
+
+
+def test_dips_window_ends_at_the_range_change(tmp_path, capsys):
+    dips_record(tmp_path, extra=[(100e-6, 100.2e-6, 70e-3)])
+    post.bench_dips(str(tmp_path))
+    assert "peak_pct = 100.000" in capsys.readouterr().out
+    dips_record(tmp_path, extra=[(90e-6, 90.2e-6, 70e-3)])
+    post.bench_dips(str(tmp_path))
+    assert "dip_50ma_6us_2v0_peak_pct = 140.000" in capsys.readouterr().out
+
+
+def test_dips_fault_flag(tmp_path, capsys):
+    time = np.arange(0, 188e-6, 20e-9)
+    dips_record(tmp_path, fault=np.where(time > 150e-6, 1.8, 0.0))
+    post.bench_dips(str(tmp_path))
+    assert "fault_flag = 1" in capsys.readouterr().out
+
+
+def test_dips_count_and_depth(tmp_path):
+    dips_record(tmp_path, count=11)
+    with pytest.raises(post.BenchDataError):
+        post.bench_dips(str(tmp_path))
+    depths = [depth for _, _, depth in post.DIPS]
+    depths[3] = 1.6
+    dips_record(tmp_path, depths=depths)
+    with pytest.raises(post.BenchDataError):
+        post.bench_dips(str(tmp_path))
+
+
+def test_dips_missing_and_garbled(tmp_path):
+    with pytest.raises(post.BenchDataError):
+        post.bench_dips(str(tmp_path))
+    (tmp_path / "dips.dat").write_text("0 1 0 3.6\n")
+    with pytest.raises(post.BenchDataError):
+        post.bench_dips(str(tmp_path))
 
 
 def recovery_record(path, time, isink, short_current=None):
