@@ -19,12 +19,15 @@ XUN   U1     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=20   ad=0.
 * ---------------------------------------------------------------------------
 * Comparator to the logic rail, with hysteresis
 * ---------------------------------------------------------------------------
-* XUV copies the stack current with gain 10 and pulls NR down against the
+* XUV copies the stack current with gain 5 and pulls NR down against the
 * weak pull-up. XUV and XUH are kept short, so U1 carries little more gate
-* than the two diodes and follows a falling VDD within about 0.2 us. Once
-* NR is low, XUS adds XUH, so VDD must fall further before NR rises again.
-XUV   NR     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2    ad=0.5  as=0.5  pd=3    ps=3    $ gain 10 over the stack
-XUH   NH     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4    ad=0.5  as=0.5  pd=3    ps=3    $ half again once ready
+* than the two diodes and follows a falling VDD within about 70 ns. Once NR
+* is low, XUS adds XUH, so VDD must fall further before NR rises again. The
+* gain sets the falling threshold at 2.2 V to 2.3 V over the corners, above
+* the VDD where the loop loses the 50 mA setting at fast and well below the
+* 2.7 V minimum (ramps of the monitor alone).
+XUV   NR     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4    ad=0.5  as=0.5  pd=3    ps=3    $ gain 5 over the stack
+XUH   NH     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8    ad=0.5  as=0.5  pd=3    ps=3    $ half again once ready
 XUS   NR     OKR   NH    GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  ad=0.5  as=0.5  pd=3    ps=3    $ on while OKR is high
 XPU   NR     GND   VDDL  VDDL   sky130_fd_pr__pfet_01v8      w=0.42 l=16   ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak pull-up, about 0.7 uA at tt
 XIP   OKR    NR    VDDL  VDDL   sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ inverter for the hysteresis switch
