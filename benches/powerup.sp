@@ -7,7 +7,8 @@
 * Supplies
 * ---------------------------------------------------------------------------
 * VDD ramps up in 10 us from 2 us with the rail up and EN low. EN rises
-* once VDD has settled, so the release that follows is an ordinary one.
+* once VDD has settled and the monitor's hold has ended (7 us at slow), so
+* the release that follows is an ordinary one.
 VSUP   VDDS  0    PWL(0 0 2u 0 12u {vdd})
 RSUP   VDDS  VDD  0.2
 VRAIL  RAIL  0    {vlogic}
@@ -20,7 +21,7 @@ RREFS  IREF  0    1g
 * Logic stimulus
 * ---------------------------------------------------------------------------
 * The rail is up throughout, so the pins come from plain sources.
-VEN    ENS   0 PWL(0 0 16.25u 0 16.255u {vlogic})
+VEN    ENS   0 PWL(0 0 20.25u 0 20.255u {vlogic})
 VRNG   RNGS  0 {vlogic}
 VRST   RSTS  0 PWL(0 0 1.25u 0 1.255u {vlogic})
 VCLK   CLKS  0 PULSE(0 {vlogic} 0.5u 5n 5n 495n 1u)
@@ -42,7 +43,7 @@ XDUT   VDD VDDL 0 K IREF EN RANGE CLK RST_N FAULT cindr
 .control
 set num_threads=1
 save i(vprobe) v(vddl) v(vdd) v(xdut.rel) v(fault)
-tran 5n 22u 0 20n
+tran 5n 26u 0 20n
 let isink = i(vprobe)
 wrdata powerup.dat isink v(vddl) v(vdd) v(xdut.rel) v(fault)
 .endc
