@@ -1,0 +1,10 @@
+# Dips bench: aborted runs after a range change with EN high
+
+## Failure
+The first dips deck changed RANGE from 50 mA to 10 mA with EN high, between the two groups of dips. At tt the run aborted with "Timestep too small" on the regulation amplifier's range_p node at 107.19 us, on the falling edge of the first 10 mA dip, and with ngspice's rshunt at 1 TOhm it aborted at the same instant on VDD (dips bench, tt, schematic with the extracted array). With the 10 mA dips moved 0.25 us later, tt ran through, but fast aborted in the same way at 107.44 us (dips bench, fast, schematic with the extracted array).
+
+## Cause
+After the change from 50 mA to 10 mA with EN high, the sink cycled between 0 mA and 24 mA at tt, and between 0 mA and 21 mA at fast, with a period near 2.75 us until the first dip (the same two runs). This is the oscillation of the 10 mA range that the CINDR design review lists as DR15 after a sag or a short, here set off by the range change alone. The deck with the 10 mA dips first, from the operating point, ran through at tt.
+
+## Fix
+The dips deck takes EN low for 6 us around the range change, so the 10 mA group starts from an ordinary enable. EN is high through every dip. The range change with EN high remains the recovery and settling benches' case.
