@@ -23,9 +23,10 @@ XUN   U1     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=20   ad=0.
 * weak pull-up. XUV and XUH are kept short, so U1 carries little more gate
 * than the two diodes and follows a falling VDD within about 70 ns. Once NR
 * is low, XUS adds XUH, so VDD must fall further before NR rises again. The
-* gain sets the falling threshold at 2.2 V to 2.3 V over the corners, above
-* the VDD where the loop loses the 50 mA setting at fast and well below the
-* 2.7 V minimum (ramps of the monitor alone).
+* gain puts the rising threshold near 2.4 V and the falling one at 2.23 V
+* to 2.34 V over the corners (ramps of the monitor alone). A gain of 10 left
+* the falling threshold at 1.96 V at fast, where the loop loses its setting
+* at 2.0 V.
 XUV   NR     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4    ad=0.5  as=0.5  pd=3    ps=3    $ gain 5 over the stack
 XUH   NH     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8    ad=0.5  as=0.5  pd=3    ps=3    $ half again once ready
 XUS   NR     OKR   NH    GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  ad=0.5  as=0.5  pd=3    ps=3    $ on while OKR is high
