@@ -587,6 +587,7 @@ DIPS = [(setting, length, depth) for setting in SETTINGS_A[::-1]
 DIP_LEVEL_V = 0.3
 DIP_DEPTH_MISS_V = 0.1
 DIP_LENGTH_MISS = 0.5e-6
+DIP_CATHODE_V = 1.0
 
 
 def dip_spans(time, vdd):
@@ -613,7 +614,8 @@ def dip_spans(time, vdd):
 def bench_dips(folder):
     """Twelve VDD dips in the order of DIPS with EN high: the peak sink
     current from the start of each return edge to the next dip or range
-    change, in percent of the setting."""
+    change, in percent of the setting. The cathode must sit near 1.0 V
+    before every dip, or the bench's servo is wrong."""
     time, data = read_wrdata(os.path.join(folder, "dips.dat"), ["isink", "vdd", "range", "k", "nok", "fault"])
     spans = dip_spans(time, data["vdd"])
     level = logic_level(data["range"])
@@ -628,6 +630,9 @@ def bench_dips(folder):
             raise BenchDataError(f"dip {index + 1} lasts {(rise - fall) * 1e6:.2f} us, expected {length * 1e6:.0f} us")
         if range_setting(time, data["range"], fall) != setting:
             raise BenchDataError(f"dip {index + 1} is not on the {setting * 1e3:.0f} mA range")
+        cathode = window_mean(time, data["k"], fall - 1e-6, fall - 0.1e-6)
+        if abs(cathode - DIP_CATHODE_V) > CATHODE_MISS_V:
+            raise BenchDataError(f"dip {index + 1} starts with the cathode at {cathode:.3f} V")
         stop = spans[index + 1][0] if index + 1 < len(spans) else float(time[-1])
         stop = min([stop] + [edge for edge in range_edges if edge > back])
         inside = (time >= back) & (time <= stop)

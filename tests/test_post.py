@@ -530,7 +530,7 @@ def test_supplies_missing_record(tmp_path):
 DIP_STARTS = [12.0, 23.4, 34.8, 47.2, 59.6, 76.0, 107.25, 118.65, 130.05, 142.45, 154.85, 171.25]
 
 
-def dips_record(path, bumps=(), fault=None, count=12, depths=None, extra=()):
+def dips_record(path, bumps=(), fault=None, count=12, depths=None, extra=(), cathode=1.0):
     """The dips bench's twelve dips on a 20 ns grid, the sink at its setting
     but for (dip index, share of the setting, delay after the return) bumps."""
     time = np.arange(0, 188e-6, 20e-9)
@@ -555,7 +555,7 @@ def dips_record(path, bumps=(), fault=None, count=12, depths=None, extra=()):
         isink = np.where((time > start) & (time < stop), current, isink)
     nok = np.where(vdd < 2.1, 1.8, 0.0)
     fault = np.zeros_like(time) if fault is None else fault
-    write_wrdata(path / "dips.dat", time, isink, vdd, range_pin, np.full_like(time, 1.0), nok, fault)
+    write_wrdata(path / "dips.dat", time, isink, vdd, range_pin, np.full_like(time, cathode), nok, fault)
     return time
 
 
@@ -614,6 +614,12 @@ def test_dips_count_and_depth(tmp_path):
     depths = [depth for _, _, depth in post.DIPS]
     depths[3] = 1.6
     dips_record(tmp_path, depths=depths)
+    with pytest.raises(post.BenchDataError):
+        post.bench_dips(str(tmp_path))
+
+
+def test_dips_cathode_off_target(tmp_path):
+    dips_record(tmp_path, cathode=1.2)
     with pytest.raises(post.BenchDataError):
         post.bench_dips(str(tmp_path))
 
