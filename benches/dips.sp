@@ -25,13 +25,13 @@ RREFS  IREF  0    1g
 * ---------------------------------------------------------------------------
 * Logic stimulus
 * ---------------------------------------------------------------------------
-* EN is high through every dip. RANGE falls at 93.25 us with EN low, because
+* EN is high through every dip. RANGE falls at 94.25 us with EN low, because
 * a change from 50 mA to 10 mA with EN high set off the 10 mA range's
 * oscillation at fast (the CINDR design review, DR15), which is the
 * recovery bench's case, and the run then aborted.
 VRST   RSTS  0 PWL(0 0 1.25u 0 1.255u {vlogic})
-VEN    ENS   0 PWL(0 0 2.25u 0 2.255u {vlogic} 90.25u {vlogic} 90.255u 0 96.25u 0 96.255u {vlogic})
-VRANGE RNGS  0 PWL(0 {vlogic} 93.25u {vlogic} 93.255u 0)
+VEN    ENS   0 PWL(0 0 2.25u 0 2.255u {vlogic} 92.25u {vlogic} 92.255u 0 98.25u 0 98.255u {vlogic})
+VRANGE RNGS  0 PWL(0 {vlogic} 94.25u {vlogic} 94.255u 0)
 VCLK   CLKS  0 PULSE(0 {vlogic} 0.5u 5n 5n 495n 1u)
 XDEN   ENS   EN    cindr_drive
 XDRNG  RNGS  RANGE cindr_drive
@@ -47,7 +47,7 @@ CFAULT FAULT 0 2p
 XLED   VLED  KL   cindr_led wiring=1u
 VPROBE KL    K    0
 VKSET  KSET  0    1.0
-VSERVO SVEN  0    PWL(0 {vlogic} 11.25u {vlogic} 11.255u 0 98.25u 0 98.255u {vlogic} 106.25u {vlogic} 106.255u 0)
+VSERVO SVEN  0    PWL(0 {vlogic} 11.25u {vlogic} 11.255u 0 100.25u 0 100.255u {vlogic} 106.25u {vlogic} 106.255u 0)
 XSERVO VLED  K    SVEN KSET cindr_servo start=2.95
 
 XDUT   VDD VDDL 0 K IREF EN RANGE CLK RST_N FAULT cindr
