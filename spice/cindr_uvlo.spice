@@ -56,4 +56,18 @@ XCH   H      GND   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=1 mult=1              
 XOP   NOK    H     VDDL  VDDL   sky130_fd_pr__pfet_01v8      w=0.42 l=1    ad=0.21 as=0.21 pd=1.84 ps=1.84 $ output inverter
 XON   NOK    H     GND   GND    sky130_fd_pr__nfet_01v8      w=0.42 l=1    ad=0.21 as=0.21 pd=1.84 ps=1.84
 
+* ---------------------------------------------------------------------------
+* Hold reset while the logic rail is missing
+* ---------------------------------------------------------------------------
+* With VDD up and the rail gone, the pull-ups are off and H would keep its
+* charge, so a rail that came back within microseconds skipped the hold and
+* REL toggled during its ramp. A weak copy of the stack current lifts RX
+* whenever the rail is below an NMOS threshold, and XHR empties H. The copy
+* draws 0.14 uA at 3.6 V and 0.57 uA at 5.5 V while the rail is up.
+XRP1  RX1    U1    VDD   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20   ad=0.21 as=0.21 pd=1.84 ps=1.84 $ a seventh of the stack, in three
+XRP2  RX2    U1    RX1   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20   ad=0.21 as=0.21 pd=1.84 ps=1.84
+XRP3  RX     U1    RX2   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20   ad=0.21 as=0.21 pd=1.84 ps=1.84
+XRN   RX     VDDL  GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=1    ad=0.5  as=0.5  pd=3    ps=3    $ holds RX low while the rail is up
+XHR   H      RX    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  ad=0.5  as=0.5  pd=3    ps=3    $ empties H
+
 .ends cindr_uvlo
