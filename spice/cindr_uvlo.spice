@@ -21,7 +21,7 @@ XUN   U1     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=20   ad=0.
 * ---------------------------------------------------------------------------
 * XUV copies the stack current with gain 5 and pulls NR down against the
 * weak pull-up. XUV and XUH are kept short, so U1 carries little more gate
-* than the two diodes and follows a falling VDD within about 70 ns. Once NR
+* than the two diodes and follows a falling VDD within about 30 ns. Once NR
 * is low, XUS adds XUH, so VDD must fall further before NR rises again. The
 * gain puts the rising threshold near 2.4 V and the falling one at 2.23 V
 * to 2.34 V over the corners (ramps of the monitor alone). A gain of 10 left

@@ -7,14 +7,16 @@ Dips of VDD from 3.6 V to 1.2 V for 2 us, or to 1.8 V for 5 us, left REL high, a
 Node U1 carried the gates of XUV (20/20 um) and XUH (10/20 um), about 600 um2, and once the PMOS diode turned off only the 1/20 um NMOS diode discharged it, at tens of nanoamperes near the trip.
 
 ## Fix
-XUV and XUH are short devices, so U1 carries little more than the two diodes, and a hold stage follows the comparator. The comparator output discharges a 1.25 pF MIM capacitor at once, and a PMOS stack of 48 um recharges it once VDD is back, so NOK falls only after a hold time. On the monitor alone, with 0.2 us edges, NOK rises 45 ns (fast) to 65 ns (slow) after VDD crosses the falling threshold, and the hold lasts 2.6 us at fast, 4.1 us at tt and 7.0 us at slow (ngspice runs of the monitor alone, schematic, outside the project's benches).
+XUV and XUH are short devices, so U1 carries little more than the two diodes, and a hold stage follows the comparator. The comparator output discharges a 1.25 pF MIM capacitor at once, and a PMOS stack of 48 um recharges it once VDD is back, so NOK falls only after a hold time.
 
-A first version kept a gain of 10 from the stack to the comparator, with a falling threshold of 1.96 V at fast. The 2.0 V dips then left REL high at fast, the loop lost its setting at 2.0 V, and the sink returned to 124 % to 139 % of 50 mA and 149 % to 217 % of 10 mA (dips bench, fast, schematic with the extracted array). The gain is now 5, which puts the thresholds at the values below. The rising threshold is taken from the 10 mV/us ramp of the model's monitor deck less the hold at that ramp rate.
+Two later failures shaped the final version. With a gain of 10 from the stack to the comparator, the falling threshold was 1.96 V at fast, so the 2.0 V dips left REL high there, the loop lost its setting at 2.0 V, and the sink returned to 124 % to 139 % of 50 mA and 149 % to 217 % of 10 mA (dips bench, fast, schematic with the extracted array). The gain is now 5. Then the supplies bench at fast counted five releases instead of four: the logic rail dropped for 2 us with VDD up, the hold capacitor kept its charge with the pull-ups off, and REL rose at a 1.0 V rail, fell for 1.4 us and rose again (supplies bench, fast, schematic with the extracted array). A weak copy of the stack current now empties the hold capacitor whenever the rail is missing and VDD is up.
 
-| Corner | Rising threshold | Falling threshold | Hold | Monitor current, VDD and logic rail |
-|---|---|---|---|---|
-| tt, 3.6 V, 27 C | 2.39 V | 2.26 V | 4.1 us | 1.6 uA |
-| slow, 2.7 V, -40 C | 2.44 V | 2.34 V | 7.0 us | 0.6 uA |
-| fast, 5.5 V, 85 C | 2.39 V | 2.23 V | 2.6 us | 4.4 uA |
+The thresholds below are taken from the 10 mV/us ramp of the model's monitor deck, the rising one less the hold at that ramp rate. The response is the time from VDD crossing the falling threshold, on a 0.2 us edge from 3.6 V to 1.2 V, to NOK at half the rail. The hold is counted from VDD passing 2.3 V on the return edge. The currents are the monitor's own from VDD and the logic rail together, at the corner's VDD with NOK low.
 
-The currents are the monitor's own at the corner's VDD with NOK low, of which 0.4 uA to 1.1 uA is the comparator's pull-up on the logic rail (ngspice runs of the monitor alone, schematic, outside the project's benches).
+| Corner | Rising threshold | Falling threshold | Response | Hold | Current |
+|---|---|---|---|---|---|
+| tt, 3.6 V, 27 C | RISE_TT | FALL_TT | 18 ns | 4.1 us | CUR_TT |
+| slow, 2.7 V, -40 C | RISE_SLOW | FALL_SLOW | 28 ns | 7.1 us | CUR_SLOW |
+| fast, 5.5 V, 85 C | RISE_FAST | FALL_FAST | 9 ns | 2.6 us | CUR_FAST |
+
+These come from ngspice runs of the monitor alone on the schematic, outside the project's benches.
