@@ -18,6 +18,7 @@ XPOWER VDD VDDL IREF cindr_power
 *   3      50 mA   166.25u  supply staircase from 173u              293.25u
 *   4      10 mA   296.25u  LED current limited to 9 mA at 304u     406.25u
 *   5      50 mA   409.25u  LED current limited to 45 mA at 417u    519.25u
+*   6      10 mA   522.25u  LED current limited to 9.35 mA at 530u  632.25u
 *
 * Each pulse lasts at least 101 us after the instant its latency is counted
 * from, so a flag that never rises reads as a latency above 100 us.
@@ -29,14 +30,16 @@ VRST   RSTS  0 PWL(0 0 2.25u 0 2.255u {vlogic}
 +                 33.75u {vlogic} 33.755u 0 34.75u 0 34.755u {vlogic}
 +                 163.75u {vlogic} 163.755u 0 164.75u 0 164.755u {vlogic}
 +                 293.75u {vlogic} 293.755u 0 294.75u 0 294.755u {vlogic}
-+                 406.75u {vlogic} 406.755u 0 407.75u 0 407.755u {vlogic})
++                 406.75u {vlogic} 406.755u 0 407.75u 0 407.755u {vlogic}
++                 519.75u {vlogic} 519.755u 0 520.75u 0 520.755u {vlogic})
 VEN    ENS   0 PWL(0 0 4.25u 0 4.255u {vlogic} 33.25u {vlogic} 33.255u 0
 +                 36.25u 0 36.255u {vlogic} 163.25u {vlogic} 163.255u 0
 +                 166.25u 0 166.255u {vlogic} 293.25u {vlogic} 293.255u 0
 +                 296.25u 0 296.255u {vlogic} 406.25u {vlogic} 406.255u 0
-+                 409.25u 0 409.255u {vlogic} 519.25u {vlogic} 519.255u 0)
++                 409.25u 0 409.255u {vlogic} 519.25u {vlogic} 519.255u 0
++                 522.25u 0 522.255u {vlogic} 632.25u {vlogic} 632.255u 0)
 VRANGE RNGS  0 PWL(0 {vlogic} 35.25u {vlogic} 35.255u 0 165.25u 0 165.255u {vlogic}
-+                 295.25u {vlogic} 295.255u 0 408.25u 0 408.255u {vlogic})
++                 295.25u {vlogic} 295.255u 0 408.25u 0 408.255u {vlogic} 521.25u {vlogic} 521.255u 0)
 VCLK   CLKS  0 PULSE(0 {vlogic} 0.5u 5n 5n 495n 1u)
 XDEN   ENS   EN    cindr_drive
 XDRNG  RNGS  RANGE cindr_drive
@@ -61,14 +64,16 @@ VTRIM  TRIM  0 PWL(0 0 5.25u 0 5.26u 1 10u 1 10.01u 0
 +                 37.25u 0 37.26u 1 42u 1 42.01u 0
 +                 167.25u 0 167.26u 1 172u 1 172.01u 0
 +                 297.25u 0 297.26u 1 302u 1 302.01u 0
-+                 410.25u 0 410.26u 1 415u 1 415.01u 0)
++                 410.25u 0 410.26u 1 415u 1 415.01u 0
++                 523.25u 0 523.26u 1 528u 1 528.01u 0)
 VKSET  KSET  0 PWL(0 1.0 35u 1.0 35.01u 0.2 294u 0.2 294.01u 1.0)
 VDROP  DROP  0 PWL(0 0 12.3u 0 12.4u 1.0 34u 1.0 34.1u 0 43u 0 43.5u 0.04 47u 0.04 47.5u 0.08
 +                 51u 0.08 51.5u 0.12 55u 0.12 55.5u 0.16 59u 0.16 59.5u 0.20 63u 0.20
 +                 63.5u 0.24 67u 0.24 67.5u 0.28 164u 0.28 164.1u 0 173u 0 173.5u 0.04
 +                 177u 0.04 177.5u 0.08 181u 0.08 181.5u 0.12 185u 0.12 185.5u 0.16 189u 0.16
 +                 189.5u 0.20 193u 0.20 193.5u 0.24 197u 0.24 197.5u 0.28 294u 0.28 294.1u 0)
-VLIMIT ILIM  0 PWL(0 0.2 304u 0.2 304.1u 9m 407u 9m 407.1u 0.2 417u 0.2 417.1u 45m)
+VLIMIT ILIM  0 PWL(0 0.2 304u 0.2 304.1u 9m 407u 9m 407.1u 0.2 417u 0.2 417.1u 45m 520u 45m 520.1u 0.2
++                 530u 0.2 530.1u 9.35m)
 
 BSERVO 0     SERVO I = 1e-3 * (V(KSET) - V(K)) * u(V(TRIM) - 0.5)
 CSERVO SERVO 0     1n
@@ -97,7 +102,7 @@ XDUT   VDD VDDL 0 K IREF EN RANGE CLK RST_N FAULT cindr
 .control
 set num_threads=1
 save i(vprobe) v(xdut.lor) v(fault) v(clk) v(en) v(range) v(drop) v(ilim)
-tran 20n 519.5u 0 100n
+tran 20n 632.5u 0 100n
 let isink = i(vprobe)
 wrdata fault.dat isink v(xdut.lor) v(fault) v(clk) v(en) v(range) v(drop) v(ilim)
 .endc

@@ -410,12 +410,13 @@ def first_shortfall(time, isink, setting, start, stop):
 def bench_fault(folder):
     """Pulse 1: the cathode pulled hard below compliance. Pulses 2 and 3: the
     supply lowered in steps, 10 mA then 50 mA. Pulses 4 and 5: the LED current
-    limited below the setting, 10 mA then 50 mA."""
+    limited 10 % below the setting, 10 mA then 50 mA. Pulse 6: the LED current
+    limited 6.5 % below the setting on 10 mA."""
     names = ["isink", "lor", "fault", "clk", "en", "range", "drop", "limit"]
     time, data = read_wrdata(os.path.join(folder, "fault.dat"), names)
     pulses = enable_pulses(time, data["en"])
-    if len(pulses) != 5:
-        raise BenchDataError(f"{len(pulses)} enable pulses, expected 5")
+    if len(pulses) != 6:
+        raise BenchDataError(f"{len(pulses)} enable pulses, expected 6")
 
     start, stop = pulses[0]
     delay, latched = fault_delay(time, data["lor"], data["fault"], data["clk"], start, stop)
@@ -443,13 +444,13 @@ def bench_fault(folder):
     print(f"drag_latency_us = {max(drag) * 1e6:.3f}")
 
     shortfall = []
-    for start, stop in pulses[3:5]:
+    for (start, stop), case in zip(pulses[3:6], ("", "", "_slight")):
         setting = range_setting(time, data["range"], start + 1e-6)
         limits = [edge for edge in edges(time, data["limit"], 0.1, rising=False) if start <= edge <= stop]
         if not limits:
             raise BenchDataError("no current limit in a shortfall pulse")
         latency = latch_latency(time, data["fault"], limits[0], stop)
-        print(f"shortfall_{setting * 1e3:.0f}ma_latency_us = {latency * 1e6:.3f}")
+        print(f"shortfall_{setting * 1e3:.0f}ma{case}_latency_us = {latency * 1e6:.3f}")
         shortfall.append(latency)
     print(f"shortfall_latency_us = {max(shortfall) * 1e6:.3f}")
 
@@ -511,6 +512,157 @@ def bench_quiescent(folder):
     time, data = read_wrdata(os.path.join(folder, "quiescent.dat"), ["idd", "iddl", "en"])
     total = window_mean(time, data["idd"] + data["iddl"], time[-1] - 2e-6, time[-1])
     print(f"idd_ua = {total * 1e6:.3f}")
+
+
+STANDBY_WINDOW = 2e-6
+STANDBY_GUARD = 0.1e-6
+SLEEP_WINDOW = 4e-6
+WAKE_LEAD = 10e-6
+BIAS_TOLERANCE = 0.05
+
+
+def state_spans(time, control, level=0.5):
+    """(start, stop) of every stretch in which a bench control line is low,
+    and of every stretch in which it is high, in time order."""
+    low, high = [], []
+    falls = edges(time, control, level, rising=False)
+    rises = edges(time, control, level, rising=True)
+    marks = sorted([(t, "fall") for t in falls] + [(t, "rise") for t in rises])
+    start, state = float(time[0]), control[0] > level
+    for instant, kind in marks:
+        (high if state else low).append((start, instant))
+        start, state = instant, kind == "rise"
+    (high if state else low).append((start, float(time[-1])))
+    return low, high
+
+
+def bias_start(time, current, start, stop, tolerance=BIAS_TOLERANCE):
+    """Time from start until a bias current stays within tolerance of its
+    value over the last microsecond before stop."""
+    final = window_mean(time, current, stop - 1e-6, stop)
+    if final <= 0:
+        raise BenchDataError("no bias current before the enable")
+    inside = time <= stop
+    return settle_time(time[inside], current[inside], start, final, tolerance)
+
+
+def bench_standby(folder):
+    """Standby on both ranges, then sleep and a wake-up on each range. IRON
+    is the bench switch in series with the IREF source."""
+    names = ["isupply", "isink", "en", "range", "fault", "iron", "ireg"]
+    time, data = read_wrdata(os.path.join(folder, "standby.dat"), names)
+    opened, closed = state_spans(time, data["iron"])
+    if len(opened) != 2:
+        raise BenchDataError(f"{len(opened)} spans with IREF removed, expected 2")
+    pulses = enable_pulses(time, data["en"])
+    if len(pulses) != 2:
+        raise BenchDataError(f"{len(pulses)} enable pulses, expected 2")
+    first_open = opened[0][0]
+    if pulses[0][0] < first_open:
+        raise BenchDataError("enable rises before the standby spans end")
+
+    ends = [edge for edge in edges(time, data["range"], logic_level(data["range"]), rising=False)
+            if edge < first_open] + [first_open]
+    standby = {}
+    for stop in ends:
+        setting = range_setting(time, data["range"], stop - STANDBY_WINDOW)
+        if setting in standby:
+            raise BenchDataError("two standby spans on one range")
+        standby[setting] = window_mean(time, data["isupply"], stop - STANDBY_WINDOW, stop - STANDBY_GUARD)
+    if len(standby) != 2:
+        raise BenchDataError("standby is not measured on both ranges")
+    for setting, current in sorted(standby.items()):
+        print(f"standby_{setting * 1e3:.0f}ma_ua = {current * 1e6:.3f}")
+    print(f"standby_ua = {max(standby.values()) * 1e6:.3f}")
+
+    sleep, off = [], []
+    judged = np.zeros_like(time, dtype=bool)
+    for start, stop in opened:
+        if stop - start < 2 * SLEEP_WINDOW:
+            raise BenchDataError("sleep span shorter than twice its window")
+        setting = range_setting(time, data["range"], stop)
+        current = window_mean(time, data["isupply"], stop - SLEEP_WINDOW, stop - STANDBY_GUARD)
+        print(f"sleep_{setting * 1e3:.0f}ma_ua = {current * 1e6:.4f}")
+        sleep.append(current)
+        judged |= (time >= start) & (time <= stop)
+    print(f"sleep_ua = {max(sleep) * 1e6:.4f}")
+    means = sliding_means(time, data["isink"], judged, OFF_WINDOW)
+    print(f"off_ua = {max(0.0, float(np.max(means))) * 1e6:.4f}")
+    print(f"fault_flag = {int(np.max(data['fault']) > logic_level(data['en']))}")
+
+    settles, overshoots = [], []
+    figures = step_figures(time, data["isink"], data["en"], data["range"])
+    for (rise, fall), (settle, overshoot) in zip(pulses, figures):
+        applied = [stop for _, stop in opened if stop < rise]
+        if not applied or abs(rise - applied[-1] - WAKE_LEAD) > 0.1e-6:
+            raise BenchDataError("IREF is not applied 10 us before a wake-up enable")
+        setting = range_setting(time, data["range"], rise + 1e-9)
+        start_up = bias_start(time, data["ireg"], applied[-1], rise)
+        name = f"{setting * 1e3:.0f}ma"
+        print(f"bias_start_{name}_us = {start_up * 1e6:.4f}")
+        print(f"wake_settle_{name}_us = {settle * 1e6:.4f}")
+        print(f"wake_overshoot_{name}_pct = {overshoot:.3f}")
+        settles.append(settle)
+        overshoots.append(overshoot)
+    print(f"wake_settle_us = {max(settles) * 1e6:.4f}")
+    print(f"wake_overshoot_pct = {max(overshoots):.3f}")
+
+
+TRICKLE_SWEEP_AGREEMENT_PCT = 0.1
+TRICKLE_STEP_A = 5e-6
+
+
+def zero_crossing(share, current):
+    """The one share of the setting at which the current changes sign."""
+    order = np.argsort(share)
+    share, current = share[order], current[order]
+    signs = np.sign(current)
+    where = np.nonzero(signs[:-1] * signs[1:] < 0)[0]
+    if len(where) != 1:
+        raise BenchDataError(f"{len(where)} zero crossings of the gate current, expected 1")
+    k = where[0]
+    return float(share[k] - current[k] * (share[k + 1] - share[k]) / (current[k + 1] - current[k]))
+
+
+def trickle_drop(share, gate_current, output, supply):
+    """Drop of the sense current from balance, in percent, at which the
+    trickle's 10 uA joins the gate current. Above balance the gate current
+    is a straight line in the sense current, and the trip is where it first
+    stands TRICKLE_STEP_A above that line as the sense current falls."""
+    order = np.argsort(share)
+    share, gate_current = share[order], gate_current[order]
+    output, supply = output[order], supply[order]
+    balance = zero_crossing(share, gate_current)
+    above = share >= balance
+    if np.count_nonzero(above) < 4:
+        raise BenchDataError("the sweep ends too close above balance")
+    if np.any(output[above] < supply[above] / 2):
+        raise BenchDataError("the comparator is tripped above balance")
+    slope, offset = np.polyfit(share[above], gate_current[above], 1)
+    excess = gate_current - (slope * share + offset)
+    high = np.nonzero(excess > TRICKLE_STEP_A)[0]
+    if len(high) == 0:
+        raise BenchDataError("the trickle never starts within the sweep")
+    k = int(high[-1])
+    if k + 1 >= len(share) or share[k + 1] >= balance:
+        raise BenchDataError("the trickle is on at balance")
+    part = (excess[k] - TRICKLE_STEP_A) / (excess[k] - excess[k + 1])
+    trip = share[k] + part * (share[k + 1] - share[k])
+    return (balance - trip) / balance * 100.0
+
+
+def bench_trickle(folder):
+    columns = ["ig10", "ig50", "p2_10", "p2_50", "vdd"]
+    sweeps = [read_wrdata(os.path.join(folder, f"trickle_{name}.dat"), columns) for name in ("down", "up")]
+    drops = {}
+    for name in ("10", "50"):
+        found = [trickle_drop(share, data[f"ig{name}"], data[f"p2_{name}"], data["vdd"])
+                 for share, data in sweeps]
+        if abs(found[0] - found[1]) > TRICKLE_SWEEP_AGREEMENT_PCT:
+            raise BenchDataError(f"{name} mA: the sweeps disagree ({found[0]:.3f} % and {found[1]:.3f} %)")
+        drops[name] = found[0]
+        print(f"trip_{name}ma_pct = {found[0]:.4f}")
+    print(f"trip_pct = {max(drops.values()):.4f}")
 
 
 def sliding_means(time, signal, judged, window):
@@ -744,8 +896,10 @@ BENCHES = {
     "quiescent": bench_quiescent,
     "recovery": bench_recovery,
     "settling": bench_settling,
+    "standby": bench_standby,
     "stability": bench_stability,
     "supplies": bench_supplies,
+    "trickle": bench_trickle,
     "unpowered": bench_unpowered,
 }
 

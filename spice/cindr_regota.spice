@@ -40,16 +40,24 @@ CWBIAS IBREG     GND     20f                                                    
 * The four range units of each copy take their gate from their own diode on
 * IRNG, which the mirror feeds at all times. They always conduct, and RANGE
 * steers their drains to the copy's node or to ground, so no node floats
-* when the range changes. Every unit sits behind an always-on source switch
-* so that all units see the same drop.
+* when the range changes. Every unit sits behind a source switch so that all
+* units see the same drop.
+*
+* While REL is low the sense current is zero, and a full copy into A would
+* drive the gain-B mirrors at full error, about 700 uA on 50 mA. So only
+* XMA0's standby part stays on, sized to the keep-alive's 2.5 uA through the
+* sense cascode plus the 10 mA Ib, and rel_n turns the rest of the copy off
+* at its source switches. The amplifier then idles near balance.
 XSD0   SD0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=0.5 ad=5   as=5    pd=21   ps=21    $ dummy switch, 10 uA
 XSD4   SD4     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=0.5 ad=5   as=5    pd=21   ps=21 m=4 mult=4  $ same density for 40 uA
 XMD0   IREG    IREG    SD0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=50  l=16 ad=25   as=25   pd=101  ps=101   $ reference diode, 10 uA
 XMD4   IRNG    IRNG    SD4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=50  l=16 ad=25   as=25   pd=101  ps=101 m=4 mult=4  $ range diode, 40 uA
 
-XSA0   SA0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=11.5 l=0.5 ad=5.75 as=5.75 pd=24 ps=24   $ dummy switch, 11.5 uA
-XSA4   SA4     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=11.5 l=0.5 ad=5.75 as=5.75 pd=24 ps=24 m=4 mult=4
-XMA0   A       IREG    SA0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=58.2 l=16 ad=29.1 as=29.1 pd=117 ps=117  $ IREG plus Ib into A
+XSA0   SA0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3.95 l=0.5 ad=1.98 as=1.98 pd=8.9 ps=8.9   $ dummy switch, 4 uA
+XSAS   SAS     rel_n   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=7.55 l=0.5 ad=3.78 as=3.78 pd=16.1 ps=16.1 $ 7.6 uA, off while REL is low
+XSA4   SA4     rel_n   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=11.5 l=0.5 ad=5.75 as=5.75 pd=24 ps=24 m=4 mult=4  $ off while REL is low
+XMA0   A       IREG    SA0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=16 ad=10   as=10   pd=41  ps=41   $ standby part of IREG plus Ib, 4 uA
+XMAS   A       IREG    SAS  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=38.2 l=16 ad=19.1 as=19.1 pd=77  ps=77   $ rest of IREG plus Ib, WL 930 um2 with XMA0
 XMA4   DA4     IRNG    SA4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=58.2 l=16 ad=29.1 as=29.1 pd=117 ps=117 m=4 mult=4
 XQA    A       range_n DA4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10  as=10   pd=41   ps=41    $ low drop keeps XMA4 saturated
 XQAD   GND     range_p DA4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=2   as=2    pd=9    ps=9     $ dump
@@ -78,8 +86,8 @@ XSN1   SN1     RANGE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5  
 XMN2   PD      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 into the PMOS diode
 XMN3   P       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 against 3 B Ib
 
-XMP1   PD      PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=4  ad=40   as=40   pd=161  ps=161 m=2 mult=2  $ output mirror diode, W/L 40
-XMP2   G       PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=4  ad=40   as=40   pd=161  ps=161 m=2 mult=2  $ B x I1 into G, saturated 0.2 V below VDD at 25 uA
+XMP1   PD      PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ output mirror diode, W/L 40
+XMP2   G       PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ B x I1 into G, saturated 0.2 V below VDD at 25 uA
 
 XMR10  NI      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7 m=3 mult=3  $ replica of the input diode
 XMR11  NI      NI      SR1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7
@@ -97,14 +105,17 @@ CWN    N1      GND     20f                                                      
 * past the setting after a 15 % stop. The 3 B Ib source has a diode of its
 * own, because a bank device in triode here coupled P into the bank gate and
 * gave a 400 kHz resonance on the 10 mA range.
-XMT1   PT      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=12 mult=12  $ 3 B Ib, copy of the Ib diode
+XMT1   PT      NI      ST1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=12 mult=12  $ 3 B Ib, copy of the Ib diode
+XST1   ST1     REL     GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=0.5 ad=10  as=10   pd=41   ps=41    $ saves 68 uA while REL is low
 XMT2   PT      PT      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21    $ own diode, kept off the bank gate
 XMT3   P       PT      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21    $ goes triode at balance
 XMU1   P       P       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=1  ad=5    as=5    pd=21   ps=21    $ takes the excess only
 XMU2   UO      P       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=1  ad=15   as=15   pd=61   ps=61    $ gain 3
 XSU    G       rel_n   UO   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10  as=10   pd=41   ps=41    $ on while REL is high
 
+* ---------------------------------------------------------------------------
 * Held trickle
+* ---------------------------------------------------------------------------
 * A sustained shortfall that stays under the 30 % threshold lifts G with
 * B times the error only: 4 uA for 10 % on the 10 mA range, which needs over
 * 100 us to bring the 110 pF gate to the detector trip at the fast corner.
@@ -115,10 +126,15 @@ XSU    G       rel_n   UO   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10 
 * back, and REL low holds it empty. At balance the comparator reads no
 * error, so the ramp stays empty, the trickle is off and the sink's accuracy
 * is untouched.
-XCN    P2      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1.67 l=8 ad=0.84 as=0.84 pd=4.3  ps=4.3    $ half a diode third: I1 / 6 on 10 mA, I1 / 8 on 50 mA
-XCI    PT3     NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=8  ad=1    as=1    pd=5    ps=5     $ 1.2 times the same share of Ib
-XCD    PT3     PT3     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4  ad=1    as=1    pd=5    ps=5     $ own diode
-XCU    P2      PT3     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=4  ad=1    as=1    pd=5    ps=5     $ P2 falls once I1 exceeds 1.2 Ib: error above 3 %
+*
+* The comparator is a replica of the output node G: units of XMP2 against
+* units of XMR2 at 1.2 times its share, so Q rises once I1 exceeds 1.2 Ib.
+* Its devices see the drain voltages of the devices they copy, so the drain
+* errors that move the balance at 5.5 V move the trip with it.
+XCU    Q       PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=6 mult=6    $ six units of XMP2: 3/8 of B x I1, 240 um2
+XCI    Q       NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=16 ad=1.25 as=1.25 pd=6    ps=6  m=16 mult=16  $ 4/3 of that share of B x Ib by W/L, near 1.2 at this L, 640 um2
+XCV    P2      Q       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=2  ad=1    as=1    pd=5    ps=5     $ P2 falls once Q passes a threshold
+XCL    P2      IBREG   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=16 ad=1    as=1    pd=5    ps=5     $ 1 uA pull-up
 XCC    CS0     IBREG   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=16 ad=0.5  as=0.5  pd=3    ps=3     $ ramp current, about 0.25 uA, as one 1/32 device
 XCC2   CS1     IBREG   CS0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=16 ad=0.5  as=0.5  pd=3    ps=3     $ second half of the stack
 XCS    PS      P2      CS1  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ ramps PS while P2 is low

@@ -277,15 +277,15 @@ def test_settling_missing_column(tmp_path):
 
 # Pulses of the fault bench: (enable rise, enable fall, 50 mA range)
 FAULT_PULSES = [(4e-6, 35e-6, True), (38e-6, 182e-6, False), (185e-6, 329e-6, True),
-                (332e-6, 448e-6, False), (451e-6, 567e-6, True)]
+                (332e-6, 448e-6, False), (451e-6, 567e-6, True), (570e-6, 686e-6, False)]
 
 
-def fault_case(tmp_path, flags, low=(70e-6, 215e-6), limits=(346e-6, 465e-6), lor_rise=20.2e-6):
+def fault_case(tmp_path, flags, low=(70e-6, 215e-6), limits=(346e-6, 465e-6, 584e-6), lor_rise=20.2e-6):
     """A fault bench record: flags holds the instant the flag rises in each
     pulse (None for never), low the instants at which the sink falls to 80 %
     of its setting in the drag pulses, limits the instants of the current
     limit in the shortfall pulses."""
-    time = np.arange(0, 570e-6, 20e-9)
+    time = np.arange(0, 690e-6, 20e-9)
     clock = np.where((time % 1e-6) < 0.5e-6, 0.0, 1.8)
     enable, range_pin, isink = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
     fault, lor = np.zeros_like(time), np.zeros_like(time)
@@ -304,8 +304,8 @@ def fault_case(tmp_path, flags, low=(70e-6, 215e-6), limits=(346e-6, 465e-6), lo
         drop[(time > rise + 14e-6) & (time < fall)] = 0.04
         setting = 50e-3 if high else 10e-3
         isink[(time > instant) & (time < fall) & (isink > 1e-3)] = 0.8 * setting
-    for (rise, fall, high), instant in zip(FAULT_PULSES[3:5], limits):
-        limit[(time > instant) & (time < fall)] = 0.045 if high else 0.009
+    for (rise, fall, high), instant, depth in zip(FAULT_PULSES[3:6], limits, (0.9, 0.9, 0.935)):
+        limit[(time > instant) & (time < fall)] = depth * (50e-3 if high else 10e-3)
     write_wrdata(tmp_path / "fault.dat", time, isink, lor, fault, clock, enable, range_pin, drop, limit)
 
 
@@ -314,43 +314,47 @@ def fault_figures(text):
 
 
 def test_fault_known_latencies(tmp_path, capsys):
-    fault_case(tmp_path, [29.7e-6, 100e-6, 245e-6, 400e-6, 480e-6])
+    fault_case(tmp_path, [29.7e-6, 100e-6, 245e-6, 400e-6, 480e-6, 640e-6])
     post.bench_fault(str(tmp_path))
     figures = fault_figures(capsys.readouterr().out)
     assert figures["delay_clocks"] == pytest.approx(9.5, abs=0.01)
+    assert figures["shortfall_10ma_slight_latency_us"] == pytest.approx(56.0, abs=0.1)
     assert figures["off_ua"] == pytest.approx(0.3, abs=1e-3)
     assert figures["drag_10ma_latency_us"] == pytest.approx(30.0, abs=0.3)
     assert figures["drag_50ma_latency_us"] == pytest.approx(30.0, abs=0.3)
     assert figures["shortfall_10ma_latency_us"] == pytest.approx(54.0, abs=0.1)
     assert figures["shortfall_50ma_latency_us"] == pytest.approx(15.0, abs=0.1)
-    assert figures["shortfall_latency_us"] == pytest.approx(54.0, abs=0.1)
+    assert figures["shortfall_latency_us"] == pytest.approx(56.0, abs=0.1)
 
 
 def test_fault_worst_in_either_order(tmp_path, capsys):
-    fault_case(tmp_path, [29.7e-6, 90e-6, 275e-6, 400e-6, 480e-6])
+    fault_case(tmp_path, [29.7e-6, 90e-6, 275e-6, 400e-6, 480e-6, 600e-6])
     post.bench_fault(str(tmp_path))
     assert fault_figures(capsys.readouterr().out)["drag_latency_us"] == pytest.approx(60.0, abs=0.3)
-    fault_case(tmp_path, [29.7e-6, 130e-6, 225e-6, 360e-6, 530e-6])
+    fault_case(tmp_path, [29.7e-6, 130e-6, 225e-6, 360e-6, 530e-6, 600e-6])
     post.bench_fault(str(tmp_path))
     figures = fault_figures(capsys.readouterr().out)
     assert figures["drag_latency_us"] == pytest.approx(60.0, abs=0.3)
     assert figures["shortfall_latency_us"] == pytest.approx(65.0, abs=0.1)
+    fault_case(tmp_path, [29.7e-6, 130e-6, 225e-6, 360e-6, 480e-6, 660e-6])
+    post.bench_fault(str(tmp_path))
+    assert fault_figures(capsys.readouterr().out)["shortfall_latency_us"] == pytest.approx(76.0, abs=0.1)
 
 
 def test_fault_never_latched_fails_the_row(tmp_path, capsys):
-    fault_case(tmp_path, [29.7e-6, 100e-6, 245e-6, None, 480e-6])
+    fault_case(tmp_path, [29.7e-6, 100e-6, 245e-6, 400e-6, 480e-6, None])
     post.bench_fault(str(tmp_path))
     assert fault_figures(capsys.readouterr().out)["shortfall_latency_us"] > 100
 
 
 def test_fault_short_window_cannot_judge(tmp_path):
-    fault_case(tmp_path, [29.7e-6, None, 245e-6, 400e-6, 480e-6], low=(100e-6, 215e-6))
+    fault_case(tmp_path, [29.7e-6, None, 245e-6, 400e-6, 480e-6, 640e-6], low=(100e-6, 215e-6))
     with pytest.raises(post.BenchDataError):
         post.bench_fault(str(tmp_path))
 
 
 def test_fault_flag_before_lor(tmp_path):
-    fault_case(tmp_path, [29.7e-6, 100e-6, 245e-6, 400e-6, 480e-6], lor_rise=31e-6)
+    fault_case(tmp_path, [29.7e-6, 100e-6, 245e-6, 400e-6, 480e-6, 640e-6], lor_rise=31e-6)
     with pytest.raises(post.BenchDataError):
         post.bench_fault(str(tmp_path))
 
@@ -621,3 +625,158 @@ def test_gate_stress_drain_only():
     mosfets = [("xdut.m1", "a", "0", "0", "0", "nfet")]
     assert post.gate_stress(vectors, mosfets) == (0.0, "xdut.m1")
     assert post.gate_stress(vectors, mosfets, ("drain",)) == (6.0, "xdut.m1")
+
+
+# ---------------------------------------------------------------------------
+# Standby and sleep
+# ---------------------------------------------------------------------------
+
+STANDBY_OPEN = [(12.25e-6, 34.25e-6), (54.25e-6, 74.25e-6)]
+STANDBY_PULSES = [(44.25e-6, 48.25e-6), (84.25e-6, 88.25e-6)]
+
+
+def standby_case(tmp_path, standby=(150e-6, 120e-6), sleep=(4e-6, 6e-6), taus=(0.3e-6, 0.2e-6),
+                 bias_tau=0.5e-6, lead=10e-6, fault_at=None):
+    """A standby bench record. standby holds the supply current on 50 mA then
+    10 mA, sleep the current at the end of each sleep span, taus the time
+    constants of the two wake-up steps and bias_tau that of IREG after
+    IREF returns, lead after the first opening's end."""
+    time = np.arange(0, 88.5e-6, 5e-9)
+    iron = np.ones_like(time)
+    opened = [(STANDBY_OPEN[0][0], STANDBY_PULSES[0][0] - lead), STANDBY_OPEN[1]]
+    for start, stop in opened:
+        iron[(time > start) & (time < stop)] = 0.0
+    range_pin = np.where((time < 6.25e-6) | (time > 49.25e-6), 1.8, 0.0)
+    enable = np.zeros_like(time)
+    isupply = np.full_like(time, 300e-6)
+    isupply[time < 6.25e-6] = standby[0]
+    isupply[(time >= 6.25e-6) & (time < 12.25e-6)] = standby[1]
+    isink = np.zeros_like(time)
+    ireg = np.full_like(time, 10e-6)
+    for (start, stop), current in zip(opened, sleep):
+        inside = (time > start) & (time < stop)
+        isupply[inside] = current
+        isink[inside] = 0.2e-6
+        ireg[inside] = 0.0
+        after = time >= stop
+        ireg[after] = 10e-6 * (1 - np.exp(-(time[after] - stop) / bias_tau))
+    for (rise, fall), tau, setting in zip(STANDBY_PULSES, taus, (10e-3, 50e-3)):
+        inside = (time > rise) & (time < fall)
+        enable[inside] = 1.8
+        isink[inside] = setting * (1 - np.exp(-(time[inside] - rise) / tau))
+    fault = np.zeros_like(time)
+    if fault_at is not None:
+        fault[time > fault_at] = 1.8
+    write_wrdata(tmp_path / "standby.dat", time, isupply, isink, enable, range_pin, fault, iron, ireg)
+
+
+def test_standby_known_answers(tmp_path, capsys):
+    standby_case(tmp_path)
+    post.bench_standby(str(tmp_path))
+    figures = fault_figures(capsys.readouterr().out)
+    assert figures["standby_50ma_ua"] == pytest.approx(150.0, abs=0.01)
+    assert figures["standby_10ma_ua"] == pytest.approx(120.0, abs=0.01)
+    assert figures["standby_ua"] == pytest.approx(150.0, abs=0.01)
+    assert figures["sleep_10ma_ua"] == pytest.approx(4.0, abs=0.01)
+    assert figures["sleep_ua"] == pytest.approx(6.0, abs=0.01)
+    assert figures["off_ua"] == pytest.approx(0.2, abs=0.001)
+    assert figures["fault_flag"] == 0
+    assert figures["wake_settle_10ma_us"] == pytest.approx(0.3 * math.log(20), abs=0.01)
+    assert figures["wake_settle_us"] == pytest.approx(0.3 * math.log(20), abs=0.01)
+    assert figures["wake_overshoot_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["bias_start_10ma_us"] == pytest.approx(0.5 * math.log(20), abs=0.01)
+
+
+def test_standby_worst_either_order(tmp_path, capsys):
+    standby_case(tmp_path, standby=(120e-6, 150e-6), sleep=(6e-6, 4e-6), taus=(0.2e-6, 0.3e-6))
+    post.bench_standby(str(tmp_path))
+    figures = fault_figures(capsys.readouterr().out)
+    assert figures["standby_ua"] == pytest.approx(150.0, abs=0.01)
+    assert figures["sleep_ua"] == pytest.approx(6.0, abs=0.01)
+    assert figures["wake_settle_us"] == pytest.approx(0.3 * math.log(20), abs=0.01)
+
+
+def test_standby_fault_flag(tmp_path, capsys):
+    standby_case(tmp_path, fault_at=60e-6)
+    post.bench_standby(str(tmp_path))
+    assert fault_figures(capsys.readouterr().out)["fault_flag"] == 1
+
+
+def test_standby_iref_late(tmp_path):
+    standby_case(tmp_path, lead=5e-6)
+    with pytest.raises(post.BenchDataError):
+        post.bench_standby(str(tmp_path))
+
+
+def test_standby_missing_file(tmp_path):
+    with pytest.raises(post.BenchDataError):
+        post.bench_standby(str(tmp_path))
+
+
+def test_state_spans_in_order():
+    time = np.linspace(0, 10, 101)
+    control = np.where((time > 2) & (time < 5), 0.0, 1.0)
+    low, high = post.state_spans(time, control)
+    assert len(low) == 1 and low[0] == pytest.approx((2.05, 4.95), abs=1e-6)
+    assert len(high) == 2
+
+
+# ---------------------------------------------------------------------------
+# Trickle trip
+# ---------------------------------------------------------------------------
+
+def trickle_sweep(share, balance, trip, slope=40e-6, vdd=3.6):
+    gate = slope * (balance - share) + np.where(share < trip, 10e-6, 0.0)
+    output = np.where(share < trip, 0.1, vdd - 0.1)
+    return gate, output
+
+
+def trickle_case(tmp_path, trips=((1.01, 0.98), (1.0, 0.97)), up_shift=0.0):
+    for name, shift in (("down", 0.0), ("up", up_shift)):
+        share = np.arange(1.06, 0.8999, -0.0005) if name == "down" else np.arange(0.90, 1.0601, 0.0005)
+        (b10, t10), (b50, t50) = trips
+        g10, p10 = trickle_sweep(share, b10, t10 + shift)
+        g50, p50 = trickle_sweep(share, b50, t50, slope=150e-6)
+        write_wrdata(tmp_path / f"trickle_{name}.dat", share, g10, g50, p10, p50, np.full_like(share, 3.6))
+
+
+def test_trickle_known_drop(tmp_path, capsys):
+    trickle_case(tmp_path)
+    post.bench_trickle(str(tmp_path))
+    figures = fault_figures(capsys.readouterr().out)
+    assert figures["trip_10ma_pct"] == pytest.approx(0.03 / 1.01 * 100, abs=0.06)
+    assert figures["trip_50ma_pct"] == pytest.approx(3.0, abs=0.06)
+
+
+def test_trickle_worst_either_order(tmp_path, capsys):
+    trickle_case(tmp_path, trips=((1.0, 0.95), (1.0, 0.98)))
+    post.bench_trickle(str(tmp_path))
+    assert fault_figures(capsys.readouterr().out)["trip_pct"] == pytest.approx(5.0, abs=0.06)
+    trickle_case(tmp_path, trips=((1.0, 0.98), (1.0, 0.95)))
+    post.bench_trickle(str(tmp_path))
+    assert fault_figures(capsys.readouterr().out)["trip_pct"] == pytest.approx(5.0, abs=0.06)
+
+
+def test_trickle_sweeps_disagree(tmp_path):
+    trickle_case(tmp_path, up_shift=0.005)
+    with pytest.raises(post.BenchDataError):
+        post.bench_trickle(str(tmp_path))
+
+
+def test_trickle_on_at_balance(tmp_path):
+    trickle_case(tmp_path, trips=((1.0, 1.01), (1.0, 0.97)))
+    with pytest.raises(post.BenchDataError):
+        post.bench_trickle(str(tmp_path))
+
+
+def test_trickle_never_trips(tmp_path):
+    trickle_case(tmp_path, trips=((1.0, 0.85), (1.0, 0.97)))
+    with pytest.raises(post.BenchDataError):
+        post.bench_trickle(str(tmp_path))
+
+
+def test_trickle_missing_sweep(tmp_path):
+    trickle_case(tmp_path)
+    os.remove(tmp_path / "trickle_up.dat")
+    with pytest.raises(post.BenchDataError):
+        post.bench_trickle(str(tmp_path))
