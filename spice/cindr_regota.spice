@@ -44,20 +44,17 @@ CWBIAS IBREG     GND     20f                                                    
 * units see the same drop.
 *
 * While REL is low the sense current is zero, and a full copy into A would
-* drive the gain-B mirrors at full error, about 700 uA on 50 mA. So only
-* XMA0's standby part stays on, sized to the keep-alive's 2.5 uA through the
-* sense cascode plus the 10 mA Ib, and rel_n turns the rest of the copy off
-* at its source switches. The amplifier then idles near balance.
+* drive the gain-B mirrors at full error, about 700 uA on 50 mA. So rel_n
+* turns the range units off at their source switches while REL is low, and
+* XMCS below takes most of the rest.
 XSD0   SD0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=0.5 ad=5   as=5    pd=21   ps=21    $ dummy switch, 10 uA
 XSD4   SD4     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=0.5 ad=5   as=5    pd=21   ps=21 m=4 mult=4  $ same density for 40 uA
 XMD0   IREG    IREG    SD0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=50  l=16 ad=25   as=25   pd=101  ps=101   $ reference diode, 10 uA
 XMD4   IRNG    IRNG    SD4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=50  l=16 ad=25   as=25   pd=101  ps=101 m=4 mult=4  $ range diode, 40 uA
 
-XSA0   SA0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3.95 l=0.5 ad=1.98 as=1.98 pd=8.9 ps=8.9   $ dummy switch, 4 uA
-XSAS   SAS     rel_n   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=7.55 l=0.5 ad=3.78 as=3.78 pd=16.1 ps=16.1 $ 7.6 uA, off while REL is low
+XSA0   SA0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=11.5 l=0.5 ad=5.75 as=5.75 pd=24 ps=24   $ dummy switch, 11.5 uA
 XSA4   SA4     rel_n   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=11.5 l=0.5 ad=5.75 as=5.75 pd=24 ps=24 m=4 mult=4  $ off while REL is low
-XMA0   A       IREG    SA0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=16 ad=10   as=10   pd=41  ps=41   $ standby part of IREG plus Ib, 4 uA
-XMAS   A       IREG    SAS  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=38.2 l=16 ad=19.1 as=19.1 pd=77  ps=77   $ rest of IREG plus Ib, WL 930 um2 with XMA0
+XMA0   A       IREG    SA0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=58.2 l=16 ad=29.1 as=29.1 pd=117 ps=117  $ IREG plus Ib into A
 XMA4   DA4     IRNG    SA4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=58.2 l=16 ad=29.1 as=29.1 pd=117 ps=117 m=4 mult=4
 XQA    A       range_n DA4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10  as=10   pd=41   ps=41    $ low drop keeps XMA4 saturated
 XQAD   GND     range_p DA4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=2   as=2    pd=9    ps=9     $ dump
@@ -75,6 +72,14 @@ XQID   DI4     range_n GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1  
 * The input device is wide so that it stays in weak inversion from 1.5 uA
 * to 7.5 uA and A moves little between the ranges. Its body is its source.
 XMCG   N1      IBREG     A    A    sky130_fd_pr__pfet_g5v0d10v5 w=20  l=1  ad=10   as=10   pd=41   ps=41    $ weak inversion, low input impedance
+
+* While REL is low XMCS shares the current left at A with XMCG, five parts
+* to one, so the input carries about the 10 mA Ib and the amplifier idles
+* near balance. A current sink here would not do: the copy must still be
+* able to lift A and SD when the cathode rises in standby, and XMCS gives
+* way as A falls, as XMCG does.
+XMCS   SH      IBREG     A    A    sky130_fd_pr__pfet_g5v0d10v5 w=50  l=0.5 ad=25  as=25   pd=101  ps=101   $ W/L five times XMCG
+XSCS   SH      rel_n     GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1    as=1    pd=5    ps=5     $ on while REL is low
 CWA    A       GND     50f                                                                                $ wire estimate
 
 * The input diode is three thirds of a unit, and a fourth third joins it on
