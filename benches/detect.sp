@@ -8,7 +8,7 @@ XPOWER VDD VDDL IREF cindr_power
 * ---------------------------------------------------------------------------
 * The mirror's other outputs go to VDD, and LOR drives the input buffer that
 * it drives in the core.
-XMIRROR IREF  0     VDD   VDD   VDD   IBDET 0     cindr_mirror
+XMIRROR IREF  0     VDD   VDD   VDD   IBDET VDD   0     cindr_mirror
 XDUT    VDD   VDDL  G     IBDET LOR   0           cindr_detect
 XBLOR   LOR   0     0     VDDL  VDDL  LORB        sky130_fd_sc_hd__buf_2
 CWIBDET IBDET 0     40f

@@ -1,6 +1,6 @@
 * CINDR pull-down: current returned into the gate against the Rpd current
 
-XDUT   VDD  G    REL  0    cindr_pulldown
+XDUT   VDD  G    REL  0    0    cindr_pulldown
 
 * ---------------------------------------------------------------------------
 * Supplies and release

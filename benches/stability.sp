@@ -31,9 +31,9 @@ XBRNG  RNGP  0 0 VDDL VDDL RANGE sky130_fd_sc_hd__buf_2
 * cathode input, the regulation loop and the LED, and the bench read the
 * inverse of that path's gain, starting near -180 deg.
 xarray     K     SD    GA     0                             cindr_array
-xmirror    IREF  IREG  IRNG   IBEQ  IBREG IBDET 0           cindr_mirror
+xmirror    IREF  IREG  IRNG   IBEQ  IBREG IBDET IBPD  0     cindr_mirror
 xregota    VDD   A     IREG   IRNG  IBREG RANGE REL   GO    0     cindr_regota
-xpulldown  VDD   GA    REL    0                             cindr_pulldown
+xpulldown  VDD   GA    REL    IBPD  0                       cindr_pulldown
 xdetect    VDD   VDDL  GA     IBDET LOR   0                 cindr_detect
 
 * equalizer parts, the sense input joined to SD as in the core
@@ -46,6 +46,7 @@ CWIRNG     IRNG  0 40f
 CWIBEQ     IBEQ  0 40f
 CWIBREG    IBREG 0 40f
 CWIBDET    IBDET 0 40f
+CWIBPD     IBPD  0 40f
 CWGATE     GA    0 200f
 CWLOR      LOR   0 20f
 

@@ -16,13 +16,13 @@ VHIGH  RHIGH 0    {vlogic}
 * stands for the sense current at A, a share SHARE of the setting's IREG,
 * and G is held near its working level.
 IREF10 0     IREF10 10u
-XMIR10 IREF10 IREG10 IRNG10 VDD VDD10B VDD 0 cindr_mirror
+XMIR10 IREF10 IREG10 IRNG10 VDD VDD10B VDD VDD 0 cindr_mirror
 XREG10 VDD A10 IREG10 IRNG10 VDD10B RLOW REL G10 0 cindr_regota
 BSEN10 A10   0    I = 10u * V(SHARE)
 VG10   G10   0    1.2
 
 IREF50 0     IREF50 10u
-XMIR50 IREF50 IREG50 IRNG50 VDD VDD50B VDD 0 cindr_mirror
+XMIR50 IREF50 IREG50 IRNG50 VDD VDD50B VDD VDD 0 cindr_mirror
 XREG50 VDD A50 IREG50 IRNG50 VDD50B RHIGH REL G50 0 cindr_regota
 BSEN50 A50   0    I = 50u * V(SHARE)
 VG50   G50   0    1.7

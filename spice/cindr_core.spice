@@ -8,10 +8,10 @@
 * Blocks
 * ---------------------------------------------------------------------------
 xarray     K     SD    G      GND                             cindr_array
-xmirror    IREF  IREG  IRNG   IBEQ  IBREG IBDET GND           cindr_mirror
+xmirror    IREF  IREG  IRNG   IBEQ  IBREG IBDET IBPD GND      cindr_mirror
 xregota    VDD   A     IREG   IRNG  IBREG RANGE REL   G     GND     cindr_regota
 xequalizer VDD   K     SD     SD    A     IBEQ  REL   GND     cindr_equalizer
-xpulldown  VDD   G     REL    GND                             cindr_pulldown
+xpulldown  VDD   G     REL    IBPD  GND                       cindr_pulldown
 xdetect    VDD   VDDL  G      IBDET LOR   GND                 cindr_detect
 
 * ---------------------------------------------------------------------------
@@ -22,6 +22,7 @@ CWIRNG   IRNG  GND 40f
 CWIBEQ   IBEQ  GND 40f
 CWIBREG  IBREG GND 40f
 CWIBDET  IBDET GND 40f
+CWIBPD   IBPD  GND 40f
 CWGATE   G     GND 200f   $ gate feed from the amplifier to the array edge
 CWLOR    LOR   GND 20f
 

@@ -19,7 +19,7 @@
 * and cascode nodes floating, which recharge through the units into the output
 * for microseconds after RANGE falls.
 
-.subckt cindr_mirror IREF IREG IRNG IBEQ IBREG IBDET GND
+.subckt cindr_mirror IREF IREG IRNG IBEQ IBREG IBDET IBPD GND
 
 * ---------------------------------------------------------------------------
 * Reference leg
@@ -51,5 +51,8 @@ XS4  S4    IREF  GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=60   l=0.5 ad=30   a
 XMC5 IBDET IREF  X5    GND   sky130_fd_pr__nfet_g5v0d10v5 w=0.7  l=20  ad=0.35 as=0.35 pd=2.4 ps=2.4 m=20  mult=20   $ 5 uA, half of XMC0
 XM5  X5    NG    S5    GND   sky130_fd_pr__nfet_g5v0d10v5 w=5.5  l=20  ad=2.75 as=2.75 pd=12  ps=12  m=1   mult=1    $ one finger of the unit
 XS5  S5    IREF  GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=30   l=0.5 ad=15   as=15   pd=61  ps=61                  $ half switch
+XMC6 IBPD  IREF  X6    GND   sky130_fd_pr__nfet_g5v0d10v5 w=0.7  l=20  ad=0.35 as=0.35 pd=2.4 ps=2.4 m=4   mult=4    $ 1 uA, a tenth of XMC0
+XM6  X6    NG    S6    GND   sky130_fd_pr__nfet_g5v0d10v5 w=1.1  l=20  ad=0.55 as=0.55 pd=3.2 ps=3.2                 $ a tenth of the unit
+XS6  S6    IREF  GND   GND   sky130_fd_pr__nfet_g5v0d10v5 w=6    l=0.5 ad=3    as=3    pd=13  ps=13                  $ a tenth of the switch
 
 .ends cindr_mirror

@@ -14,7 +14,7 @@
 * VDD, where Rpd carries up to 31 uA. Its mirror therefore runs near weak
 * inversion, and a stalled return would hold G just short of the trip.
 
-.subckt cindr_pulldown VDD G REL GND
+.subckt cindr_pulldown VDD G REL IBPD GND
 
 * ---------------------------------------------------------------------------
 * Gate resistor and native foot
@@ -37,6 +37,14 @@ XMP1  Y1   P    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=100  l=5   ad=50   as=5
 XMP3  P    P    Y1   Y1   sky130_fd_pr__pfet_g5v0d10v5 w=250  l=2.5 ad=125  as=125  pd=501  ps=501  m=8 mult=8  $ W/L 800 in weak inversion, L in the 2-4 um bin for low impact ionization
 XMP2  Y2   P    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=100  l=5   ad=50   as=50   pd=201  ps=201  m=4 mult=4  $ as XMP1
 XMP4  G    P    Y2   Y2   sky130_fd_pr__pfet_g5v0d10v5 w=250  l=2.5 ad=125  as=125  pd=501  ps=501  m=8 mult=8  $ as XMP3, within 1 uA of the Rpd current at 0.2 V of headroom
+
+* standby bias of the return
+* While the clamp holds G, Rpd carries nothing and P drifts up. At the next
+* enable the foot copy then had to slew the 20 pF of P by 0.4 V with the
+* few microamperes of Rpd, and the gate sagged for 1.4 us at the slow
+* corner. A 1 uA sink from the reference mirror keeps P near its working
+* level while the clamp is on, and it is gone with IREF in sleep.
+XPK   P    CG   IBPD GND  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.5  as=0.5  pd=3    ps=3     $ on while the clamp is on
 
 * ---------------------------------------------------------------------------
 * Clamp
