@@ -35,8 +35,8 @@ module cindr_model #(
 
     // Detector and supply monitor, from the blocks alone
     parameter real TRIP           = 0.218,      // V, gate below VDD where LOR is set
-    parameter real VDD_ON         = 2.158,      // V, rising supply that releases the loop
-    parameter real VDD_OFF        = 1.965,      // V, falling supply that stops it
+    parameter real VDD_ON         = 2.432,      // V, rising supply that releases the loop
+    parameter real VDD_OFF        = 2.261,      // V, falling supply that stops it
     parameter real VLOGIC_MIN     = 0.9,        // V, logic rail that runs the timer
 
     // Time step of the analog state
