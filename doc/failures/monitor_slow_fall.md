@@ -11,12 +11,12 @@ XUV and XUH are short devices, so U1 carries little more than the two diodes, an
 
 Two later failures shaped the final version. With a gain of 10 from the stack to the comparator, the falling threshold was 1.96 V at fast, so the 2.0 V dips left REL high there, the loop lost its setting at 2.0 V, and the sink returned to 124 % to 139 % of 50 mA and 149 % to 217 % of 10 mA (dips bench, fast, schematic with the extracted array). The gain is now 5. Then the supplies bench at fast counted five releases instead of four: the logic rail dropped for 2 us with VDD up, the hold capacitor kept its charge with the pull-ups off, and REL rose at a 1.0 V rail, fell for 1.4 us and rose again (supplies bench, fast, schematic with the extracted array). A weak copy of the stack current now empties the hold capacitor whenever the rail is missing and VDD is up.
 
-The thresholds below are taken from the 10 mV/us ramp of the model's monitor deck, the rising one less the hold at that ramp rate. The response is the time from VDD crossing the falling threshold, on a 0.2 us edge from 3.6 V to 1.2 V, to NOK at half the rail. The hold is counted from VDD passing 2.3 V on the return edge. The currents are the monitor's own from VDD and the logic rail together, at the corner's VDD with NOK low.
+The thresholds below are taken from the 10 mV/us ramp of the model's monitor deck, the rising one less the hold at that ramp rate. The response is the time from VDD crossing the falling threshold, on a 0.2 us edge from 3.6 V to 1.2 V, to NOK at half the rail. The hold is counted from VDD passing 2.3 V on the return edge. The currents are the monitor's own from VDD and the logic rail together, at the corner's VDD with NOK low, and 0.39 uA to 1.07 uA of each is the comparator's pull-up on the rail.
 
 | Corner | Rising threshold | Falling threshold | Response | Hold | Current |
 |---|---|---|---|---|---|
-| tt, 3.6 V, 27 C | RISE_TT | FALL_TT | 18 ns | 4.1 us | CUR_TT |
-| slow, 2.7 V, -40 C | RISE_SLOW | FALL_SLOW | 28 ns | 7.1 us | CUR_SLOW |
-| fast, 5.5 V, 85 C | RISE_FAST | FALL_FAST | 9 ns | 2.6 us | CUR_FAST |
+| tt, 3.6 V, 27 C | 2.39 V | 2.26 V | 18 ns | 4.1 us | 1.77 uA |
+| slow, 2.7 V, -40 C | 2.44 V | 2.34 V | 29 ns | 7.1 us | 0.61 uA |
+| fast, 5.5 V, 85 C | 2.39 V | 2.23 V | 10 ns | 2.6 us | 4.94 uA |
 
 These come from ngspice runs of the monitor alone on the schematic, outside the project's benches.
