@@ -19,4 +19,5 @@ The supplies bench now also ramps VDD from 0.2 V over 100 us, first with EN high
 | `make ramps`, 1 ms ramps | tt | 0.72 uA | 100.2 % | low |
 | `make ramps`, 1 ms ramps | slow | 0.50 uA | 101.0 % | low |
 | `make ramps`, 1 ms ramps | fast | 0.83 uA | 102.0 % | low |
+
 At slow the sink is released at 2.62 V on the 100 us ramp and at 2.45 V on the 1 ms ramp, the monitor's rising threshold plus its 7 us hold.
