@@ -4,7 +4,7 @@
 
 CONFIG   := signoff/cindr.toml
 CORNER   ?= tt
-BENCHES  := function fault accuracy compliance stability settling unpowered quiescent supplies powerup dips recovery pulldown
+BENCHES  := function fault accuracy compliance stability settling unpowered quiescent supplies powerup dips recovery standby trickle detect pulldown
 PYTHON   ?= python3
 
 include mk/timer.mk
