@@ -300,17 +300,22 @@ def logic_level(signal):
     return top / 2
 
 
+def edge_pairs(starts, stops, missing):
+    """Each start with the first stop after it."""
+    pairs = []
+    for start in starts:
+        later = [stop for stop in stops if stop > start]
+        if not later:
+            raise BenchDataError(missing)
+        pairs.append((start, later[0]))
+    return pairs
+
+
 def enable_pulses(time, enable):
     """(rise, fall) pairs of the enable pin."""
     level = logic_level(enable)
-    rises = edges(time, enable, level, rising=True)
-    falls = edges(time, enable, level, rising=False)
-    pulses = []
-    for rise in rises:
-        later = [fall for fall in falls if fall > rise]
-        if not later:
-            raise BenchDataError("enable pulse has no falling edge")
-        pulses.append((rise, later[0]))
+    pulses = edge_pairs(edges(time, enable, level, rising=True),
+                        edges(time, enable, level, rising=False), "enable pulse has no falling edge")
     if not pulses:
         raise BenchDataError("no enable pulse")
     return pulses
@@ -747,19 +752,15 @@ def dip_spans(time, vdd):
     level 0.3 V below the top, the start of the return edge, and the
     lowest VDD in between."""
     level = float(np.max(vdd)) - DIP_LEVEL_V
-    falls = edges(time, vdd, level, rising=False)
-    rises = edges(time, vdd, level, rising=True)
     spans = []
-    for fall in falls:
-        later = [rise for rise in rises if rise > fall]
-        if not later:
-            raise BenchDataError("VDD does not return after a dip")
-        inside = (time >= fall) & (time <= later[0])
+    for fall, rise in edge_pairs(edges(time, vdd, level, rising=False), edges(time, vdd, level, rising=True),
+                                 "VDD does not return after a dip"):
+        inside = (time >= fall) & (time <= rise)
         if np.count_nonzero(inside) < 2:
             raise BenchDataError("too few points in a dip")
         bottom = float(np.min(vdd[inside]))
         low = np.nonzero(inside & (vdd <= bottom + 0.05))[0]
-        spans.append((fall, float(time[low[-1]]), later[0], bottom))
+        spans.append((fall, float(time[low[-1]]), rise, bottom))
     return spans
 
 
