@@ -183,7 +183,7 @@ XMD2   DO      R       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 ad=125
 * fades as G nears the array threshold and never turns the sense unit fully
 * off. Pulled to 0 V, the sense unit carried nothing, the equalizer railed,
 * and the 10 mA sink cycled between 0 and twice its setting.
-XFD    G       G       FD   GND  sky130_fd_pr__nfet_g5v0d10v5 w=300 l=1  ad=150  as=150  pd=601  ps=601   $ stops near 0.85 V at tt, unit cell near 1 uA
+XFD    G       G       FD   GND  sky130_fd_pr__nfet_g5v0d10v5 w=300 l=1  ad=150  as=150  pd=601  ps=601   $ G stops near 0.6 V at fast, the array near 0.1 mA
 XSD    FD      REL     DO   GND  sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 ad=500 as=500 pd=2001 ps=2001  $ on while REL is high
 
 .ends cindr_regota

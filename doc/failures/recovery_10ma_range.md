@@ -12,4 +12,4 @@ Three steps were tried in turn (recovery bench, tt and fast, schematic with the 
 3. The fix below.
 
 ## Fix
-The clamp on A stays, and a mirror of its current (a quarter) is fed straight into R, so the excess that the clamp catches starts the help at once and A comes back within tens of nanoseconds when it ends. The help's output pair is halved (gain still 500), which halves the R node, and its floor diode is 300/1 um, which stops G near 0.85 V at tt with the array near 1 mA. The equalizer's keep-alive sinks 0.5 uA through the cascode at all times, and 0.5 uA from a matched device enters A, so the loop stays closed at any sense current and the amplifier does not read the keep-alive as sense current. After the fix, the worst of both ranges was 1.0 %, 2.5 % and 2.6 % 2 us after a short, 1.0 %, 3.3 % and 2.6 % for the peak after a sag, and 1.1 %, 2.5 % and 2.7 % for the hold figure, at tt, slow and fast (recovery bench, schematic with the extracted array). The peak while the supply is still returning is not judged by a row. It was 90 mA on 10 mA and 107 mA to 111 mA on 50 mA at tt and fast, and it stays open as a flash of the LED during the return edge.
+The clamp on A stays, and a mirror of its current (a quarter) is fed straight into R, so the excess that the clamp catches starts the help at once and A comes back within tens of nanoseconds when it ends. The help's output pair is halved (gain still 500), which halves the R node, and its floor diode is 300/1 um, which stopped G near 0.6 V at fast with the array near 0.1 mA. The equalizer's keep-alive sinks 0.5 uA through the cascode at all times, and 0.5 uA from a matched device enters A, so the loop stays closed at any sense current and the amplifier does not read the keep-alive as sense current. After the fix, and the standby changes merged after it, the worst of both ranges was 0.75 %, 3.9 % and 2.9 % 2 us after a short, 1.3 %, 5.2 % and 3.1 % for the peak after a sag, and 1.6 %, 3.9 % and 3.2 % for the hold figure, at tt, slow and fast (recovery bench in the `.ci/run` of a clean clone of commit 49d616f, schematic with the extracted array). The peak while the supply is still returning is not judged by a row. It was 90 mA on 10 mA and 107 mA to 111 mA on 50 mA at tt and fast (recovery bench with more nodes saved, run outside CI before those merges), and it stays open as a flash of the LED during the return edge.
