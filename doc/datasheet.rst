@@ -20,9 +20,8 @@ holds the senseFET's drain at the cathode voltage. A single-stage
 regulation amplifier with a common-gate current input compares the sensed
 current with the 10 uA reference, scaled by 1 or 5, and drives the shared
 gate, whose own capacitance is the only compensation. A detector flags loss
-of regulation when the gate comes within 0.20 V to 0.25 V of the supply,
-and a
-synthesisable SystemVerilog fault timer latches the sink off through the
+of regulation when the gate comes within 0.19 V to 0.25 V of the supply,
+and a synthesisable SystemVerilog fault timer latches the sink off through the
 gate clamp after eight clock periods of it and raises FAULT. A supply
 monitor holds the sink off until VDD can run the loop. With EN low the sink
 waits in standby, and with IREF removed as well it sleeps (section 3.2).
@@ -45,6 +44,79 @@ release gate and the supply monitor. In the transistor benches the timer
 runs inside ngspice as a Verilator model of ``rtl/cindr_timer.sv`` through
 XSPICE ``d_cosim``. The power and sense array is the drawn block
 (section 9).
+
+The blocks and their ports are listed below. The reference mirror's 1 uA
+output IBPD and the pull-down's input of the same name were added for the
+wake-up from standby.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Block
+     - Ports
+     - Function
+   * - ``cindr_mirror``
+     - IREF IREG IRNG IBEQ IBREG IBDET IBPD GND
+     - reference mirror: IREG 10 uA, IRNG 40 uA, IBEQ 10 uA, IBREG 5 uA,
+       IBDET 5 uA, IBPD 1 uA
+   * - ``cindr_regota``
+     - VDD A IREG IRNG IBREG RANGE REL G GND
+     - regulation amplifier with slew help and held trickle
+   * - ``cindr_equalizer``
+     - VDD K SD SDS A IBEQ REL GND
+     - equalizer OTA, sense cascode and keep-alive
+   * - ``cindr_pulldown``
+     - VDD G REL IBPD GND
+     - gate resistor Rpd, its current return and the gate clamp
+   * - ``cindr_detect``
+     - VDD VDDL G IBDET LOR GND
+     - loss-of-regulation detector
+   * - ``cindr_uvlo``
+     - VDD VDDL NOK GND
+     - supply monitor with a held not-ready flag
+   * - ``cindr_array``
+     - K SD G GND
+     - 1000 power units and the sense unit
+   * - ``cindr_core``
+     - VDD VDDL GND K IREF RANGE REL LOR
+     - the analog blocks joined
+
+The amplifier's downward slew help compares 15 times the sensed current on
+10 mA, or 3 times on 50 mA, with a fixed 7.5 uA, so it is as fast and as
+strong on both ranges and sinks at most 3.75 mA from G. It reaches G
+through a 300/1 um diode of the array's device type, which stops G near the
+array threshold (about 0.85 V at tt), so the sense unit is never turned
+off. Two PMOS diodes clamp node A about two thresholds below VDD, and a
+quarter of the clamp current enters the help's comparison node, so the help
+starts as soon as A is caught (design review record, DR15). The held
+trickle adds 10 uA to the upward help once the sense current has stayed
+about 3 % below balance for about 10 us. Its comparator is a replica of the
+output node, six units of XMP2 against sixteen long NMOS units fed from NI,
+so its trip follows balance over corners (DR18).
+
+While REL is low the amplifier idles near balance. The range units of its
+copy are off at their source switches, a shunt beside the common-gate
+input (XMCS) takes five parts in six of the current left at A, and the
+upward help's 3 B Ib source is open (DR20). The equalizer's keep-alive
+sinks 0.5 uA through the sense cascode at all times, matched by 0.5 uA into
+A so that the amplifier does not read it, and 2 uA more while REL is low.
+IBPD keeps the pull-down's return mirror biased while the clamp holds G,
+which took the slow 10 mA wake-up from 2.13 us to 1.43 us.
+
+The supply monitor's comparator has a gain of 5 over its sense stack and
+short devices (about 70 um2 of gate on its input node), so NOK rises 10 ns
+to 29 ns after VDD falls through the threshold. A 1.25 pF MIM capacitor
+then holds NOK high for 2.6 us (fast) to 7.1 us (slow) after VDD is back,
+long enough for the clamp, the keep-alive and the trickle's ramp to reset
+before the next release. The thresholds lie near 2.39 V to 2.44 V rising
+and 2.23 V to 2.34 V falling. They were raised so that a dip to 2.0 V, at
+which the loop loses its setting, trips the monitor at fast (DR16). The
+monitor draws about 1.8 uA at tt and 4.9 uA at fast. These monitor figures
+come from ngspice runs of the monitor alone on the schematic, outside the
+project's benches. NOK gates both the release and the timer's LOR input
+through kit ``and2b`` cells, so the timer never counts a gate held near a
+low VDD (DR17).
 
 3. Pins and modes
 =================
@@ -119,19 +191,25 @@ that judge each state.
    * - Sleep
      - IREF removed, EN low
      - clamped
-     - FIGURE-PENDING
+     - 2.2 uA to 8.7 uA over the corners (section 5.2)
      - ``sleep``, ``sleep_off``, ``sleep_fault``, ``wake_settle``,
        ``wake_overshoot``
    * - Standby
      - IREF on, EN low
      - clamped, biases held for a 2 us enable
-     - FIGURE-PENDING
+     - 132 uA to 142 uA over the corners (section 5.2)
      - ``standby``, ``settle_time``
    * - On
      - EN high, no fault
      - regulating
      - 341 uA at tt on 50 mA (section 5.1)
      - ``quiescent``
+
+To leave sleep, IREF must be applied before EN rises. The standby bench
+applies it 10 us ahead, and in the run of section 5 the mirror's output was
+within 5 % of its standby value 2.1 us to 2.5 us after IREF returned
+(schematic with the extracted array). A RANGE change with EN high is
+outside the pin's rule and is not benched.
 
 4. Operating conditions
 =======================
@@ -189,10 +267,12 @@ the wiring, and the logic pins are driven through 200 Ohm with 5 ns edges.
 =============================
 
 The figures of this section come from the ``signoff run`` of ``.ci/run`` on
-a clean clone of commit 64080bc, on 2026-12-21, unless a table says
-otherwise. Its verdicts were SIGNOFF OPEN for the sink, with every failure
-listed in ``signoff/pending``, and SIGNOFF PASS for the array. It took
-28.7 minutes of wall time on an 8-core machine.
+a clean clone of commit 49d616f, on 2026-12-21, unless a table says
+otherwise. Its verdicts were SIGNOFF OPEN for the sink, with 52 of its 53
+items passing and the one failure, ``recovery_peak``, listed in
+``signoff/pending``, and SIGNOFF PASS for the array. The sink's
+configuration caught its 3 planted faults. The run took 24.9 minutes of
+wall time on an 8-core machine.
 The accuracy rows take 30 fixed-seed mismatch samples at each corner, and
 the figure is the worst sample. A row with no figure at a corner is not
 judged there (for example, quiescent current at tt alone).
@@ -207,7 +287,7 @@ The drawn array is simulated from its reduced extraction
 from its schematic. ``signoff`` reports such a run as "on the schematic"
 and lists the schematic blocks, so the tables below say "schematic,
 extracted array" for it and "schematic" alone for a bench that holds no
-array (the detector and pull-down benches).
+array (the detector, pull-down and trickle benches).
 
 .. list-table::
    :header-rows: 1
@@ -222,23 +302,23 @@ array (the detector and pull-down benches).
      - Standing
    * - function_typical
      - at most 6 %
-     - 0.79 %
+     - 0.50 %
      -
      -
      - schematic, extracted array
      - met
    * - function
      - at most 6 %
-     - 0.79 %
-     - 0.63 %
-     - 2.27 %
+     - 0.50 %
+     - 0.67 %
+     - 1.76 %
      - schematic, extracted array
      - met
    * - fault_delay
      - 8 to 11 clocks
-     - 9.04 clocks
-     - 9.92 clocks
-     - 9.84 clocks
+     - 9.24 clocks
+     - 10.01 clocks
+     - 9.30 clocks
      - schematic, extracted array
      - met
    * - fault_off
@@ -250,36 +330,36 @@ array (the detector and pull-down benches).
      - met
    * - accuracy_10ma
      - at most 6 %
-     - 3.25 %
-     - 2.94 %
-     - 4.47 %
+     - 3.49 %
+     - 3.35 %
+     - 4.38 %
      - schematic, extracted array, 30 samples
      - met
    * - accuracy_50ma
      - at most 6 %
-     - 1.26 %
-     - 2.15 %
-     - 2.18 %
+     - 1.63 %
+     - 1.78 %
+     - 2.45 %
      - schematic, extracted array, 30 samples
      - met
    * - accuracy_10ma_stretch
      - at most 3 % (stretch)
-     - 3.25 %
-     - 2.94 %
-     - 4.47 %
+     - 3.49 %
+     - 3.35 %
+     - 4.38 %
      - schematic, extracted array, 30 samples
-     - missed at tt and fast, gates nothing
+     - missed at every corner, gates nothing
    * - accuracy_50ma_stretch
      - at most 3 % (stretch)
-     - 1.26 %
-     - 2.15 %
-     - 2.18 %
+     - 1.63 %
+     - 1.78 %
+     - 2.45 %
      - schematic, extracted array, 30 samples
      - met
    * - compliance_droop
      - at most 2 %
      -
-     - 0.06 %
+     - 0.05 %
      -
      - schematic, extracted array
      - met
@@ -292,30 +372,30 @@ array (the detector and pull-down benches).
      - met
    * - pm_regulation
      - at least 40 deg
-     - 65.8 deg
-     - 65.5 deg
-     - 63.3 deg
+     - 53.9 deg
+     - 53.4 deg
+     - 52.2 deg
      - schematic, extracted array
      - met
    * - pm_equalizer
      - at least 40 deg
-     - 57.0 deg
-     - 63.7 deg
-     - 52.9 deg
-     - schematic, extracted array, outside CI (below)
+     - 58.2 deg
+     - 64.7 deg
+     - 54.3 deg
+     - schematic, extracted array
      - met
    * - settle_time
      - at most 2 us
-     - 1.47 us
-     - 1.33 us
-     - 1.85 us
+     - 1.58 us
+     - 1.90 us
+     - 1.96 us
      - schematic, extracted array
      - met
    * - settle_overshoot
      - at most 20 %
-     - 0.17 %
-     - 5.11 %
-     - 0.39 %
+     - 2.69 %
+     - 10.5 %
+     - 1.61 %
      - schematic, extracted array
      - met
    * - unpowered_peak
@@ -329,19 +409,19 @@ array (the detector and pull-down benches).
      - at most 1 uA
      -
      -
-     - 0.02 uA
+     - 0.018 uA
      - schematic, extracted array
      - met
    * - unpowered_floating_peak
      - at most 1 mA
      - 0.0222 mA
      - 0.0225 mA
-     - 0.0219 mA
+     - 0.0220 mA
      - schematic, extracted array
      - met
    * - unpowered_gate_stress
      - at most 5.5 V
-     - 0.31 V
+     - 0.32 V
      - 0.35 V
      - 0.27 V
      - schematic, extracted array
@@ -355,7 +435,7 @@ array (the detector and pull-down benches).
      - met
    * - model_agreement
      - at most 1 %
-     - 0.0039 %
+     - 0.0195 %
      -
      -
      - model against schematic, extracted array
@@ -375,7 +455,7 @@ given below. The slack rows name their own Liberty corner.
      - Standing
    * - logic_bench
      - 0 failed checks
-     - 0 of 58
+     - 0 of 67
      - RTL and model in Icarus
      - met
    * - logic_reset
@@ -410,24 +490,24 @@ given below. The slack rows name their own Liberty corner.
      - met
 
 The array's own row, array_ratio, is given in section 9. The 10 mA stretch
-row is missed by 1 sample of 30 at tt and 6 at fast, and gates nothing.
+row is missed by 1 sample of 30 at tt, 1 at slow and 2 at fast, and gates
+nothing.
 
-The equalizer's margins, pm_equalizer here and pm_equalizer_slow_5v5 in
-section 5.2, come from the stability bench with the loop broken at the OTA
-output (design review record, DR19), in runs outside CI of the bench of
-commit 8f18d2b, whose circuit is that of commit 64080bc. The CI run of
-section 5 broke the loop at the sense input and read 57.1, 63.8 and
-52.9 degrees. The commands were ``make plots-loop`` (tt) and ``signoff sim
-signoff/cindr.toml stability --corner slow,fast -j 2``, which also runs
-each corner at 5.5 V for pm_equalizer_slow_5v5.
+The stability bench now breaks the equalizer loop at its OTA output
+(design review record, DR19), so both equalizer rows come from the run of
+section 5. Both loops have their worst margin on 10 mA: the equalizer at a
+0.4 V cathode with 1 uH, and the regulation loop at VDD - 1.5 V with 1 uH.
+The regulation loop's worst margins are 11 to 12 degrees below those of the
+run of commit 64080bc (65.8, 65.5 and 63.3 degrees), and still meet the
+limit.
 
 5.2 Rows of the design review
 -----------------------------
 
 The design review added the rows below (design review record, sections 1
 to 3). They are judged in the same run and gate CI as the rows of section
-5.1 do. In that run the recovery rows were judged on the 50 mA range
-alone.
+5.1 do. The recovery bench runs both ranges. ``recovery_peak`` is judged on
+50 mA alone, and the other recovery rows take the worse range.
 
 .. list-table::
    :header-rows: 1
@@ -442,16 +522,16 @@ alone.
      - Standing
    * - supplies_off
      - at most 1 uA
-     - 0.72 uA
-     - 0.50 uA
-     - 0.83 uA
+     - 0.35 uA
+     - 0.33 uA
+     - 0.58 uA
      - schematic, extracted array
      - met
    * - supplies_peak
      - at most 120 %
-     - 104 %
+     - 100 %
      - 103 %
-     - 106 %
+     - 105 %
      - schematic, extracted array
      - met
    * - supplies_fault
@@ -463,15 +543,15 @@ alone.
      - met
    * - powerup_off
      - at most 1 uA
-     - 0.66 uA
-     - 0.42 uA
-     - 0.83 uA
+     - 0.34 uA
+     - 0.33 uA
+     - 0.39 uA
      - schematic, extracted array
      - met
    * - powerup_peak
      - at most 120 %
      - 100 %
-     - 99.37 %
+     - 102 %
      - 101 %
      - schematic, extracted array
      - met
@@ -486,28 +566,28 @@ alone.
      - at most 20 %
      -
      -
-     - 759 %
+     - 760 %
      - schematic, extracted array
      - missed, listed in signoff/pending
    * - recovery_back
      - at most 5 %
-     -
-     -
-     - 1.78 %
+     - 0.75 %
+     - 3.94 %
+     - 2.93 %
      - schematic, extracted array
      - met
    * - recovery_sag_peak
      - at most 20 %
-     - 0.91 %
-     - \-0.55 %
-     - 2.08 %
+     - 1.31 %
+     - 5.22 %
+     - 3.11 %
      - schematic, extracted array
      - met
    * - recovery_sag_back
      - at most 5 %
-     - 0.12 %
-     - 0.65 %
-     - 1.19 %
+     - 1.27 %
+     - 1.09 %
+     - 3.07 %
      - schematic, extracted array
      - met
    * - recovery_fault
@@ -519,37 +599,37 @@ alone.
      - met
    * - fault_drag
      - at most 100 us
-     - 32.2 us
      - 31.2 us
-     - 36.2 us
+     - 30.2 us
+     - 35.2 us
      - schematic, extracted array
      - met
    * - fault_shortfall
      - at most 100 us
-     - 40.5 us
-     - 32.5 us
-     - 57.5 us
+     - 42.5 us
+     - 34.5 us
+     - 59.5 us
      - schematic, extracted array
      - met
    * - pm_equalizer_slow_5v5
      - at least 40 deg
      -
-     - 65.6 deg
+     - 66.6 deg
      -
-     - schematic, extracted array, 5.5 V, outside CI (section 5.1)
+     - schematic, extracted array, 5.5 V
      - met
    * - detect_trip
      - at most 300 mV
-     - 228 mV
-     - 249 mV
-     - 214 mV
+     - 227 mV
+     - 248 mV
+     - 212 mV
      - schematic, 30 samples
      - met
    * - pulldown_return
      - at most 2 %
      - 0.27 %
      - 0.22 %
-     - 1.30 %
+     - 1.31 %
      - schematic
      - met
    * - pulldown_rpd
@@ -561,15 +641,15 @@ alone.
      - met
    * - accuracy_10ma_sigma
      - at most 1.05 % (stretch)
-     - 0.85 %
-     - 1.02 %
-     - 0.75 %
+     - 0.92 %
+     - 1.10 %
+     - 0.82 %
      - schematic, extracted array, sigma of 30 samples
-     - met
+     - missed at slow, gates nothing
    * - accuracy_50ma_sigma
      - at most 0.7 % (stretch)
-     - 0.47 %
-     - 0.57 %
+     - 0.48 %
+     - 0.58 %
      - 0.41 %
      - schematic, extracted array, sigma of 30 samples
      - met
@@ -582,105 +662,290 @@ alone.
      - met
 
 One row stays open for a reason of the circuit. After a cathode short, the
-LED's own short-circuit current, 419 mA at fast, is stored in the 1 uH
-wiring and reaches the pin at release, whatever the gate does. Refusing it
-would fly the cathode to about 13 V across the 1 nF, above its rating. The
-recovery after a supply sag, which the gate's wind-up does set, is met.
+LED's own short-circuit current, 420 mA at fast, is stored in the 1 uH
+wiring and reaches the pin at release, whatever the gate does. Refusing
+enough of it to meet the row would take the cathode past the 10.5 V drain
+rating of the 5 V devices, because the wiring's energy goes into the 1 nF
+(failure note on recovery wind-up). The recovery after a supply sag, which
+the gate's wind-up does set, is met on both ranges.
 
-The review of the later changes (design review record, section 5) adds the
-rows below. They come with the fixes of DR15 to DR20 and were not part of
-the run of section 5, so their figures are still to be entered.
+The review of the later changes (design review record, section 5) added
+the rows below, judged in the same run. They come from the schematic with
+the extracted array, except ``trickle_trip``, whose bench holds the mirror
+and the amplifier alone with G held (schematic).
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 14 10 10 10 18 20
+   :widths: 18 13 10 10 10 27 12
 
    * - Row
      - Limit
      - tt
      - slow
      - fast
-     - Source
      - Measured
+     - Standing
    * - standby
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - schematic, extracted array
-     - supply current from VDD with IREF on and EN low, below the enabled figure (DR20)
+     - at most 200 uA
+     - 136 uA
+     - 132 uA
+     - 142 uA
+     - current from VDD and the logic rail, IREF on, EN low, worse range (DR20)
+     - met
    * - sleep
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - schematic, extracted array
-     - supply current with IREF removed and EN low (DR20)
+     - at most 10 uA
+     - 4.28 uA
+     - 2.23 uA
+     - 8.71 uA
+     - the same current with IREF removed, worse of two sleeps (DR20)
+     - met
    * - sleep_off
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - schematic, extracted array
-     - sink current in sleep
+     - at most 1 uA
+     - 0.27 uA
+     - 0.18 uA
+     - 0.31 uA
+     - sink current in sleep, worst 0.4 us window
+     - met
    * - sleep_fault
      - 0 (flag low)
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - schematic, extracted array
-     - fault flag through sleep and the wake-up
+     - 0
+     - 0
+     - 0
+     - fault flag through standby, sleep and the wake-ups
+     - met
    * - wake_settle
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - schematic, extracted array
-     - settling to 5 % after a wake-up from sleep
+     - at most 2 us
+     - 1.02 us
+     - 1.43 us
+     - 1.05 us
+     - settling to 5 % after a wake-up from sleep, both ranges
+     - met
    * - wake_overshoot
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - schematic, extracted array
-     - overshoot after a wake-up from sleep
+     - at most 20 %
+     - 4.07 %
+     - 8.55 %
+     - 2.48 %
+     - overshoot after the same wake-ups
+     - met
    * - recovery_hold
      - at most 5 %
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - schematic, extracted array
-     - largest error from 2 us after each release to the end of the run, both ranges (DR15)
+     - 1.56 %
+     - 3.93 %
+     - 3.19 %
+     - largest error from 2 us after each release or return to the next event, both ranges (DR15)
+     - met
    * - dip_peak
      - at most 120 %
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - schematic, extracted array
-     - peak sink current after each VDD dip, in percent of the setting (DR16)
+     - 101 %
+     - 102 %
+     - 103 %
+     - peak sink current after each of 12 VDD dips, in percent of the setting (DR16)
+     - met
    * - dip_fault
      - 0 (flag low)
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - schematic, extracted array
-     - fault flag through the VDD dips (DR16)
+     - 0
+     - 0
+     - 0
+     - fault flag through the dips (DR16)
+     - met
    * - trickle_trip
      - at most 5 %
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - FIGURE-PENDING
-     - drop from balance at which the trickle starts, 30 samples (DR18)
+     - 3.30 %
+     - 2.94 %
+     - 3.39 %
+     - drop from balance at which the trickle joins G, worse range, 30 samples (DR18)
+     - met
+
+The recovery bench prints each range's figures, given below from the same
+run (schematic with the extracted array).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Figure
+     - Range
+     - tt
+     - slow
+     - fast
+   * - peak after the short, above the setting
+     - 10 mA
+     - 2330 %
+     - 2259 %
+     - 2570 %
+   * - peak after the short, above the setting
+     - 50 mA
+     - 766 %
+     - 759 %
+     - 760 %
+   * - current in the short before release
+     - 10 mA
+     - 369 mA
+     - 386 mA
+     - 355 mA
+   * - current in the short before release
+     - 50 mA
+     - 430 mA
+     - 440 mA
+     - 420 mA
+   * - error 2 us after the short
+     - 10 mA
+     - 0.75 %
+     - 3.94 %
+     - 2.93 %
+   * - error 2 us after the short
+     - 50 mA
+     - 0.01 %
+     - 0.81 %
+     - 0.92 %
+   * - peak after the sag, above the setting
+     - 10 mA
+     - 1.29 %
+     - 5.22 %
+     - 3.11 %
+   * - peak after the sag, above the setting
+     - 50 mA
+     - 1.31 %
+     - 3.17 %
+     - 1.66 %
+   * - error 2 us after the sag
+     - 10 mA
+     - 1.27 %
+     - 1.09 %
+     - 3.07 %
+   * - error 2 us after the sag
+     - 50 mA
+     - 0.03 %
+     - 0.70 %
+     - 1.03 %
+   * - largest error from 2 us after each event
+     - 10 mA
+     - 1.56 %
+     - 3.93 %
+     - 3.19 %
+   * - largest error from 2 us after each event
+     - 50 mA
+     - 0.07 %
+     - 0.81 %
+     - 1.10 %
+
+The standby bench gives these figures on each range in the same run. The
+bias start-up is the time from IREF returning until the mirror's output is
+within 5 % of its standby value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Figure
+     - Range
+     - tt
+     - slow
+     - fast
+   * - standby current
+     - 10 mA
+     - 135.9 uA
+     - 132.1 uA
+     - 141.4 uA
+   * - standby current
+     - 50 mA
+     - 136.3 uA
+     - 132.5 uA
+     - 142.1 uA
+   * - sleep current
+     - 10 mA
+     - 4.15 uA
+     - 2.13 uA
+     - 8.57 uA
+   * - sleep current
+     - 50 mA
+     - 4.28 uA
+     - 2.23 uA
+     - 8.71 uA
+   * - bias start-up after IREF returns
+     - 10 mA
+     - 2.33 us
+     - 2.14 us
+     - 2.52 us
+   * - bias start-up after IREF returns
+     - 50 mA
+     - 2.32 us
+     - 2.13 us
+     - 2.51 us
+   * - wake-up settling to 5 %
+     - 10 mA
+     - 1.02 us
+     - 1.43 us
+     - 1.05 us
+   * - wake-up settling to 5 %
+     - 50 mA
+     - 0.71 us
+     - 0.51 us
+     - 0.70 us
+   * - wake-up overshoot
+     - 10 mA
+     - 4.07 %
+     - 8.55 %
+     - 2.48 %
+   * - wake-up overshoot
+     - 50 mA
+     - 0.01 %
+     - 1.22 %
+     - 0.02 %
+
+The dips bench drops VDD for 1 us, 2 us and 6 us to 1.2 V and to 2.0 V on
+each range. Every dip raised NOK at every corner, and the worst peaks after
+the returns were as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Figure
+     - Range
+     - tt
+     - slow
+     - fast
+   * - worst peak over the six dips
+     - 10 mA
+     - 101.4 %
+     - 100.4 %
+     - 102.9 %
+   * - worst peak over the six dips
+     - 50 mA
+     - 100.1 %
+     - 102.3 %
+     - 101.1 %
+
+The supplies bench ramps VDD over 100 us with EN high and with EN low, and
+its rows above cover those ramps. ``make ramps`` runs the same deck with
+1 ms ramps outside CI, and on the circuit of section 5 it gave
+FIGURE-PENDING.
+
+The following are open and judged by no row.
+
+- After the short on 10 mA the sink peaks at 2259 % to 2570 % above its
+  setting (table above). This is the LED's stored short-circuit current, as
+  on 50 mA, but ``recovery_peak`` judges 50 mA alone.
+- While the LED supply is still returning after a sag, the sink peaks at
+  90 mA on 10 mA and 107 mA to 111 mA on 50 mA at tt and fast (recovery
+  bench, runs outside CI on the circuit of this run, schematic with the
+  extracted array). This flashes the LED during the return edge.
+- In the same runs the array gate reached 5.83 V for a moment at fast after
+  the 50 mA short was released, with VDD at 5.5 V.
+- The stretch rows ``accuracy_10ma_stretch`` (4.38 % at fast against 3 %)
+  and ``accuracy_10ma_sigma`` (1.10 % at slow against 1.05 %) are missed.
 
 5.3 Accuracy over 300 mismatch samples
 --------------------------------------
 
 ``make montecarlo`` runs the accuracy bench with 300 fixed-seed mismatch
 samples at one corner on the schematic with the extracted array. Its runs,
-outside CI on commit 02417fd, whose circuit is the present one, gave the
-figures below. The sigma is that of the signed error, against the budgeted
-1.05 % on 10 mA and 0.7 % on 50 mA.
+outside CI on commit 02417fd, gave the figures below. That circuit predates
+the fixes of DR15 to DR20, and the 300-sample runs were not repeated on the
+circuit of section 5, whose 30-sample figures are higher (section 5.1).
+The sigma is that of the signed error, against the budgeted 1.05 % on
+10 mA and 0.7 % on 50 mA.
 
 .. list-table::
    :header-rows: 1
@@ -707,7 +972,7 @@ figures below. The sigma is that of the signed error, against the budgeted
      - 2.57 %
      - 0.36 %
 
-Every sample meets the 6 % limit at every corner. The 3 % stretch is missed
+Every sample met the 6 % limit at every corner. The 3 % stretch was missed
 on 10 mA by 1 sample at tt and 51 at fast, where the 10 mA range reads
 2.25 % high on average over the 300 samples (0.77 % at tt).
 
@@ -718,8 +983,10 @@ on 10 mA by 1 sample at tt and 51 at fast, where the 10 mA range reads
 locked set does not cross: ss at 5.5 V and -40 C, ff at 2.7 V and 85 C,
 and ss and ff at their own supply and temperature with the passives at the
 other extreme. The figures below come from its runs outside CI (schematic
-blocks, extracted array): function and detect_trip on commit 02417fd, the
-pull-down and the array on commit cdfec15, which differs from 02417fd only
+blocks, extracted array), all on circuits before the fixes of DR15 to DR20,
+and none was repeated on the circuit of section 5: function and
+detect_trip on commit 02417fd, the pull-down and the array on commit
+cdfec15, which differs from 02417fd only
 in the mirror, which neither bench contains. The phase margins come from
 ``signoff sim benches/crossed.toml stability --corner
 slow_5v5,fast_2v7,slow_rc_low,fast_rc_high -j 2`` with the stability bench
@@ -781,7 +1048,7 @@ sense input on commit 02417fd, the equalizer read 65.6, 51.0, 50.7 and
      - 2.15 %
      - 1.55 %
 
-Every row is met at the four crossings. The run of commit 724e98d had found
+Every row was met at the four crossings. The run of commit 724e98d had found
 two misses. The detector tripped 326 mV below VDD with ff devices and
 high-resistance passives, and 301 mV at ss and 5.5 V, because its threshold
 is a resistor times a current from the reference. Rpd reached 202 kOhm with
@@ -803,7 +1070,9 @@ then run on commit 6b3eda8, whose circuit is that of commit 64080bc, and
 every file it wrote came out identical to the committed one: the
 compliance and enable curves first made on commit b6e12ed, the model's
 curves first made on commit 000dc14, the loop-gain curves, the block
-diagram and the array picture.
+diagram and the array picture. The curves were not remade on the circuit
+of section 5, which adds the fixes of DR15 to DR20. The figures quoted
+below from the run of section 5 say so.
 
 The sink current holds its setting from 0.4 V to VDD - 1.5 V on both ranges
 at the three corners (accuracy bench, DC sweep of the cathode).
@@ -811,9 +1080,10 @@ at the three corners (accuracy bench, DC sweep of the cathode).
 .. image:: plot_compliance.png
    :width: 800
 
-After the enable edge the current rises in about 1 us and settles within
-5 % in at most 1.85 us, at fast (settling bench, cathode settling at 1.0 V,
-1 uH wiring).
+After the enable edge the current rises in about 1 us. In the run of
+section 5 the slowest case settled within 5 % in 1.96 us, on 10 mA at fast
+with a 0.4 V cathode and 10 nH (settling bench). The curve shows a 1.0 V
+cathode with 1 uH.
 
 .. image:: plot_enable.png
    :width: 800
@@ -825,11 +1095,15 @@ is broken between the amplifier output and the array gate, and the
 equalizer loop between its OTA output and the sense cascode gate, a node
 that carries both of the equalizer's paths: from SD through the sense
 input, and from SD through the regulation loop, the LED and the cathode
-input. Both loop gains start near 0 degrees. At 10 Hz the equalizer's is
-77 dB to 81 dB over the eight cases at tt, and it crosses unity between
-6.9 MHz and 7.7 MHz, with its worst margin of 57.0 degrees on 10 mA at a
-0.4 V cathode and 1 uH. The regulation loop crosses unity between 0.21 MHz
-and 0.56 MHz. Earlier issues of this section showed the equalizer broken at
+input. Both loop gains start near 0 degrees. On the plotted circuit the
+equalizer's gain at 10 Hz was 77 dB to 81 dB over the eight cases at tt,
+and it crossed unity between 6.9 MHz and 7.7 MHz. The regulation loop
+crossed unity between 0.21 MHz and 0.56 MHz. In the run of section 5 the
+lowest low-frequency gains at tt were 76.9 dB for the equalizer and
+49.7 dB for the regulation loop, and the worst margins at tt were
+58.2 degrees for the equalizer (10 mA, 0.4 V cathode, 1 uH) and
+53.9 degrees for the regulation loop (10 mA, VDD - 1.5 V, 1 uH). Earlier
+issues of this section showed the equalizer broken at
 its sense input, where the reading starts near -180 degrees and is the
 inverse of the cathode path's gain, not the loop gain (design review
 record, DR19).
@@ -850,7 +1124,9 @@ and stays set until RST_N is asserted. The release to the analog core is
 EN and not FAULT, taken from the pin, so an enable costs no clock. From an
 asynchronous LOR edge the flag rises 9 to 10 clock periods later (the
 ``fault_delay`` row, 8 to 11 periods, judges it on transistors). The top
-level gates the release with the supply monitor's NOK.
+level gates both the release and the timer's LOR input with the supply
+monitor's NOK, so the count stays clear while VDD is low and through the
+monitor's hold.
 
 7.2 Logic verification and implementation
 -----------------------------------------
@@ -867,7 +1143,10 @@ The timer is judged in three ways, each a command bench of
   990 ns after a clock edge). Through the model, on both ranges, a 4 us
   cathode dip does not latch FAULT, a held drop latches it on the tenth
   rising edge after LOR and the sink then stays below 1 uA with EN high,
-  and reset lets the sink regulate again. It prints the count of failed
+  and reset lets the sink regulate again. The model is also taken through
+  a 200 us VDD ramp from 0 V with EN high, and through VDD held at 1.2 V
+  for 2 us and 20 us and at 0.1 V for 20 us, and FAULT must stay low. It
+  prints the count of failed
   checks, and a run with no checks fails.
 - ``benches/logic/cindr_reset_tb.sv`` applies reset from an unknown state
   with CLK, EN, LOR and RANGE at each of their 16 combinations, and counts
@@ -895,7 +1174,7 @@ The following figures come from the run of section 5.
      - Value
      - Row
    * - checks of the timer testbench
-     - 58, 0 failed
+     - 67, 0 failed
      - ``logic_bench``
    * - outputs checked after reset
      - 128, 0 unknown
@@ -1234,7 +1513,7 @@ gives each fault and the item that caught it in the run of section 5.
      - ``logic_bench``
 
 In the run of section 5 the sink's configuration caught its three faults:
-``function_typical`` read 19.3 % with the mirror fault, ``model_trip``
+``function_typical`` read 19.4 % with the mirror fault, ``model_trip``
 401 mV with the detector fault and ``logic_bench`` 13 failed checks with
 the timer fault. The array's configuration caught the layout fault by
 LVS.
@@ -1244,25 +1523,33 @@ LVS.
 
 The following were not run, or not in full.
 
-- The 300-sample accuracy runs and the crossed corners run outside CI, as
-  make targets (sections 5.3 and 5.4).
+- The 300-sample accuracy runs and the crossed corners were not run again
+  on the circuit of section 5. Their figures (sections 5.3 and 5.4) come
+  from circuits before the fixes of DR15 to DR20.
 - ``recovery_peak`` is missed and stays in ``signoff/pending`` (section
-  5.2). Two attempts on the gate's wind-up are recorded in the failure note
-  on recovery wind-up. No attempt can bring the LED's own stored current
-  under the limit.
-- The review of the later changes (design review record, section 5) found
-  DR15 to DR21. The fixes of DR15 to DR20 and their rows (section 5.2) were
-  not part of the run of section 5. DR21, the settling margin at ff, 2.7 V
-  and 85 C and the supply sensitivity of the 10 mA range, stays open, and
-  ``make crossed`` runs no settling bench.
-- A VDD ramp with EN high was run in 10 us only in the run of section 5.
-  A slower ramp latches the fault before VDD is up (DR17). The 100 us ramps
-  in CI and the 1 ms ramp as a make target come with its fix.
+  5.2). Three attempts are recorded in the failure note on recovery
+  wind-up, the last a study with the gate bounded during the short. No
+  attempt can bring the LED's own stored current under the limit without
+  the cathode passing its drain rating.
+- Section 5.2 lists what no row judges: the 10 mA peak after a short, the
+  peak while the LED supply is still returning after a sag (from recovery
+  bench runs outside CI), the array gate at 5.83 V after the 50 mA short at
+  fast, and the missed stretch rows.
+- DR21, the settling margin at ff, 2.7 V and 85 C and the supply
+  sensitivity of the 10 mA range, stays open, and ``make crossed`` runs no
+  settling bench.
+- The supply monitor's thresholds, response, hold and current (section 2)
+  come from runs of the monitor alone outside the project's benches, with
+  no mismatch. The monitor's mismatch was not run.
+- A RANGE change with EN high, outside the pin's rule, is not benched.
+- The 1 ms VDD ramps of ``make ramps`` run outside CI (section 5.2).
 - The wire resistance of the array is not extracted, and its bus drops are
   an estimate.
 - Neither loop gain was checked for encirclement on a Nyquist plot. The
   margins are read at the first unity crossing, both loop gains start near
   0 degrees (section 6), and the transient benches settle at every corner.
+- The typical curves (section 6) were not remade on the circuit of
+  section 5.
 - The model is held to the transistors on the settled current at tt alone
   in CI. Its settling and its current below compliance are compared in
   section 8.3 only, outside CI.

@@ -117,8 +117,9 @@ its own bench, fixed at its cause where a fix was found, and kept as a row.
      - The detector tripped 372 mV below VDD at tt and 403 mV at slow,
        against the 300 mV of the specification.
      - off the specification
-     - A shorter threshold resistor and larger input devices. The trip now
-       lies 221 mV to 277 mV below VDD over 30 samples at every corner.
+     - A shorter threshold resistor and larger input devices. In the CI
+       run of a clean clone of commit 49d616f the trip lay 195 mV to
+       248 mV below VDD over 30 samples at the three corners (schematic).
      - ``detect`` bench, own row ``detect_trip`` (30 samples)
    * - DR12
      - A 4 us sag of the LED supply at 50 mA winds the gate up to VDD, and
@@ -193,8 +194,9 @@ the design, and its run is kept as a row.
        sat on ground.
      - blocks a row
      - The pass devices sit in isolated p-wells tied to their inner nodes,
-       which the run confirmed: 65.6 deg of equalizer margin there, with
-       the loop broken at the OTA output (DR19).
+       which the run confirmed: 66.6 deg of equalizer margin there, with
+       the loop broken at the OTA output (DR19), in the CI run of commit
+       49d616f (schematic with the extracted array).
      - own row ``pm_equalizer_slow_5v5``
    * - Settling was judged only near a 1.0 V cathode. At 0.41 V the 50 mA
        step took 2.39 us at tt.
@@ -237,16 +239,17 @@ brought up.
   unpowered cathode ramp then drove SD into the sense cascode's well
   junction (``unpowered_*`` rows).
 - The equalizer draws 2.5 uA through the sense cascode while REL is low,
-  so that its loop stays closed until release. Without it, the first
+  so that its loop stays closed until release (since DR15, 0.5 uA at all
+  times and 2 uA more while REL is low). Without it, the first
   enable after a VDD ramp overshot by 84 % on 50 mA. The equalizer gained a
   REL input for it.
-- The amplifier has a held trickle: its own comparator flags an error above
-  about 3 %, a 3.6 pF ramp times it, and after roughly 10 us a fixed 10 uA
+- The amplifier has a held trickle: its own comparator (a replica of the
+  output node since DR18) flags an error above about 3 %, a 3.6 pF ramp times it, and after roughly 10 us a fixed 10 uA
   joins the upward slew help. A 10 % shortfall on 10 mA at fast now latches
   the fault, which the first trickle, acting at once, did only at the cost
   of ``settle_time`` (``fault_shortfall``, ``settle_time``).
 - A supply monitor, ``cindr_uvlo``, holds REL low at the top level until VDD
-  exceeds about 2.1 V. It takes the sink's peak during a VDD ramp with EN
+  exceeds about 2.1 V (about 2.4 V since DR16). It takes the sink's peak during a VDD ramp with EN
   high from 128 % to 164 % down to 103 % to 106 % (``supplies_peak``; see
   the failure note on the power-up overshoot).
 - Rpd is about 159 kOhm instead of 167 kOhm, and the detector's threshold
@@ -265,12 +268,15 @@ reviewed in turn, and section 5 gives the findings.
 The later changes were read against the specification and the plan, and
 each fault below was confirmed by a run on the schematic with the extracted
 array. The standby current and the crossed-corner margin come from runs
-outside the project's benches. The rows named in the last column come with
-the fixes, and the datasheet (section 5.2) gives their figures.
+outside the project's benches. The fix column gives each fix as built. The
+figures in the last column come from the CI run of a clean clone of commit
+49d616f on the schematic with the extracted array, at tt, slow and fast,
+unless an item says otherwise, and the datasheet (section 5.2) gives them
+in full.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 12 28 20
+   :widths: 6 30 10 30 24
 
    * - Item
      - Failing case
@@ -286,13 +292,21 @@ the fixes, and the datasheet (section 5.2) gives their figures.
        G to 0 V the sense unit carries nothing, the equalizer loop opens
        and SD returns 0.7 V below K.
      - unsafe
-     - The downward help stops at a floor near the array threshold while
-       REL is high and is as strong on 10 mA as on 50 mA. The equalizer
-       loop is held closed whenever the sense current is small, not only
-       while REL is low.
-     - recovery bench on both ranges at every corner, with the recovery
-       rows judged on each range, and own row ``recovery_hold`` (within
-       5 % from 2 us after each release to the end of the run)
+     - The downward help compares 15 x I1 on 10 mA and 3 x I1 on 50 mA
+       with a fixed 7.5 uA, so it is as fast and as strong on both ranges
+       (3.75 mA at most). It reaches G through a 300/1 um diode of the
+       array's device type, a floor near the array threshold (about 0.85 V
+       at tt), so the sense unit is never turned off. Two PMOS diodes clamp
+       A about two thresholds below VDD, and a quarter of the clamp current
+       goes into R to start the help at once. The keep-alive sinks 0.5 uA
+       through the sense cascode at all times, matched by 0.5 uA into A,
+       and 2 uA more while REL is low (failure note on recovery on the
+       10 mA range).
+     - Recovery bench on both ranges at every corner. ``recovery_hold``
+       1.56 %, 3.93 % and 3.19 %, so the cycling is gone. On 10 mA the peak
+       after the sag is 1.29 %, 5.22 % and 3.11 % and the error 2 us after
+       a short 0.75 %, 3.94 % and 2.93 %. The peak while the supply is
+       still returning is judged by no row (datasheet, section 5.2).
    * - DR16
      - tt, 50 mA, VDD dipping from 3.6 V to 1.2 V for 2 us or to 1.8 V for
        5 us: NOK never rises, and on the return the sink reaches 122 mA and
@@ -300,21 +314,36 @@ the fixes, and the datasheet (section 5.2) gives their figures.
        raise NOK, because about 600 um2 of gate on one node discharges
        through a small diode.
      - unsafe
-     - A supply monitor that raises NOK well under a microsecond after VDD
-       falls, and holds it long enough for the clamp, the keep-alive and
-       the trickle's ramp to reset before the next release.
-     - dips of 1 us, 2 us and 6 us to 1.2 V and 2.0 V on both ranges, own
-       rows ``dip_peak`` (at most 120 % of the setting) and ``dip_fault``
+     - The comparator has a gain of 5 with short devices, about 70 um2 of
+       gate on its input node, and falls in 10 ns to 29 ns. A 1.25 pF MIM
+       capacitor holds NOK for 2.6 us (fast) to 7.1 us (slow) after VDD is
+       back. The thresholds were raised to near 2.39 V to 2.44 V rising and
+       2.23 V to 2.34 V falling, because with a gain of 10 the falling
+       threshold was 1.96 V at fast, below the 2.0 V at which the loop
+       loses its setting, and the 2.0 V dips returned the sink at up to
+       139 % of 50 mA (failure note on the slow monitor fall). These
+       monitor figures come from runs of the monitor alone, outside the
+       project's benches.
+     - Dips bench, 12 dips of 1 us, 2 us and 6 us to 1.2 V and 2.0 V on
+       both ranges. Every dip raised NOK. ``dip_peak`` 101 %, 102 % and
+       103 % of the setting, ``dip_fault`` 0 at every corner.
    * - DR17
      - slow, logic rail and EN high, VDD ramped in 30 us: the detector
        reads the gate near a low VDD as a loss of regulation, the timer
        counts it and FAULT latches at 10.5 us, with VDD at 0.77 V. Any
        ramp slower than about 16 us at slow or 36 us at tt does the same.
      - blocks the sink until reset
-     - NOK, made fast by DR16, holds the timer's count clear.
-     - supplies bench with 100 us VDD ramps, EN high and low, in CI, and a
-       1 ms ramp as a make target whose result is recorded: sink at most
-       1 uA until release, peak after release within 120 %, FAULT low
+     - LOR reaches the timer through a kit ``and2b`` cell with NOK on its
+       inverted input, so the count stays clear while VDD is low and
+       through the monitor's hold. The model gates its LOR with its own
+       supply monitor (VDD_ON 2.432 V and VDD_OFF 2.261 V from the model
+       bench at tt).
+     - Supplies bench with 100 us VDD ramps, EN high and low:
+       ``supplies_off`` 0.35, 0.33 and 0.58 uA, ``supplies_peak`` 100 %,
+       103 % and 105 %, ``supplies_fault`` 0. The logic bench checks the
+       model through a slow ramp and three VDD drops (67 checks, 0 failed).
+       The 1 ms ramps of ``make ramps`` run outside CI (datasheet, section
+       5.2).
    * - DR18
      - DC probe of the amplifier at balance, 30 samples, 10 mA: the
        trickle starts at a drop of 1.5 % to 6.8 % at tt and 4.1 % to 9.1 %
@@ -322,12 +351,17 @@ the fixes, and the datasheet (section 5.2) gives their figures.
        without the trickle a 6 % shortfall takes 150 us to 190 us to reach
        the trip. The comparator devices are 8 um2 to 16 um2.
      - blocks a row
-     - The comparator is resized for matching (at least 200 um2 a device,
-       ratios set by whole units), with its nominal trip near 3 % at every
-       corner.
-     - DC bench of the amplifier, 30 samples at every corner, own row
-       ``trickle_trip`` (at most 5 %), and a 6.5 % shortfall on 10 mA in
-       the fault bench
+     - The comparator is a replica of the output node: six units of XMP2
+       (240 um2) against sixteen long NMOS units fed from NI (640 um2), so
+       its trip follows balance. Resizing the old comparator alone left the
+       10 mA trip at 6.68 % at fast (failure note on the trickle
+       threshold). The ratio of the NMOS units to the amplifier's own is
+       set by W/L and centred by simulation, not by whole units.
+     - Trickle bench (mirror and amplifier alone, schematic):
+       ``trickle_trip`` 3.30 %, 2.94 % and 3.39 %, every sample of both
+       ranges between 1.42 % and 3.39 %. The fault bench's 6.5 % shortfall
+       on 10 mA is flagged within 42.5 us, 34.5 us and 59.5 us, the worst
+       case of ``fault_shortfall``.
    * - DR19
      - The stability bench broke the equalizer loop at its sense input.
        The cathode input, through the regulation loop and the LED, closed
@@ -335,25 +369,28 @@ the fixes, and the datasheet (section 5.2) gives their figures.
        near -180 degrees at 14 dB to 36 dB and is 1/Q, not a loop gain.
      - method
      - The loop is broken at the OTA output, between the OTA and the sense
-       cascode gate, which both paths share. At tt the loop gain now
-       starts at 77 dB to 81 dB near 0 degrees. The worst margins are
-       57.0, 63.7 and 52.9 degrees at tt, slow and fast and 65.6 degrees
-       at slow and 5.5 V, within 0.2 degrees of the old readings, and no
-       single case moved by more than 1.9 degrees (stability bench of
-       commit 8f18d2b, run outside CI, schematic with the extracted
-       array). The datasheet's loop-gain section is rewritten from the
-       new break.
-     - ``pm_equalizer``, ``pm_equalizer_slow_5v5``
+       cascode gate, which both paths share. The datasheet's loop-gain
+       section is rewritten from the new break.
+     - ``pm_equalizer`` 58.2, 64.7 and 54.3 degrees and
+       ``pm_equalizer_slow_5v5`` 66.6 degrees. The lowest gain at 10 Hz at
+       tt is 76.9 dB.
    * - DR20
      - tt, 50 mA, IREF on, EN low: the sink draws 750 uA from VDD against
        338 uA enabled, 703 uA of it in the amplifier, which sits at full
        error with the gate clamped and no sense current.
      - costs the product
-     - The amplifier is held near balance while REL is low, and
-       ``settle_time`` is kept. A sleep mode with IREF removed is added
-       (datasheet, section 3.2).
-     - own rows ``standby``, ``sleep``, ``sleep_off``, ``sleep_fault``,
-       ``wake_settle``, ``wake_overshoot``, and ``settle_time``
+     - While REL is low the range units of the copy are off at their source
+       switches, a shunt beside the common-gate input (XMCS) takes five
+       parts in six of what is left at A, and the 3 B Ib source is off, so
+       the amplifier idles near balance (failure note on the standby
+       current). A 1 uA output of the reference mirror (IBPD) keeps the
+       pull-down's return mirror biased in standby, which took the slow
+       10 mA wake-up from 2.13 us to 1.43 us (failure note on the slow
+       wake-up). Removing IREF puts the sink in sleep.
+     - Standby bench: ``standby`` 136, 132 and 142 uA, ``sleep`` 4.28,
+       2.23 and 8.71 uA, ``sleep_off`` at most 0.31 uA, ``sleep_fault`` 0,
+       ``wake_settle`` 1.02, 1.43 and 1.05 us, ``wake_overshoot`` at most
+       8.55 %. ``settle_time`` 1.58, 1.90 and 1.96 us.
    * - DR21
      - ``make crossed`` runs no settling bench, and at ff, 2.7 V and 85 C
        the 50 mA step at a 0.4 V cathode settled within a few nanoseconds
