@@ -1230,7 +1230,8 @@ The model computes the following, in this order, at each step:
   SLEW and TAU are given for each range. Without release the gate decays
   with TAU_OFF, the clamp's time constant.
 - LOR is set while VDD minus the gate is less than TRIP, as the detector
-  sees the gate, and the timer counts it.
+  sees the gate, and the timer counts it only while the model's supply
+  monitor finds VDD up, as in the circuit.
 - The release is the timer's, held off until VDD exceeds VDD_ON and again
   once VDD falls below VDD_OFF, or while VDDL is below 0.9 V.
 
@@ -1244,10 +1245,11 @@ GATE_DROP), the array alone with its gate swept at 1.0 V of drain
 (BETA and VTH, a square law through the 10 mA and 50 mA points), the core's
 release and clamp with the cathode held at 1.0 V (SLEW, DELAY, TAU,
 TAU_OFF), the detector alone (TRIP) and the supply monitor alone under a
-slow VDD ramp (VDD_ON, VDD_OFF). The model's defaults are the tt values.
-``make model-params`` prints them at the three corners. The table below
-comes from its run on commit 000dc14 (schematic blocks with the extracted
-array).
+slow VDD ramp (VDD_ON, VDD_OFF). ``make model-params`` prints them at the
+three corners. The tt column below comes from the run of section 5, and
+the slow and fast columns from ``signoff sim signoff/cindr.toml model
+--corner slow,fast -j 2`` on commit 49d616f, outside CI (schematic blocks
+with the extracted array).
 
 .. list-table::
    :header-rows: 1
@@ -1262,31 +1264,31 @@ array).
    * - ERROR_LOW
      - 10 mA current at a 1.0 V cathode against the setting
      - \%
-     - 0.7972
-     - \-0.0578
-     - 2.277
+     - 0.5199
+     - \-0.2332
+     - 1.783
    * - ERROR_HIGH
      - 50 mA current at a 1.0 V cathode against the setting
      - \%
-     - 0.1448
-     - \-0.6259
-     - 1.199
+     - 0.0854
+     - \-0.6670
+     - 1.104
    * - SLOPE_LOW
      - 10 mA change for each volt of cathode
      - %/V
-     - 0.0047
-     - 0.0054
-     - 0.0046
+     - \-0.0386
+     - \-0.0621
+     - \-0.0369
    * - SLOPE_HIGH
      - 50 mA change for each volt of cathode
      - %/V
-     - 0.0145
-     - 0.0194
-     - 0.0115
+     - 0.0058
+     - 0.0058
+     - 0.0032
    * - BETA
      - power FET gain factor
      - mA/V2
-     - 138
+     - 138.0
      - 209.4
      - 101.8
    * - VTH
@@ -1298,68 +1300,73 @@ array).
    * - GATE_DROP
      - highest gate below VDD
      - mV
-     - 27.67
-     - 21.3
-     - 40.21
+     - 27.16
+     - 20.91
+     - 39.46
    * - SLEW_LOW
      - gate slew after release, 10 mA
      - V/us
-     - 1.438
-     - 1.514
-     - 1.442
+     - 1.699
+     - 1.831
+     - 1.625
    * - SLEW_HIGH
      - gate slew after release, 50 mA
      - V/us
-     - 4.821
-     - 4.929
-     - 4.945
+     - 5.054
+     - 5.200
+     - 5.085
    * - DELAY
      - release to the start of the gate's rise
      - ns
-     - 0
-     - 0
-     - 0
+     - 117.0
+     - 103.1
+     - 149.4
    * - TAU_LOW
      - settling time constant, 10 mA
      - ns
-     - 358.9
-     - 474
-     - 322.5
+     - 256.9
+     - 219.2
+     - 250.9
    * - TAU_HIGH
      - settling time constant, 50 mA
      - ns
-     - 283.5
-     - 375.3
-     - 274.1
+     - 281.3
+     - 250.7
+     - 311.5
    * - TAU_OFF
      - gate discharge through the clamp
      - ns
-     - 82.04
-     - 122.2
-     - 52.48
+     - 87.06
+     - 128.9
+     - 54.11
    * - TRIP
      - gate below VDD where LOR is set
      - mV
-     - 218
-     - 238
-     - 204.6
+     - 218.0
+     - 238.0
+     - 205.0
    * - VDD_ON
      - rising VDD that allows the release
      - V
-     - 2.158
-     - 2.247
-     - 2.113
+     - 2.432
+     - 2.507
+     - 2.418
    * - VDD_OFF
      - falling VDD that stops it
      - V
-     - 1.965
-     - 2.034
-     - 1.914
+     - 2.261
+     - 2.343
+     - 2.226
 
-Two parameters are design values, not measured: HELP_STOP (0.15), the
-current error below which the amplifier's slew help stops, and VLOGIC_MIN
-(0.9 V), the logic rail below which the release is held off. RATIO and
-SCALE_HIGH are the unit counts of the array and the mirror.
+The model's defaults are the tt values of an earlier circuit (commit
+000dc14), except TRIP, VDD_ON and VDD_OFF, which are those of the tt column.
+The model bench passes each corner's values to the model, so
+``model_agreement`` does not depend on the defaults, but a chip-level user
+should pass the values of the table. Two parameters are design values, not
+measured: HELP_STOP (0.15), the current error below which the amplifier's
+slew help stops, and VLOGIC_MIN (0.9 V), the logic rail below which the
+release is held off. RATIO and SCALE_HIGH are the unit counts of the array
+and the mirror.
 
 8.3 Agreement with the transistors
 ----------------------------------
@@ -1369,8 +1376,8 @@ cathode at 1.0 V, the logic acting) beside the model, which it runs in
 Icarus on the same stimulus with the cathode held at 1.0 V. The
 ``model_agreement`` row compares the mean current over the last 2 us of
 each enable pulse. The table below gives the bench's figures at the three
-corners from the run of ``make model-params`` named in section 8.2. The row
-itself is judged at tt, where CI gave 0.0039 %.
+corners from the runs named in section 8.2. The row itself is judged at
+tt, where CI gave 0.0195 %.
 
 .. list-table::
    :header-rows: 1
@@ -1381,21 +1388,25 @@ itself is judged at tt, where CI gave 0.0039 %.
      - slow
      - fast
    * - 10 mA settled, model against transistors
-     - +0.0039 %
-     - +0.0003 %
-     - +0.0072 %
+     - +0.0195 %
+     - +0.0083 %
+     - +0.0178 %
    * - 50 mA settled, model against transistors
+     - +0.0047 %
      - +0.0022 %
-     - +0.0005 %
-     - +0.0015 %
+     - +0.0030 %
    * - 10 mA settling to 5 %, model / transistors
-     - 1.19 / 1.03 us
-     - 1.31 / 1.99 us
-     - 1.11 / 1.12 us
+     - 1.01 / 1.73 us
+     - 0.94 / 1.73 us
+     - 1.05 / 1.77 us
    * - 50 mA settling to 5 %, model / transistors
-     - 0.56 / 0.71 us
-     - 0.65 / 0.44 us
-     - 0.61 / 0.77 us
+     - 0.67 / 0.55 us
+     - 0.60 / 0.52 us
+     - 0.81 / 0.61 us
+   * - highest cathode with LOR set on 10 mA, model / core
+     - 0.026 / 0.020 V
+     - 0.029 / 0.020 V
+     - 0.020 / 0.020 V
    * - highest cathode with LOR set on 50 mA, model / core
      - 0.141 / 0.103 V
      - 0.157 / 0.114 V
@@ -1404,13 +1415,15 @@ itself is judged at tt, where CI gave 0.0039 %.
 The settled current agrees closely because the model's ERROR comes from the
 core's own DC sweep at 1.0 V, so the row shows that the whole circuit with
 its logic, wiring and LED settles where the core does. The settling times
-are each measured against the pulse's own settled value. Below compliance
-the square law, fitted in saturation, gives too little current in the
-triode region at full gate drive. At tt the model reads 7.7 mA at a 20 mV
-cathode against 8.7 mA and 8.8 mA from the core, and 38.1 mA at 0.10 V
-on 50 mA against 43.9 mA from the core at 0.103 V. It flags LOR at a
-cathode up to 43 mV higher than the core does. The curves are shown below
-(model bench at tt, commit 000dc14).
+are each measured against the pulse's own settled value. On 10 mA the
+model settles 0.7 us to 0.8 us sooner than the transistors. Below
+compliance the square law, fitted in saturation, gives too little current
+in the triode region at full gate drive, and the model flags LOR at a
+cathode up to 43 mV higher than the core does. On commit 000dc14 the model
+read 7.7 mA at tt at a 20 mV cathode against 8.7 mA and 8.8 mA from the
+core, and 38.1 mA at 0.10 V on 50 mA against 43.9 mA from the core at
+0.103 V. The curves below come from that run (model bench at tt, commit
+000dc14) and were not remade on the circuit of section 5.
 
 .. image:: plot_model.png
    :width: 800
