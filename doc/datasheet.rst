@@ -86,10 +86,11 @@ The amplifier's downward slew help compares 15 times the sensed current on
 10 mA, or 3 times on 50 mA, with a fixed 7.5 uA, so it is as fast and as
 strong on both ranges and sinks at most 3.75 mA from G. It reaches G
 through a 300/1 um diode of the array's device type, which stops G near the
-array threshold (about 0.85 V at tt), so the sense unit is never turned
-off. Two PMOS diodes clamp node A about two thresholds below VDD, and a
-quarter of the clamp current enters the help's comparison node, so the help
-starts as soon as A is caught (design review record, DR15). The held
+array threshold (about 0.85 V at tt in the runs of the failure note on
+recovery on the 10 mA range), so the sense unit is never turned off. Two
+PMOS diodes clamp node A about two thresholds below VDD, and a quarter of
+the clamp current enters the help's comparison node, so the help starts as
+soon as A is caught (design review record, DR15). The held
 trickle adds 10 uA to the upward help once the sense current has stayed
 about 3 % below balance for about 10 us. Its comparator is a replica of the
 output node, six units of XMP2 against sixteen long NMOS units fed from NI,
@@ -101,8 +102,10 @@ input (XMCS) takes five parts in six of the current left at A, and the
 upward help's 3 B Ib source is open (DR20). The equalizer's keep-alive
 sinks 0.5 uA through the sense cascode at all times, matched by 0.5 uA into
 A so that the amplifier does not read it, and 2 uA more while REL is low.
-IBPD keeps the pull-down's return mirror biased while the clamp holds G,
-which took the slow 10 mA wake-up from 2.13 us to 1.43 us.
+IBPD keeps the pull-down's return mirror biased while the clamp holds G.
+Without it the 10 mA wake-up at slow settled in 2.13 us (failure note on
+the slow wake-up), and with it in 1.43 us in the run of section 5 (standby
+bench, schematic with the extracted array).
 
 The supply monitor's comparator has a gain of 5 over its sense stack and
 short devices (about 70 um2 of gate on its input node), so NOK rises 10 ns
