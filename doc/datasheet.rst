@@ -735,14 +735,16 @@ and the amplifier alone with G held (schematic).
      - 1.56 %
      - 3.93 %
      - 3.19 %
-     - largest error from 2 us after each release or return to the next event, both ranges (DR15)
+     - largest error from 2 us after each release or return to the next
+       event, both ranges (DR15)
      - met
    * - dip_peak
      - at most 120 %
      - 101 %
      - 102 %
      - 103 %
-     - peak sink current after each of 12 VDD dips, in percent of the setting (DR16)
+     - peak sink current after each of 12 VDD dips, in percent of the
+       setting (DR16)
      - met
    * - dip_fault
      - 0 (flag low)
@@ -756,7 +758,8 @@ and the amplifier alone with G held (schematic).
      - 3.30 %
      - 2.94 %
      - 3.39 %
-     - drop from balance at which the trickle joins G, worse range, 30 samples (DR18)
+     - drop from balance at which the trickle joins G, worse range, 30
+       samples (DR18)
      - met
 
 The recovery bench prints each range's figures, given below from the same

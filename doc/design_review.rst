@@ -240,17 +240,19 @@ brought up.
   junction (``unpowered_*`` rows).
 - The equalizer draws 2.5 uA through the sense cascode while REL is low,
   so that its loop stays closed until release (since DR15, 0.5 uA at all
-  times and 2 uA more while REL is low). Without it, the first
-  enable after a VDD ramp overshot by 84 % on 50 mA. The equalizer gained a
-  REL input for it.
+  times and 2 uA more while REL is low). Without it, the first enable
+  after a VDD ramp overshot by 84 % on 50 mA. The equalizer gained a REL
+  input for it.
 - The amplifier has a held trickle: its own comparator (a replica of the
-  output node since DR18) flags an error above about 3 %, a 3.6 pF ramp times it, and after roughly 10 us a fixed 10 uA
-  joins the upward slew help. A 10 % shortfall on 10 mA at fast now latches
+  output node since DR18) flags an error above about 3 %, a 3.6 pF ramp
+  times it, and after roughly 10 us a fixed 10 uA joins the upward slew
+  help. A 10 % shortfall on 10 mA at fast now latches
   the fault, which the first trickle, acting at once, did only at the cost
   of ``settle_time`` (``fault_shortfall``, ``settle_time``).
 - A supply monitor, ``cindr_uvlo``, holds REL low at the top level until VDD
-  exceeds about 2.1 V (about 2.4 V since DR16). It takes the sink's peak during a VDD ramp with EN
-  high from 128 % to 164 % down to 103 % to 106 % (``supplies_peak``; see
+  exceeds about 2.1 V (about 2.4 V since DR16). It takes the sink's peak
+  during a VDD ramp with EN high from 128 % to 164 % down to 103 % to 106 %
+  (``supplies_peak``; see
   the failure note on the power-up overshoot).
 - Rpd is about 159 kOhm instead of 167 kOhm, and the detector's threshold
   resistor about 245 kOhm instead of 270 kOhm, so that both hold their rows
