@@ -86,7 +86,7 @@ The amplifier's downward slew help compares 15 times the sensed current on
 10 mA, or 3 times on 50 mA, with a fixed 7.5 uA, so it is as fast and as
 strong on both ranges and sinks at most 3.75 mA from G. It reaches G
 through a 300/1 um diode of the array's device type, which stops G near the
-array threshold (about 0.85 V at tt in the runs of the failure note on
+array threshold (about 0.6 V at fast in the runs of the failure note on
 recovery on the 10 mA range), so the sense unit is never turned off. Two
 PMOS diodes clamp node A about two thresholds below VDD, and a quarter of
 the clamp current enters the help's comparison node, so the help starts as
@@ -212,7 +212,10 @@ To leave sleep, IREF must be applied before EN rises. The standby bench
 applies it 10 us ahead, and in the run of section 5 the mirror's output was
 within 5 % of its standby value 2.1 us to 2.5 us after IREF returned
 (schematic with the extracted array). A RANGE change with EN high is
-outside the pin's rule and is not benched.
+outside the pin's rule and no bench holds it. A copy of the function bench
+that changes RANGE from 50 mA to 10 mA and back with EN high settled within
+2 us of each change at tt and fast, with FAULT low (a run outside CI on the
+circuit of section 5, schematic with the extracted array).
 
 4. Operating conditions
 =======================
@@ -935,8 +938,8 @@ The following are open and judged by no row.
   on 50 mA, but ``recovery_peak`` judges 50 mA alone.
 - While the LED supply is still returning after a sag, the sink peaks at
   90 mA on 10 mA and 107 mA to 111 mA on 50 mA at tt and fast (recovery
-  bench, runs outside CI on the circuit of this run, schematic with the
-  extracted array). This flashes the LED during the return edge.
+  bench with more nodes saved, runs outside CI on the recovery fix before
+  the standby changes were merged, schematic with the extracted array). This flashes the LED during the return edge.
 - In the same runs the array gate reached 5.83 V for a moment at fast after
   the 50 mA short was released, with VDD at 5.5 V.
 - The stretch rows ``accuracy_10ma_stretch`` (4.38 % at fast against 3 %)
@@ -1560,7 +1563,8 @@ The following were not run, or not in full.
 - The supply monitor's thresholds, response, hold and current (section 2)
   come from runs of the monitor alone outside the project's benches, with
   no mismatch. The monitor's mismatch was not run.
-- A RANGE change with EN high, outside the pin's rule, is not benched.
+- A RANGE change with EN high, outside the pin's rule, is not benched. It
+  was run once outside CI at tt and fast (section 3.2).
 - The 1 ms VDD ramps of ``make ramps`` run outside CI (section 5.2).
 - The wire resistance of the array is not extracted, and its bus drops are
   an estimate.

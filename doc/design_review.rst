@@ -297,8 +297,8 @@ in full.
      - The downward help compares 15 x I1 on 10 mA and 3 x I1 on 50 mA
        with a fixed 7.5 uA, so it is as fast and as strong on both ranges
        (3.75 mA at most). It reaches G through a 300/1 um diode of the
-       array's device type, a floor near the array threshold (about 0.85 V
-       at tt), so the sense unit is never turned off. Two PMOS diodes clamp
+       array's device type, a floor near the array threshold (about 0.6 V
+       at fast), so the sense unit is never turned off. Two PMOS diodes clamp
        A about two thresholds below VDD, and a quarter of the clamp current
        goes into R to start the help at once. The keep-alive sinks 0.5 uA
        through the sense cascode at all times, matched by 0.5 uA into A,
