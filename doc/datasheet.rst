@@ -928,8 +928,30 @@ the returns were as below.
 
 The supplies bench ramps VDD over 100 us with EN high and with EN low, and
 its rows above cover those ramps. ``make ramps`` runs the same deck with
-1 ms ramps outside CI, and on the circuit of section 5 it gave
-FIGURE-PENDING.
+1 ms ramps outside CI. On the circuit of section 5 (``make ramps`` at each
+corner on the clean clone of commit 49d616f, schematic with the extracted
+array) it gave the figures below, every one within its row's limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, 1 ms ramps
+     - tt
+     - slow
+     - fast
+   * - sink while the clamp holds it
+     - 0.35 uA
+     - 0.33 uA
+     - 0.58 uA
+   * - worst peak after a release
+     - 100.4 %
+     - 104.9 %
+     - 104.9 %
+   * - FAULT
+     - low
+     - low
+     - low
 
 The following are open and judged by no row.
 
