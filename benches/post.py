@@ -689,16 +689,7 @@ def sliding_means(time, signal, judged, window):
 def released_spans(time, release, level=0.5):
     """(start, stop) of every stretch in which the release line is above the
     level; a stretch still open at the end stops at the last sample."""
-    above = release > level
-    rises = edges(time, release, level, rising=True)
-    falls = edges(time, release, level, rising=False)
-    if above[0]:
-        rises = [float(time[0])] + rises
-    spans = []
-    for rise in rises:
-        later = [fall for fall in falls if fall > rise]
-        spans.append((rise, later[0] if later else float(time[-1])))
-    return spans
+    return state_spans(time, release, level)[1]
 
 
 def supply_figures(path, releases, grace=2e-6, setting=SETTINGS_A[1]):
