@@ -1113,8 +1113,13 @@ at the three corners (accuracy bench, DC sweep of the cathode).
 
 After the enable edge the current rises in about 1 us. In the run of
 section 5 the slowest case settled within 5 % in 1.96 us, on 10 mA at fast
-with a 0.4 V cathode and 10 nH (settling bench). The curve shows a 1.0 V
-cathode with 1 uH.
+with a 0.4 V cathode and 10 nH (settling bench), and the slow corner's worst
+took 1.90 us, against 1.85 us and 1.33 us on the circuit of commit 64080bc.
+In the fast case the previous pulse leaves the cathode near 5.4 V. The sink
+must first discharge the 1 nF, and the equalizer's output then slews from
+near VDD to about 0.8 V, so the sense drain meets the cathode only about
+2 us after the edge (the settling bench with more nodes saved, a run outside
+CI on the circuit of section 5). The curve shows a 1.0 V cathode with 1 uH.
 
 .. image:: plot_enable.png
    :width: 800
