@@ -13,6 +13,7 @@ xregota    VDD   A     IREG   IRNG  IBREG RANGE REL   G     GND     cindr_regota
 xequalizer VDD   K     SD     SD    A     IBEQ  REL   GND     cindr_equalizer
 xpulldown  VDD   G     REL    IBPD  GND                       cindr_pulldown
 xdetect    VDD   VDDL  G      IBDET LOR   GND                 cindr_detect
+xkclamp    K     G     GND                                   cindr_kclamp
 
 * ---------------------------------------------------------------------------
 * Wire estimates between blocks

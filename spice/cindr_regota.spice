@@ -98,8 +98,8 @@ XACM   R       AC      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=1 ad=6.25
 XMN10  N1      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7 m=3 mult=3  $ input diode, one unit
 XMN11  N1      N1      SN1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7   $ fourth third sets B = 3
 XSN1   SN1     RANGE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21    $ a few mV at 1.9 uA, matched by XSR1
-XMN2   PD      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 into the PMOS diode
-XMN3   P       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 against 3 B Ib
+XMN2   T2      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 into the PMOS diode
+XMN3   T4      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 against 3 B Ib
 
 XMP1   PD      PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ output mirror diode, W/L 40
 XMP2   G       PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ B x I1 into G, saturated 0.2 V below VDD at 25 uA
@@ -107,8 +107,56 @@ XMP2   G       PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5   
 XMR10  NI      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7 m=3 mult=3  $ replica of the input diode
 XMR11  NI      NI      SR1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7
 XSR1   SR1     RANGE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21
-XMR2   G       NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x Ib out of G
+XMR2   T3      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x Ib out of G
 CWN    N1      GND     20f                                                                                $ wire estimate
+
+* ---------------------------------------------------------------------------
+* Wind-up bound
+* ---------------------------------------------------------------------------
+* VB is the gate that the array needs at the compliance edge: a replica of
+* the array unit, 1/16 of its W/L as eight 4/5 devices in series, carrying
+* 1/16 of the setting with some margin (1.3 times on 10 mA, 1.5 times on
+* 50 mA, where the unit in triode at 0.4 V and 85 C needs the most).
+XBS0   SB0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3     $ dummy switch
+XBC0   VB      IREG    SB0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=16 ad=2    as=2    pd=9    ps=9     $ 0.8 uA
+XBS4   SB4     range_n VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3 m=4 mult=4  $ on for 50 mA
+XBC4   VB      IRNG    SB4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4.9 l=16 ad=2.45 as=2.45 pd=10.8 ps=10.8 m=4 mult=4  $ 3.9 uA more on 50 mA
+XBR1   VB      VB      BR1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=5  ad=1.2  as=1.2  pd=8.6  ps=8.6
+XBR2   BR1     VB      BR2  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=5  ad=1.2  as=1.2  pd=8.6  ps=8.6
+XBR3   BR2     VB      BR3  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=5  ad=1.2  as=1.2  pd=8.6  ps=8.6
+XBR4   BR3     VB      BR4  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=5  ad=1.2  as=1.2  pd=8.6  ps=8.6
+XBR5   BR4     VB      BR5  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=5  ad=1.2  as=1.2  pd=8.6  ps=8.6
+XBR6   BR5     VB      BR6  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=5  ad=1.2  as=1.2  pd=8.6  ps=8.6
+XBR7   BR6     VB      BR7  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=5  ad=1.2  as=1.2  pd=8.6  ps=8.6
+XBR8   BR7     VB      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=5  ad=1.2  as=1.2  pd=8.6  ps=8.6
+XBCP   GND     VB      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=20 ad=10   as=10   pd=41   ps=41    $ about 1.2 pF, holds VB while G slews
+
+* Three pairs compare G with VB and steer B x I1 into PD, B x Ib out of G
+* and B x I1 into P. Above VB the output mirror, its sink and the fast help
+* let go of G together, so only the trickle lifts it further and the
+* balance point does not move while G passes through the steering range.
+* The pairs carry up to 170 uA and are wide so that they steer within about
+* 0.1 V. PDX takes what is turned away, and XCUX still shows it to the
+* trickle's comparator.
+XBP    PD      VB      T2   GND  sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1  ad=200  as=200  pd=801  ps=801
+XBX    PDX     G       T2   GND  sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1  ad=200  as=200  pd=801  ps=801
+XMPX   PDX     PDX     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=8 mult=8
+XRG    G       VB      T3   GND  sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1  ad=200  as=200  pd=801  ps=801
+XRX    VDD     G       T3   GND  sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1  ad=200  as=200  pd=801  ps=801
+XFP    P       VB      T4   GND  sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1  ad=200  as=200  pd=801  ps=801
+XFX    VDD     G       T4   GND  sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1  ad=200  as=200  pd=801  ps=801
+
+* ---------------------------------------------------------------------------
+* Gate ceiling
+* ---------------------------------------------------------------------------
+* XGC conducts once G passes VDD, where its gate sits one reference Vsg
+* below, and takes the charge that the array's drain couples in at a
+* release. The reference current is a few tens of nA, so at the detector's
+* trip XGC carries well under a microampere.
+XGN1   VGC     NI      GN   GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ 12 nA on 10 mA, 47 nA on 50 mA
+XGN2   GN      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XGR    VGC     VGC     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1  ad=0.21 as=0.21 pd=1.84 ps=1.84
+XGC    GND     VGC     G    G    sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1  ad=100  as=100  pd=401  ps=401   $ 476 times XGR, own n-well on G
 
 * ---------------------------------------------------------------------------
 * Slew help up
@@ -147,6 +195,7 @@ XSU    G       rel_n   UO   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10 
 * Its devices see the drain voltages of the devices they copy, so the drain
 * errors that move the balance at 5.5 V move the trip with it.
 XCU    Q       PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=6 mult=6    $ six units of XMP2: 3/8 of B x I1, 240 um2
+XCUX   Q       PDX     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=3 mult=3    $ 3/8 of what the bound turns away
 XCI    Q       NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=16 ad=1.25 as=1.25 pd=6    ps=6  m=16 mult=16  $ 4/3 of that share of B x Ib by W/L, near 1.2 at this L, 640 um2
 XCV    P2      Q       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=2  ad=1    as=1    pd=5    ps=5     $ P2 falls once Q passes a threshold
 XCL    P2      IBREG   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=16 ad=1    as=1    pd=5    ps=5     $ 1 uA pull-up
