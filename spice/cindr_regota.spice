@@ -98,53 +98,67 @@ XACM   R       AC      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=1 ad=6.25
 XMN10  N1      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7 m=3 mult=3  $ input diode, one unit
 XMN11  N1      N1      SN1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7   $ fourth third sets B = 3
 XSN1   SN1     RANGE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21    $ a few mV at 1.9 uA, matched by XSR1
-XMN2   T2      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 into the PMOS diode
-XMN3   T4      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 against 3 B Ib
+XMN2   PD      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 into the PMOS diode
+XMN3   P       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 against 3 B Ib
 
-XMP1   PD      PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ output mirror diode, W/L 40
-XMP2   G       PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ B x I1 into G, saturated 0.2 V below VDD at 25 uA
+XMP1   PD      PD      SP1  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ output mirror diode, W/L 40
+XMP2   G       PD      SP2  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ B x I1 into G, saturated 0.2 V below VDD at 25 uA
 
 XMR10  NI      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7 m=3 mult=3  $ replica of the input diode
 XMR11  NI      NI      SR1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7
 XSR1   SR1     RANGE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21
-XMR2   T3      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x Ib out of G
+XMR2   G       NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x Ib out of G
 CWN    N1      GND     20f                                                                                $ wire estimate
 
 * ---------------------------------------------------------------------------
 * Wind-up bound
 * ---------------------------------------------------------------------------
 * VB is the gate that the array needs at the compliance edge: a replica of
-* the array unit, 1/16 of its W/L as eight 4/5 devices in series, carrying
-* 1/16 of the setting with some margin (1.3 times on 10 mA, 1.5 times on
-* 50 mA, where the unit in triode at 0.4 V and 85 C needs the most).
+* the array unit, 1/32 of its W/L as eight 2/5 devices in series, carrying
+* twice 1/32 of the setting. In saturation at twice the current it sits
+* 0.18 V to 0.32 V above what the unit needs in triode at 0.4 V, so a step
+* to a 0.4 V cathode never meets the bound.
 XBS0   SB0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3     $ dummy switch
-XBC0   VB      IREG    SB0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=16 ad=2    as=2    pd=9    ps=9     $ 0.8 uA
+XBC0   VB      IREG    SB0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3.13 l=16 ad=1.56 as=1.56 pd=7.3  ps=7.3    $ 0.63 uA
 XBS4   SB4     range_n VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3 m=4 mult=4  $ on for 50 mA
-XBC4   VB      IRNG    SB4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4.9 l=16 ad=2.45 as=2.45 pd=10.8 ps=10.8 m=4 mult=4  $ 3.9 uA more on 50 mA
-XBR1   VB      VB      BR1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=5  ad=1.2  as=1.2  pd=8.6  ps=8.6
-XBR2   BR1     VB      BR2  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=5  ad=1.2  as=1.2  pd=8.6  ps=8.6
-XBR3   BR2     VB      BR3  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=5  ad=1.2  as=1.2  pd=8.6  ps=8.6
-XBR4   BR3     VB      BR4  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=5  ad=1.2  as=1.2  pd=8.6  ps=8.6
-XBR5   BR4     VB      BR5  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=5  ad=1.2  as=1.2  pd=8.6  ps=8.6
-XBR6   BR5     VB      BR6  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=5  ad=1.2  as=1.2  pd=8.6  ps=8.6
-XBR7   BR6     VB      BR7  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=5  ad=1.2  as=1.2  pd=8.6  ps=8.6
-XBR8   BR7     VB      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=5  ad=1.2  as=1.2  pd=8.6  ps=8.6
-XBCP   GND     VB      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=20 ad=10   as=10   pd=41   ps=41    $ about 1.2 pF, holds VB while G slews
+XBC4   VB      IRNG    SB4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3.13 l=16 ad=1.56 as=1.56 pd=7.3  ps=7.3 m=4 mult=4  $ 2.5 uA more on 50 mA
+XBR1   VB      VB      BR1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6  as=0.6  pd=5    ps=5
+XBR2   BR1     VB      BR2  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6  as=0.6  pd=5    ps=5
+XBR3   BR2     VB      BR3  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6  as=0.6  pd=5    ps=5
+XBR4   BR3     VB      BR4  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6  as=0.6  pd=5    ps=5
+XBR5   BR4     VB      BR5  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6  as=0.6  pd=5    ps=5
+XBR6   BR5     VB      BR6  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6  as=0.6  pd=5    ps=5
+XBR7   BR6     VB      BR7  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6  as=0.6  pd=5    ps=5
+XBR8   BR7     VB      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6  as=0.6  pd=5    ps=5
+XBCP   GND     VB      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=20 ad=10   as=10   pd=41   ps=41    $ about 1.2 pF
 
-* Three pairs compare G with VB and steer B x I1 into PD, B x Ib out of G
-* and B x I1 into P. Above VB the output mirror, its sink and the fast help
-* let go of G together, so only the trickle lifts it further and the
-* balance point does not move while G passes through the steering range.
-* The pairs carry up to 170 uA and are wide so that they steer within about
-* 0.1 V. PDX takes what is turned away, and XCUX still shows it to the
-* trickle's comparator.
-XBP    PD      VB      T2   GND  sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1  ad=200  as=200  pd=801  ps=801
-XBX    PDX     G       T2   GND  sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1  ad=200  as=200  pd=801  ps=801
-XMPX   PDX     PDX     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=8 mult=8
-XRG    G       VB      T3   GND  sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1  ad=200  as=200  pd=801  ps=801
-XRX    VDD     G       T3   GND  sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1  ad=200  as=200  pd=801  ps=801
-XFP    P       VB      T4   GND  sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1  ad=200  as=200  pd=801  ps=801
-XFX    VDD     G       T4   GND  sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1  ad=200  as=200  pd=801  ps=801
+* comparator, CO high once G passes VB
+XQT    QT      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=8  ad=1    as=1    pd=5    ps=5     $ 0.3 uA on 10 mA, 1.1 uA on 50 mA
+XQ1    QD      G       QT   GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=1  ad=5    as=5    pd=21   ps=21
+XQ2    CO      VB      QT   GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=1  ad=5    as=5    pd=21   ps=21
+XQL1   QD      QD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=2  ad=1    as=1    pd=5    ps=5
+XQL2   CO      QD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=2  ad=1    as=1    pd=5    ps=5
+
+* UB is high while G is above VB and the held trickle has not started.
+* Once the trickle starts, the loss of regulation is no longer a short
+* event, so the bound lets go and the whole upward drive takes G to the
+* detector's trip. The fault bench's first case needs the flag within 8 us
+* of the drop.
+XNP1   UBN     CO      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3
+XNP2   UBN     TK      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3
+XNN1   UBN     CO      NN   GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3
+XNN2   NN      TK      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3
+XIP    UB      UBN     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3
+XIN    UB      UBN     GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3
+
+* While UB is high the output mirror XMP2 and the fast help XMU2 lose their
+* sources, so the upward drive stops at VB. The sink XMR2 stays, and G
+* hovers at VB. XMP1 and XCU sit behind matching switches that are always
+* on, so the mirror and the trickle's comparator keep their ratios.
+XSP1   SP1     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=0.5 ad=40   as=40   pd=161  ps=161   $ dummy, same density as XSP2
+XSP2   SP2     UB      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=0.5 ad=40   as=40   pd=161  ps=161   $ 10 mV at 25 uA
+XSCU   SCU     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=0.5 ad=15   as=15   pd=61   ps=61    $ dummy, six sixteenths
+XSU2   SU2     UB      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=0.5 ad=15   as=15   pd=61   ps=61
 
 * ---------------------------------------------------------------------------
 * Gate ceiling
@@ -173,7 +187,7 @@ XST1   ST1     REL     GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=0.5 ad=10 
 XMT2   PT      PT      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21    $ own diode, kept off the bank gate
 XMT3   P       PT      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21    $ goes triode at balance
 XMU1   P       P       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=1  ad=5    as=5    pd=21   ps=21    $ takes the excess only
-XMU2   UO      P       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=1  ad=15   as=15   pd=61   ps=61    $ gain 3
+XMU2   UO      P       SU2  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=1  ad=15   as=15   pd=61   ps=61    $ gain 3
 XSU    G       rel_n   UO   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10  as=10   pd=41   ps=41    $ on while REL is high
 
 * ---------------------------------------------------------------------------
@@ -183,9 +197,9 @@ XSU    G       rel_n   UO   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10 
 * B times the error only: 4 uA for 10 % on the 10 mA range, which needs over
 * 100 us to bring the 110 pF gate to the detector trip at the fast corner.
 * So a comparator flags an error above about 3 %, a slow ramp on PS times
-* how long it lasts, and after roughly 10 us a fixed 10 uA joins the slew
-* help into G. A settling step (under 2 us) or a short supply sag never
-* reaches the end of the ramp, XCR empties the ramp once the error falls
+* how long it lasts, and after roughly 6.5 us a fixed 10 uA joins the slew
+* help into G and the wind-up bound lets go. A settling step (under 2 us)
+* or a 4 us supply sag never reaches the end of the ramp, XCR empties the ramp once the error falls
 * back, and REL low holds it empty. At balance the comparator reads no
 * error, so the ramp stays empty, the trickle is off and the sink's accuracy
 * is untouched.
@@ -194,8 +208,7 @@ XSU    G       rel_n   UO   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10 
 * units of XMR2 at 1.2 times its share, so Q rises once I1 exceeds 1.2 Ib.
 * Its devices see the drain voltages of the devices they copy, so the drain
 * errors that move the balance at 5.5 V move the trip with it.
-XCU    Q       PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=6 mult=6    $ six units of XMP2: 3/8 of B x I1, 240 um2
-XCUX   Q       PDX     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=3 mult=3    $ 3/8 of what the bound turns away
+XCU    Q       PD      SCU  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=6 mult=6    $ six units of XMP2: 3/8 of B x I1, 240 um2
 XCI    Q       NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=16 ad=1.25 as=1.25 pd=6    ps=6  m=16 mult=16  $ 4/3 of that share of B x Ib by W/L, near 1.2 at this L, 640 um2
 XCV    P2      Q       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=2  ad=1    as=1    pd=5    ps=5     $ P2 falls once Q passes a threshold
 XCL    P2      IBREG   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=16 ad=1    as=1    pd=5    ps=5     $ 1 uA pull-up
@@ -204,7 +217,7 @@ XCC2   CS1     IBREG   CS0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=16 ad=0.5 
 XCS    PS      P2      CS1  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ ramps PS while P2 is low
 XCR    PS      P2      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ empties PS once the error falls back
 XCZ    PS      rel_n   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ holds PS empty while REL is low
-XCP    VDD     PS      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=20 ad=10   as=10   pd=41   ps=41 m=3 mult=3  $ ramp capacitor, about 3.6 pF
+XCP    VDD     PS      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=20 ad=10   as=10   pd=41   ps=41 m=2 mult=2  $ ramp capacitor, about 2.4 pF
 XTN    TK      PS      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=1  ad=1    as=1    pd=5    ps=5     $ trips near one threshold, about 10 us of ramp
 XTP    TK      IBREG   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=16 ad=1    as=1    pd=5    ps=5     $ 1 uA pull-up
 XTI    TSRC    IBREG   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=16 ad=10   as=10   pd=41   ps=41    $ trickle, 10 uA
