@@ -197,7 +197,7 @@ XSU    G       rel_n   UO   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10 
 * B times the error only: 4 uA for 10 % on the 10 mA range, which needs over
 * 100 us to bring the 110 pF gate to the detector trip at the fast corner.
 * So a comparator flags an error above about 3 %, a slow ramp on PS times
-* how long it lasts, and after roughly 6.5 us a fixed 10 uA joins the slew
+* how long it lasts, and after roughly 5 us a fixed 10 uA joins the slew
 * help into G and the wind-up bound lets go. A settling step (under 2 us)
 * or a 4 us supply sag never reaches the end of the ramp, XCR empties the ramp once the error falls
 * back, and REL low holds it empty. At balance the comparator reads no
@@ -217,7 +217,7 @@ XCC2   CS1     IBREG   CS0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=16 ad=0.5 
 XCS    PS      P2      CS1  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ ramps PS while P2 is low
 XCR    PS      P2      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ empties PS once the error falls back
 XCZ    PS      rel_n   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ holds PS empty while REL is low
-XCP    VDD     PS      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=20 ad=10   as=10   pd=41   ps=41 m=2 mult=2  $ ramp capacitor, about 2.4 pF
+XCP    VDD     PS      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=15  l=20 ad=7.5  as=7.5  pd=31   ps=31 m=2 mult=2  $ ramp capacitor, about 1.8 pF
 XTN    TK      PS      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=1  ad=1    as=1    pd=5    ps=5     $ trips near one threshold, about 10 us of ramp
 XTP    TK      IBREG   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=16 ad=1    as=1    pd=5    ps=5     $ 1 uA pull-up
 XTI    TSRC    IBREG   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=16 ad=10   as=10   pd=41   ps=41    $ trickle, 10 uA
