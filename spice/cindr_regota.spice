@@ -133,7 +133,13 @@ XBR8   BR7     VB      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6 
 XBCP   GND     VB      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=20 ad=10   as=10   pd=41   ps=41    $ about 1.2 pF
 
 * comparator, CO high once G passes VB
+* The tail must pull CO from VDD through the logic threshold within about
+* 0.1 us of G falling below VB, so XQT2 makes up the 10 mA range's smaller
+* bias. A slower release held the upward drive off after a short's
+* undershoot and left the 10 mA sink 7.8 % low 2 us after the release.
 XQT    QT      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=8  ad=1    as=1    pd=5    ps=5     $ 0.3 uA on 10 mA, 1.1 uA on 50 mA
+XQT2   QT      NI      QS   GND  sky130_fd_pr__nfet_g5v0d10v5 w=6   l=8  ad=3    as=3    pd=13   ps=13    $ 0.9 uA more on 10 mA
+XQS    QS      range_n GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1    as=1    pd=5    ps=5
 XQ1    QD      G       QT   GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=1  ad=5    as=5    pd=21   ps=21
 XQ2    CO      VB      QT   GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=1  ad=5    as=5    pd=21   ps=21
 XQL1   QD      QD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=2  ad=1    as=1    pd=5    ps=5
