@@ -53,11 +53,12 @@ $(BENCHES): timer extract
 montecarlo: timer extract
 	signoff sim $(CONFIG) accuracy --corner $(CORNER) --samples 300
 
-# Each block's shortest bench at the corners that the locked set does not
-# cross, outside CI
+# Each block's shortest bench, and the settling bench, at the corners that
+# the locked set does not cross, outside CI
 CROSSED := slow_5v5,fast_2v7,slow_rc_low,fast_rc_high
 crossed: timer extract
 	-signoff sim benches/crossed.toml pulldown detect stability function --corner $(CROSSED) --out build/crossed/sink
+	-signoff sim benches/crossed.toml settling --corner $(CROSSED) --out build/crossed/settling
 	signoff sim benches/crossed_array.toml array --corner $(CROSSED) --out build/crossed/array
 
 # ---------------------------------------------------------------------------

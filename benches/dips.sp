@@ -54,9 +54,9 @@ XDUT   VDD VDDL 0 K IREF EN RANGE CLK RST_N FAULT cindr
 
 .control
 set num_threads=1
-save i(vprobe) v(vdd) v(range) v(k) v(xdut.nok) v(fault)
+save i(vprobe) v(vdd) v(range) v(k) v(xdut.nok) v(fault) v(xdut.xcore.g)
 tran 5n 188.25u 0 20n
 let isink = i(vprobe)
-wrdata dips.dat isink v(vdd) v(range) v(k) v(xdut.nok) v(fault)
+wrdata dips.dat isink v(vdd) v(range) v(k) v(xdut.nok) v(fault) v(xdut.xcore.g)
 .endc
 .end

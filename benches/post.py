@@ -127,6 +127,16 @@ def worst_abs(values):
     return max(values, key=abs)
 
 
+def peak_between(time, signal, start, stop):
+    """Largest value of the signal from start to stop, both within the record."""
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise BenchDataError("peak window lies outside the record")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchDataError("too few points in the peak window")
+    return float(max(np.max(signal[inside]), np.interp(start, time, signal), np.interp(stop, time, signal)))
+
+
 # ---------------------------------------------------------------------------
 # Loop gain
 # ---------------------------------------------------------------------------
@@ -412,16 +422,45 @@ def first_shortfall(time, isink, setting, start, stop):
     return float(grid[low[0] + width // 2])
 
 
+RELEASE_CATHODE_V = 1.0
+
+
+def released_short(time, data, start, stop):
+    """(release, wiring current at release, peak of K from the release to the
+    end of the pulse) of a cathode short that must outlast the fault filter:
+    FAULT latched during the short and RST_N high from the short to the end."""
+    closes = [edge for edge in edges(time, data["short"], 0.5, rising=True) if start <= edge <= stop]
+    opens = [edge for edge in edges(time, data["short"], 0.5, rising=False) if start <= edge <= stop]
+    if not closes or not opens or opens[0] < closes[0]:
+        raise BenchDataError("no released cathode short in the last pulse")
+    shorted, release = closes[0], opens[0]
+    if shorted - 1e-6 < start:
+        raise BenchDataError("the cathode is shorted at the enable edge")
+    cathode = window_mean(time, data["k"], shorted - 1e-6, shorted - 0.1e-6)
+    if abs(cathode - RELEASE_CATHODE_V) > CATHODE_MISS_V:
+        raise BenchDataError(f"the short starts with the cathode at {cathode:.3f} V")
+    if not pulse_edges(time, data["fault"], shorted, release):
+        raise BenchDataError("FAULT does not latch during the short")
+    if np.interp(release, time, data["fault"]) < logic_level(data["fault"]):
+        raise BenchDataError("FAULT is low at the release")
+    held = (time >= shorted) & (time <= stop)
+    if np.min(data["rst"][held]) < logic_level(data["rst"]):
+        raise BenchDataError("RST_N falls between the short and the end of the pulse")
+    current = float(np.interp(release - 20e-9, time, data["ishort"]))
+    return release, current, peak_between(time, data["k"], release, stop)
+
+
 def bench_fault(folder):
     """Pulse 1: the cathode pulled hard below compliance. Pulses 2 and 3: the
     supply lowered in steps, 10 mA then 50 mA. Pulses 4 and 5: the LED current
     limited 10 % below the setting, 10 mA then 50 mA. Pulse 6: the LED current
-    limited 6.5 % below the setting on 10 mA."""
-    names = ["isink", "lor", "fault", "clk", "en", "range", "drop", "limit"]
+    limited 6.5 % below the setting on 10 mA. Pulse 7: a cathode short on
+    50 mA, released with FAULT latched."""
+    names = ["isink", "lor", "fault", "clk", "en", "range", "drop", "limit", "k", "short", "rst", "ishort"]
     time, data = read_wrdata(os.path.join(folder, "fault.dat"), names)
     pulses = enable_pulses(time, data["en"])
-    if len(pulses) != 6:
-        raise BenchDataError(f"{len(pulses)} enable pulses, expected 6")
+    if len(pulses) != 7:
+        raise BenchDataError(f"{len(pulses)} enable pulses, expected 7")
 
     start, stop = pulses[0]
     delay, latched = fault_delay(time, data["lor"], data["fault"], data["clk"], start, stop)
@@ -458,6 +497,13 @@ def bench_fault(folder):
         print(f"shortfall_{setting * 1e3:.0f}ma{case}_latency_us = {latency * 1e6:.3f}")
         shortfall.append(latency)
     print(f"shortfall_latency_us = {max(shortfall) * 1e6:.3f}")
+
+    start, stop = pulses[6]
+    if range_setting(time, data["range"], start + 1e-6) != SETTINGS_A[1]:
+        raise BenchDataError("the released short is not on the 50 mA range")
+    release, current, peak = released_short(time, data, start, stop)
+    print(f"release_short_ma = {current * 1e3:.2f}")
+    print(f"release_cathode_peak_v = {peak:.4f}")
 
 
 def bench_compliance(folder):
@@ -760,7 +806,7 @@ def bench_dips(folder):
     current from the start of each return edge to the next dip or range
     change, in percent of the setting. The cathode must sit near 1.0 V
     before every dip, or the bench's servo is wrong."""
-    time, data = read_wrdata(os.path.join(folder, "dips.dat"), ["isink", "vdd", "range", "k", "nok", "fault"])
+    time, data = read_wrdata(os.path.join(folder, "dips.dat"), ["isink", "vdd", "range", "k", "nok", "fault", "gate"])
     spans = dip_spans(time, data["vdd"])
     level = logic_level(data["range"])
     range_edges = edges(time, data["range"], level) + edges(time, data["range"], level, rising=False)
@@ -787,6 +833,7 @@ def bench_dips(folder):
         print(f"dip_{name}_nok = {int(high.any())}")
         peaks.append(peak)
     print(f"peak_pct = {max(peaks):.3f}")
+    print(f"gate_peak_v = {float(np.max(data['gate'])):.4f}")
     print(f"fault_flag = {int(np.max(data['fault']) > 0.5)}")
 
 
@@ -809,27 +856,49 @@ def hold_error(time, isink, start, stop, setting):
     return float(np.max(np.abs(isink[inside] / setting - 1.0))) * 100
 
 
-def bench_recovery(folder):
-    """On each range, a cathode short judged from its release, then an LED
-    supply sag judged from the end of the supply's return edge. The sink must
-    also hold its setting from 2 us after each event until the next one, or
-    until the end of the pulse."""
-    time, data = read_wrdata(os.path.join(folder, "recovery.dat"),
-                             ["isink", "ishort", "short", "sag", "fault", "range", "en"])
-    pulses = enable_pulses(time, data["en"])
-    releases = edges(time, data["short"], 0.5, rising=False)
-    depth = float(np.max(data["sag"]))
+SAG_SHARE = 0.01
+
+
+def sag_edges(time, sag):
+    """(start, return, back) of every LED supply sag. A sag starts once the
+    supply is 1 % of the deepest sag down, its return edge starts where it
+    first rises by 1 % of that depth from its own bottom, and it is back
+    once within 1 % of that depth of its level again."""
+    depth = float(np.max(sag))
     if depth < 0.1:
         raise BenchDataError("the LED supply never sags")
-    # A sag starts once the supply is 1 % of its depth down, and the supply is
-    # back once the sag is within 1 % of its depth again.
-    returns = edges(time, data["sag"], 0.01 * depth, rising=False)
-    sags = edges(time, data["sag"], 0.01 * depth, rising=True)
-    if not len(pulses) == len(releases) == len(returns) == len(sags) == 2:
-        raise BenchDataError(f"{len(pulses)} pulses, {len(releases)} shorts and {len(returns)} sags, expected two each")
-    figures = {"back": [], "sag_peak": [], "sag_back": [], "hold": []}
-    for (rise, fall), release, back_at, sag_at in zip(pulses, releases, returns, sags):
-        if not rise < release < sag_at < back_at < fall:
+    level = SAG_SHARE * depth
+    spans = []
+    for start, back in edge_pairs(edges(time, sag, level, rising=True), edges(time, sag, level, rising=False),
+                                  "the LED supply does not come back after a sag"):
+        inside = (time >= start) & (time <= back)
+        if np.count_nonzero(inside) < 2:
+            raise BenchDataError("too few points in a sag")
+        deepest = int(np.argmax(sag[inside]))
+        bottom, reached = float(sag[inside][deepest]), float(time[inside][deepest])
+        leaves = [edge for edge in edges(time, sag, bottom - level, rising=False) if reached <= edge <= back]
+        if not leaves:
+            raise BenchDataError("a sag has no return edge")
+        spans.append((start, leaves[0], back))
+    return spans
+
+
+def bench_recovery(folder):
+    """On each range, a cathode short judged from its release, then an LED
+    supply sag judged from the start and from the end of the supply's return
+    edge. The sink must also hold its setting from 2 us after each event
+    until the next one, or until the end of the pulse. The gate and the
+    cathode are judged over the whole run."""
+    names = ["isink", "ishort", "short", "sag", "fault", "range", "en", "gate", "k", "vdd"]
+    time, data = read_wrdata(os.path.join(folder, "recovery.dat"), names)
+    pulses = enable_pulses(time, data["en"])
+    releases = edges(time, data["short"], 0.5, rising=False)
+    sags = sag_edges(time, data["sag"])
+    if not len(pulses) == len(releases) == len(sags) == 2:
+        raise BenchDataError(f"{len(pulses)} pulses, {len(releases)} shorts and {len(sags)} sags, expected two each")
+    figures = {"back": [], "sag_peak": [], "return_peak": [], "sag_back": [], "hold": []}
+    for (rise, fall), release, (sag_at, return_at, back_at) in zip(pulses, releases, sags):
+        if not rise < release < sag_at < return_at < back_at < fall:
             raise BenchDataError("a short or a sag lies outside its enable pulse")
         setting = range_setting(time, data["range"], release)
         name = f"{setting * 1e3:.0f}ma"
@@ -838,7 +907,11 @@ def bench_recovery(folder):
         print(f"back_{name}_err_pct = {back:.3f}")
         # The wiring's current is read just before the switch opens.
         print(f"short_{name}_ma = {float(np.interp(release - 20e-9, time, data['ishort'])) * 1e3:.2f}")
+
+        # sag, from the start of the return edge and from its end
+        return_peak = peak_between(time, data["isink"], return_at, back_at + 2e-6) / setting * 100.0
         sag_peak, sag_back = recovery_figures(time, data["isink"], back_at, setting)
+        print(f"return_peak_{name}_pct = {return_peak:.3f}")
         print(f"sag_peak_{name}_pct = {sag_peak:.3f}")
         print(f"sag_back_{name}_err_pct = {sag_back:.3f}")
         hold = max(hold_error(time, data["isink"], release + 2e-6, sag_at, setting),
@@ -846,14 +919,19 @@ def bench_recovery(folder):
         print(f"hold_{name}_err_pct = {hold:.3f}")
         if setting == SETTINGS_A[1]:
             print(f"peak_pct = {peak:.3f}")
-        for key, value in (("back", back), ("sag_peak", sag_peak), ("sag_back", sag_back), ("hold", hold)):
+        for key, value in (("back", back), ("sag_peak", sag_peak), ("return_peak", return_peak),
+                           ("sag_back", sag_back), ("hold", hold)):
             figures[key].append(value)
     if sorted(range_setting(time, data["range"], release) for release in releases) != list(SETTINGS_A):
         raise BenchDataError("the two shorts are not one on each range")
     print(f"back_err_pct = {max(figures['back']):.3f}")
     print(f"sag_peak_pct = {max(figures['sag_peak']):.3f}")
+    print(f"return_peak_pct = {max(figures['return_peak']):.3f}")
     print(f"sag_back_err_pct = {max(figures['sag_back']):.3f}")
     print(f"hold_err_pct = {max(figures['hold']):.3f}")
+    print(f"gate_peak_v = {float(np.max(data['gate'])):.4f}")
+    print(f"gate_over_vdd_mv = {float(np.max(data['gate'] - data['vdd'])) * 1e3:.1f}")
+    print(f"cathode_peak_v = {float(np.max(data['k'])):.4f}")
     print(f"fault_flag = {int(np.max(data['fault']) > 0.5)}")
 
 

@@ -51,11 +51,11 @@ XDUT   VDD VDDL 0 K IREF EN RANGE CLK RST_N FAULT cindr
 
 .control
 set num_threads=1
-save i(vprobe) i(vshp) v(short) v(fault) v(vled) v(vsagged) v(range) v(en)
+save i(vprobe) i(vshp) v(short) v(fault) v(vled) v(vsagged) v(range) v(en) v(xdut.xcore.g) v(k) v(vdd)
 tran 2n 86.5u
 let isink = i(vprobe)
 let ishort = i(vshp)
 let sag = v(vled) - v(vsagged)
-wrdata recovery.dat isink ishort v(short) sag v(fault) v(range) v(en)
+wrdata recovery.dat isink ishort v(short) sag v(fault) v(range) v(en) v(xdut.xcore.g) v(k) v(vdd)
 .endc
 .end

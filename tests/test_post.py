@@ -384,20 +384,29 @@ def test_stability_garbled_or_mismatched(tmp_path):
 
 # Pulses of the fault bench: (enable rise, enable fall, 50 mA range)
 FAULT_PULSES = [(4e-6, 35e-6, True), (38e-6, 182e-6, False), (185e-6, 329e-6, True),
-                (332e-6, 448e-6, False), (451e-6, 567e-6, True), (570e-6, 686e-6, False)]
+                (332e-6, 448e-6, False), (451e-6, 567e-6, True), (570e-6, 686e-6, False),
+                (690e-6, 750e-6, True)]
+RELEASE_SHORT = (702e-6, 740e-6)
 
 
-def fault_case(tmp_path, flags, low=(70e-6, 215e-6), limits=(346e-6, 465e-6, 584e-6), lor_rise=20.2e-6):
+def fault_case(tmp_path, flags, low=(70e-6, 215e-6), limits=(346e-6, 465e-6, 584e-6), lor_rise=20.2e-6,
+               latch=715e-6, flight=14.0, short=RELEASE_SHORT, cathode=1.0, reset=None, spikes=(),
+               released_range=True):
     """A fault bench record: flags holds the instant the flag rises in each
-    pulse (None for never), low the instants at which the sink falls to 80 %
-    of its setting in the drag pulses, limits the instants of the current
-    limit in the shortfall pulses."""
-    time = np.arange(0, 690e-6, 20e-9)
+    of the first six pulses (None for never), low the instants at which the
+    sink falls to 80 % of its setting in the drag pulses, limits the instants
+    of the current limit in the shortfall pulses. In the seventh pulse the
+    cathode is shorted over the span short, the flag latches at latch, and
+    the cathode sits at flight from the release on; spikes are (instant,
+    volts) laid on the cathode for 0.1 us, and reset an instant at which
+    RST_N falls for 1 us."""
+    time = np.arange(0, 752e-6, 20e-9)
     clock = np.where((time % 1e-6) < 0.5e-6, 0.0, 1.8)
     enable, range_pin, isink = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
     fault, lor = np.zeros_like(time), np.zeros_like(time)
     drop, limit = np.zeros_like(time), np.full_like(time, 0.2)
-    for (rise, fall, high), flag in zip(FAULT_PULSES, flags):
+    pulses = FAULT_PULSES[:6] + [FAULT_PULSES[6][:2] + (released_range,)]
+    for (rise, fall, high), flag in zip(pulses, list(flags) + [latch]):
         inside = (time > rise) & (time < fall)
         enable[inside] = 1.8
         range_pin[(time > rise - 1e-6) & (time < fall + 1e-6)] = 1.8 if high else 0.0
@@ -413,7 +422,19 @@ def fault_case(tmp_path, flags, low=(70e-6, 215e-6), limits=(346e-6, 465e-6, 584
         isink[(time > instant) & (time < fall) & (isink > 1e-3)] = 0.8 * setting
     for (rise, fall, high), instant, depth in zip(FAULT_PULSES[3:6], limits, (0.9, 0.9, 0.935)):
         limit[(time > instant) & (time < fall)] = depth * (50e-3 if high else 10e-3)
-    write_wrdata(tmp_path / "fault.dat", time, isink, lor, fault, clock, enable, range_pin, drop, limit)
+    shorted = (time > short[0]) & (time < short[1]) if short else np.zeros_like(time, dtype=bool)
+    switch = np.where(shorted, 1.0, 0.0)
+    ishort = np.where(shorted, 0.45, 0.0)
+    k = np.where(shorted, 0.0, cathode)
+    if short:
+        k[time > short[1]] = flight
+    for instant, volts in spikes:
+        k[(time > instant) & (time < instant + 0.1e-6)] = volts
+    rst = np.full_like(time, 1.8)
+    if reset is not None:
+        rst[(time > reset) & (time < reset + 1e-6)] = 0.0
+    write_wrdata(tmp_path / "fault.dat", time, isink, lor, fault, clock, enable, range_pin, drop, limit,
+                 k, switch, rst, ishort)
 
 
 def fault_figures(text):
@@ -432,6 +453,8 @@ def test_fault_known_latencies(tmp_path, capsys):
     assert figures["shortfall_10ma_latency_us"] == pytest.approx(54.0, abs=0.1)
     assert figures["shortfall_50ma_latency_us"] == pytest.approx(15.0, abs=0.1)
     assert figures["shortfall_latency_us"] == pytest.approx(56.0, abs=0.1)
+    assert figures["release_cathode_peak_v"] == pytest.approx(14.0, abs=1e-4)
+    assert figures["release_short_ma"] == pytest.approx(450.0, abs=0.01)
 
 
 def test_fault_worst_in_either_order(tmp_path, capsys):
@@ -462,6 +485,36 @@ def test_fault_short_window_cannot_judge(tmp_path):
 
 def test_fault_flag_before_lor(tmp_path):
     fault_case(tmp_path, [29.7e-6, 100e-6, 245e-6, 400e-6, 480e-6, 640e-6], lor_rise=31e-6)
+    with pytest.raises(post.BenchDataError):
+        post.bench_fault(str(tmp_path))
+
+
+FAULT_FLAGS = [29.7e-6, 100e-6, 245e-6, 400e-6, 480e-6, 640e-6]
+
+
+def test_fault_release_peak_from_the_release_on(tmp_path, capsys):
+    # A higher spike before the short or after the pulse is not the flight.
+    fault_case(tmp_path, FAULT_FLAGS, flight=7.5, spikes=[(695e-6, 20.0), (739.8e-6, 25.0), (745e-6, 12.0),
+                                                              (751e-6, 30.0)])
+    post.bench_fault(str(tmp_path))
+    assert fault_figures(capsys.readouterr().out)["release_cathode_peak_v"] == pytest.approx(12.0, abs=1e-4)
+    fault_case(tmp_path, FAULT_FLAGS, flight=7.5, spikes=[(740.1e-6, 9.0)])
+    post.bench_fault(str(tmp_path))
+    assert fault_figures(capsys.readouterr().out)["release_cathode_peak_v"] == pytest.approx(9.0, abs=1e-4)
+
+
+def test_fault_release_needs_a_latched_flag(tmp_path):
+    for options in ({"latch": 741e-6}, {"latch": None}, {"reset": 739.5e-6}, {"reset": 745e-6},
+                    {"cathode": 1.3}, {"short": None}, {"short": (702e-6, 760e-6)}, {"released_range": False}):
+        fault_case(tmp_path, FAULT_FLAGS, **options)
+        with pytest.raises(post.BenchDataError):
+            post.bench_fault(str(tmp_path))
+
+
+def test_fault_missing_column(tmp_path):
+    fault_case(tmp_path, FAULT_FLAGS)
+    data = np.loadtxt(tmp_path / "fault.dat")
+    np.savetxt(tmp_path / "fault.dat", data[:, :-2])
     with pytest.raises(post.BenchDataError):
         post.bench_fault(str(tmp_path))
 
@@ -641,7 +694,7 @@ def test_supplies_missing_record(tmp_path):
 DIP_STARTS = [12.0, 23.4, 34.8, 47.2, 59.6, 76.0, 107.25, 118.65, 130.05, 142.45, 154.85, 171.25]
 
 
-def dips_record(path, bumps=(), fault=None, count=12, depths=None, extra=(), cathode=1.0):
+def dips_record(path, bumps=(), fault=None, count=12, depths=None, extra=(), cathode=1.0, gate=None):
     """The dips bench's twelve dips on a 20 ns grid, the sink at its setting
     but for (dip index, share of the setting, delay after the return) bumps."""
     time = np.arange(0, 188e-6, 20e-9)
@@ -666,7 +719,8 @@ def dips_record(path, bumps=(), fault=None, count=12, depths=None, extra=(), cat
         isink = np.where((time > start) & (time < stop), current, isink)
     nok = np.where(vdd < 2.1, 1.8, 0.0)
     fault = np.zeros_like(time) if fault is None else fault
-    write_wrdata(path / "dips.dat", time, isink, vdd, range_pin, np.full_like(time, cathode), nok, fault)
+    gate = np.full_like(time, 2.0) if gate is None else gate(time)
+    write_wrdata(path / "dips.dat", time, isink, vdd, range_pin, np.full_like(time, cathode), nok, fault, gate)
     return time
 
 
@@ -718,6 +772,25 @@ def test_dips_fault_flag(tmp_path, capsys):
     assert "fault_flag = 1" in capsys.readouterr().out
 
 
+def test_dips_gate_peak_anywhere_in_the_run(tmp_path, capsys):
+    # The peak counts in either range and before the first dip.
+    for first, second in ((4.9, 3.1), (3.1, 4.9)):
+        dips_record(tmp_path, gate=lambda time: np.where(time < 94e-6, first, second))
+        post.bench_dips(str(tmp_path))
+        assert "gate_peak_v = 4.9000" in capsys.readouterr().out
+    dips_record(tmp_path, gate=lambda time: np.where(time < 1e-6, 5.6, 2.0))
+    post.bench_dips(str(tmp_path))
+    assert "gate_peak_v = 5.6000" in capsys.readouterr().out
+
+
+def test_dips_missing_gate(tmp_path):
+    dips_record(tmp_path)
+    data = np.loadtxt(tmp_path / "dips.dat")
+    np.savetxt(tmp_path / "dips.dat", data[:, :-2])
+    with pytest.raises(post.BenchDataError):
+        post.bench_dips(str(tmp_path))
+
+
 def test_dips_count_and_depth(tmp_path):
     dips_record(tmp_path, count=11)
     with pytest.raises(post.BenchDataError):
@@ -746,18 +819,27 @@ def test_dips_missing_and_garbled(tmp_path):
 RECOVERY_TIME = np.linspace(0, 60e-6, 60001)
 
 
-def recovery_record(path, isink, first_range=1.8, ishort=None, time=RECOVERY_TIME):
+RECOVERY_SAG = ([0, 10e-6, 10.1e-6, 14e-6, 15e-6, 40e-6, 40.1e-6, 44e-6, 45e-6, 60e-6],
+                [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2, 0, 0])
+
+
+def recovery_record(path, isink, first_range=1.8, ishort=None, time=RECOVERY_TIME, sag=RECOVERY_SAG,
+                    gate=None, cathode=None, vdd=None):
     """Two enable pulses, the first on the range that first_range sets: a
-    short from 2 us to 6 us and a sag back at 15 us in the first, the same
-    30 us later in the second."""
+    short from 2 us to 6 us and a sag from 10 us, returning from 14 us to
+    15 us, in the first, the same 30 us later in the second. The gate sits at
+    2 V, the cathode at 1 V and VDD at 3.6 V unless given."""
     short = np.where(((time > 2e-6) & (time < 6e-6)) | ((time > 32e-6) & (time < 36e-6)), 1.0, 0.0)
-    sag = np.interp(time, [0, 10e-6, 10.1e-6, 14e-6, 15e-6, 40e-6, 40.1e-6, 44e-6, 45e-6, 60e-6],
-                    [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2, 0, 0])
+    sag = np.interp(time, *sag)
     if ishort is None:
         ishort = np.where(short > 0, 0.44, 0.0)
     rng = np.where(time < 29e-6, first_range, 1.8 - first_range)
     en = np.where(((time > 1e-6) & (time < 28e-6)) | ((time > 31e-6) & (time < 59e-6)), 1.8, 0.0)
-    write_wrdata(path / "recovery.dat", time, isink, ishort, short, sag, np.zeros_like(time), rng, en)
+    gate = np.full_like(time, 2.0) if gate is None else gate
+    cathode = np.full_like(time, 1.0) if cathode is None else cathode
+    vdd = np.full_like(time, 3.6) if vdd is None else vdd
+    write_wrdata(path / "recovery.dat", time, isink, ishort, short, sag, np.zeros_like(time), rng, en,
+                 gate, cathode, vdd)
 
 
 def recovery_sink(first, second, events):
@@ -790,6 +872,11 @@ def test_recovery_known_answer(tmp_path, capsys):
     assert "hold_50ma_err_pct = 7.000" in out
     assert "hold_10ma_err_pct = 3.000" in out
     assert "hold_err_pct = 7.000" in out
+    assert "return_peak_pct = 150.000" in out
+    assert "return_peak_10ma_pct = 110.000" in out
+    assert "gate_peak_v = 2.0000" in out
+    assert "gate_over_vdd_mv = -1600.0" in out
+    assert "cathode_peak_v = 1.0000" in out
     assert "fault_flag = 0" in out
 
 
@@ -813,6 +900,117 @@ def test_recovery_sign_of_the_error(tmp_path, capsys):
     assert "peak_pct = -10.000" in out
     assert "back_err_pct = 10.000" in out
     assert "hold_err_pct = 10.000" in out
+
+
+def test_sag_edges_known_instants():
+    time = np.linspace(0, 60e-6, 60001)
+    spans = post.sag_edges(time, np.interp(time, *RECOVERY_SAG))
+    expected = [(10.001e-6, 14.01e-6, 14.99e-6), (40.001e-6, 44.01e-6, 44.99e-6)]
+    assert np.allclose(spans, expected, rtol=0, atol=1e-10)
+    # A shallower second sag has its own bottom, and a ragged bottom its
+    # first rise.
+    shallow = np.interp(time, RECOVERY_SAG[0], [0, 0, 1.2, 1.2, 0, 0, 0.6, 0.6, 0, 0])
+    assert post.sag_edges(time, shallow)[1][1] == pytest.approx(44.02e-6, abs=1e-10)
+    ragged = np.interp(time, [0, 10e-6, 10.1e-6, 12e-6, 12.1e-6, 12.2e-6, 14e-6, 15e-6, 60e-6],
+                       [0, 0, 1.2, 1.2, 1.0, 1.2, 1.2, 0, 0])
+    assert post.sag_edges(time, ragged)[0][1] == pytest.approx(12.006e-6, abs=1e-10)
+
+
+def test_sag_edges_without_a_return():
+    time = np.linspace(0, 60e-6, 60001)
+    with pytest.raises(post.BenchDataError):
+        post.sag_edges(time, np.interp(time, [0, 10e-6, 10.1e-6, 60e-6], [0, 0, 1.2, 1.2]))
+    with pytest.raises(post.BenchDataError):
+        post.sag_edges(time, np.zeros_like(time))
+
+
+def test_recovery_return_peak_from_the_start_of_the_edge(tmp_path, capsys):
+    # 50 mA first: 3.2 times the setting halfway down the return edge, where
+    # the end-of-edge figure does not look, and a higher bump during the flat
+    # sag, before the edge starts, which no figure of the sag counts.
+    isink = recovery_sink(50e-3, 10e-3, [(12e-6, 12.1e-6, 400e-3), (14.5e-6, 14.6e-6, 160e-3),
+                                         (44.2e-6, 44.3e-6, 13e-3)])
+    recovery_record(tmp_path, isink)
+    post.bench_recovery(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "return_peak_50ma_pct = 320.000" in out
+    assert "return_peak_10ma_pct = 130.000" in out
+    assert "return_peak_pct = 320.000" in out
+    assert "sag_peak_50ma_pct = 0.000" in out
+
+
+def test_recovery_return_peak_window_ends_2us_after_the_edge(tmp_path, capsys):
+    isink = recovery_sink(50e-3, 10e-3, [(16.9e-6, 16.95e-6, 55e-3), (17.1e-6, 17.2e-6, 90e-3),
+                                         (44.02e-6, 44.03e-6, 21e-3), (43.9e-6, 44.0e-6, 40e-3)])
+    recovery_record(tmp_path, isink)
+    post.bench_recovery(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "return_peak_50ma_pct = 110.000" in out
+    assert "return_peak_10ma_pct = 210.000" in out
+
+
+def test_recovery_return_peak_worst_either_order(tmp_path, capsys):
+    for first, events in ((50e-3, [(14.5e-6, 14.6e-6, 70e-3), (44.5e-6, 44.6e-6, 12e-3)]),
+                          (10e-3, [(14.5e-6, 14.6e-6, 12e-3), (44.5e-6, 44.6e-6, 70e-3)])):
+        second = 60e-3 - first
+        recovery_record(tmp_path, recovery_sink(first, second, events), first_range=1.8 if first > 20e-3 else 0.0)
+        post.bench_recovery(str(tmp_path))
+        out = capsys.readouterr().out
+        assert "return_peak_50ma_pct = 140.000" in out
+        assert "return_peak_10ma_pct = 120.000" in out
+        assert "return_peak_pct = 140.000" in out
+    for first, events in ((50e-3, [(14.5e-6, 14.6e-6, 55e-3), (44.5e-6, 44.6e-6, 25e-3)]),
+                          (10e-3, [(14.5e-6, 14.6e-6, 25e-3), (44.5e-6, 44.6e-6, 55e-3)])):
+        recovery_record(tmp_path, recovery_sink(first, 60e-3 - first, events),
+                        first_range=1.8 if first > 20e-3 else 0.0)
+        post.bench_recovery(str(tmp_path))
+        assert "return_peak_pct = 250.000" in capsys.readouterr().out
+
+
+def test_recovery_gate_and_cathode_peaks(tmp_path, capsys):
+    time = RECOVERY_TIME
+    isink = recovery_sink(50e-3, 10e-3, [])
+    # G peaks at 5.2 V in the first pulse, with VDD at 5.5 V there, and
+    # passes VDD by 0.3 V in the second, where VDD is 2.7 V.
+    vdd = np.where(time < 30e-6, 5.5, 2.7)
+    for gate_first, gate_second in ((5.2, 3.0), (3.0, 5.2)):
+        gate = np.where(time < 30e-6, gate_first, 2.0)
+        gate[(time > 36e-6) & (time < 36.2e-6)] = gate_second
+        cathode = np.where((time > 6e-6) & (time < 6.1e-6), 8.6, 1.0)
+        cathode[(time > 36e-6) & (time < 36.1e-6)] = 9.7 if gate_first > 4 else 4.0
+        recovery_record(tmp_path, isink, gate=gate, cathode=cathode, vdd=np.where(time < 30e-6, 5.5, 2.7))
+        post.bench_recovery(str(tmp_path))
+        out = capsys.readouterr().out
+        assert "gate_peak_v = 5.2000" in out
+        if gate_first > 4:
+            assert "gate_over_vdd_mv = 300.0" in out
+            assert "cathode_peak_v = 9.7000" in out
+        else:
+            assert "gate_over_vdd_mv = 2500.0" in out
+            assert "cathode_peak_v = 8.6000" in out
+    # A gate that runs away before the first enable counts as well.
+    gate = np.where(time < 0.5e-6, 6.0, 2.0)
+    recovery_record(tmp_path, isink, gate=gate, vdd=vdd)
+    post.bench_recovery(str(tmp_path))
+    assert "gate_peak_v = 6.0000" in capsys.readouterr().out
+
+
+def test_recovery_without_a_return_edge(tmp_path):
+    sag = ([0, 10e-6, 10.1e-6, 14e-6, 15e-6, 40e-6, 40.1e-6, 60e-6], [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
+    recovery_record(tmp_path, recovery_sink(50e-3, 10e-3, []), sag=sag)
+    with pytest.raises(post.BenchDataError):
+        post.bench_recovery(str(tmp_path))
+
+
+def test_recovery_missing_gate(tmp_path):
+    recovery_record(tmp_path, recovery_sink(50e-3, 10e-3, []))
+    data = np.loadtxt(tmp_path / "recovery.dat")
+    np.savetxt(tmp_path / "recovery.dat", data[:, :-6])
+    with pytest.raises(post.BenchDataError):
+        post.bench_recovery(str(tmp_path))
+    np.savetxt(tmp_path / "recovery.dat", np.hstack([data[:, :14], data[:, 16:]]))
+    with pytest.raises(post.BenchDataError):
+        post.bench_recovery(str(tmp_path))
 
 
 def test_recovery_record_too_short(tmp_path):
