@@ -112,14 +112,12 @@ VPROBE KL    K    0
 * Before pulse 7 the first LED's supply drops 4 V, so that LED stays dark,
 * and a bench switch joins a second LED on 1 uH to the cathode. The switch
 * only ever closes, and the second LED has no capacitor of its own, so the
-* cathode keeps its 1 nF. By estimate, 10 kOhm across the wiring lowers the
-* dark LED's Q from near 90 to near 30 and takes under 1 % of the energy
-* stored at the release.
+* cathode keeps its 1 nF. The wiring carries no damping resistor, because
+* 10 kOhm across it stalled the slow corner 1 us after the switch closed.
 VSWEN  SWEN  0     PWL(0 0 634.5u 0 634.51u 1)
 SLED2  VLED2 VW2   SWEN 0 cindr_join
 .model cindr_join sw vt=0.5 vh=0.1 ron=1m roff=1e9
 LWIRE2 VW2   LA2   1u
-RDAMP2 VW2   LA2   10k
 RWIRE2 LA2   A2    0.1
 DLED2  A2    C2    cindr_led_diode
 RLED2  C2    KL2   2
