@@ -968,29 +968,29 @@ def test_recovery_return_peak_worst_either_order(tmp_path, capsys):
 
 
 def test_recovery_gate_and_cathode_peaks(tmp_path, capsys):
+    # VDD is 5.5 V in the first half and 2.7 V in the second, so the gate's
+    # highest point and its largest excess over VDD can lie apart.
     time = RECOVERY_TIME
     isink = recovery_sink(50e-3, 10e-3, [])
-    # G peaks at 5.2 V in the first pulse, with VDD at 5.5 V there, and
-    # passes VDD by 0.3 V in the second, where VDD is 2.7 V.
     vdd = np.where(time < 30e-6, 5.5, 2.7)
-    for gate_first, gate_second in ((5.2, 3.0), (3.0, 5.2)):
-        gate = np.where(time < 30e-6, gate_first, 2.0)
-        gate[(time > 36e-6) & (time < 36.2e-6)] = gate_second
-        cathode = np.where((time > 6e-6) & (time < 6.1e-6), 8.6, 1.0)
-        cathode[(time > 36e-6) & (time < 36.1e-6)] = 9.7 if gate_first > 4 else 4.0
-        recovery_record(tmp_path, isink, gate=gate, cathode=cathode, vdd=np.where(time < 30e-6, 5.5, 2.7))
+    for first, second, over in ((5.2, 3.0, 300.0), (3.0, 5.2, 2500.0)):
+        gate = np.where(time < 30e-6, first, 2.0)
+        gate[(time > 36e-6) & (time < 36.2e-6)] = second
+        recovery_record(tmp_path, isink, gate=gate, vdd=vdd)
         post.bench_recovery(str(tmp_path))
         out = capsys.readouterr().out
         assert "gate_peak_v = 5.2000" in out
-        if gate_first > 4:
-            assert "gate_over_vdd_mv = 300.0" in out
-            assert "cathode_peak_v = 9.7000" in out
-        else:
-            assert "gate_over_vdd_mv = 2500.0" in out
-            assert "cathode_peak_v = 8.6000" in out
+        assert f"gate_over_vdd_mv = {over:.1f}" in out
+    for first, second in ((8.6, 9.7), (9.7, 8.6)):
+        cathode = np.full_like(time, 1.0)
+        cathode[(time > 6e-6) & (time < 6.1e-6)] = first
+        cathode[(time > 36e-6) & (time < 36.1e-6)] = second
+        recovery_record(tmp_path, isink, cathode=cathode)
+        post.bench_recovery(str(tmp_path))
+        assert "cathode_peak_v = 9.7000" in capsys.readouterr().out
+
     # A gate that runs away before the first enable counts as well.
-    gate = np.where(time < 0.5e-6, 6.0, 2.0)
-    recovery_record(tmp_path, isink, gate=gate, vdd=vdd)
+    recovery_record(tmp_path, isink, gate=np.where(time < 0.5e-6, 6.0, 2.0), vdd=vdd)
     post.bench_recovery(str(tmp_path))
     assert "gate_peak_v = 6.0000" in capsys.readouterr().out
 
