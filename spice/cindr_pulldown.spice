@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* cindr_pulldown.spice  Gate pull-down, current return and standby clamp
+* cindr_pulldown.spice  Gate pull-down with current return and clamp
 * ---------------------------------------------------------------------------
 * The native foot current is copied at equal drain voltage and returned into G
 * from VDD, so in regulation Rpd puts almost no net load on G.
@@ -38,39 +38,18 @@ XMP3  P    P    Y1   Y1   sky130_fd_pr__pfet_g5v0d10v5 w=250  l=2.5 ad=125  as=1
 XMP2  Y2   P    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=100  l=5   ad=50   as=50   pd=201  ps=201  m=4 mult=4  $ as XMP1
 XMP4  G    P    Y2   Y2   sky130_fd_pr__pfet_g5v0d10v5 w=250  l=2.5 ad=125  as=125  pd=501  ps=501  m=8 mult=8  $ as XMP3, within 1 uA of the Rpd current at 0.2 V of headroom
 
-* ---------------------------------------------------------------------------
-* Standby bias
-* ---------------------------------------------------------------------------
-* IBPD flows only while the clamp is on, so it costs nothing in regulation.
-* Once REL rises, BP floats up through its own diode and the copies fade
-* within a few tens of nanoseconds.
-* While the clamp holds G, Rpd carries little and P drifts up. At the next
+* standby bias of the return
+* While the clamp holds G, Rpd carries nothing and P drifts up. At the next
 * enable the foot copy then had to slew the 20 pF of P by 0.4 V with the
 * few microamperes of Rpd, and the gate sagged for 1.4 us at the slow
-* corner. XPK keeps P near its working level until then.
-XIS   BP   CG   IBPD GND  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=1   ad=1    as=1    pd=5    ps=5     $ on while the clamp is on
-XPB   BP   BP   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1    l=1   ad=0.5  as=0.5  pd=3    ps=3     $ IBPD diode, small for a fast start
-XPU   H    BP   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1    l=1   ad=0.5  as=0.5  pd=3    ps=3  m=8 mult=8  $ 8 uA through the offset resistor
-XPV   NB   BP   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1    l=1   ad=0.5  as=0.5  pd=3    ps=3     $ 1 uA
-XNB   NB   NB   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4   ad=1    as=1    pd=5    ps=5
-XPK   P    NB   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4   ad=1    as=1    pd=5    ps=5     $ 1 uA from P
+* corner. A 1 uA sink from the reference mirror keeps P near its working
+* level while the clamp is on, and it is gone with IREF in sleep.
+XPK   P    CG   IBPD GND  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.5  as=0.5  pd=3    ps=3     $ on while the clamp is on
 
 * ---------------------------------------------------------------------------
 * Clamp
 * ---------------------------------------------------------------------------
-* While REL is low G waits below the array's threshold rather than at 0 V.
-* XGD is eight of the array's own units, and its gate sits 0.55 V above G,
-* so G settles where eight units carry the standby current (about 9 uA)
-* with 0.55 V less of gate: the 1000-unit array then conducts 20 nA at tt,
-* 3 nA at slow and 0.15 uA at fast. The same path is the turn-off, and it
-* sinks only 1.4 mA to 1.8 mA at G = 2 V and 2.3 mA to 3.1 mA at 3 V, so a
-* drain clamp can still lift G. With IBPD gone (sleep) XGD is a plain diode
-* and Rpd takes G the rest of the way down.
-* XSW switches the drain. On the source side, the step of XGD's source
-* coupled H down by 1 V and halved the turn-off current.
-XRO   H    G    GND       sky130_fd_pr__res_high_po    w=0.35 l=68                                   $ 68 kOhm, 0.55 V at 8 uA, 70 ns with the XGD gate
-XGD   SX   H    GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=8    l=5   ad=2.4  as=2.4  pd=16.6 ps=16.6 m=8 mult=8  $ array unit replica
-XSW   G    CG   SX   GND  sky130_fd_pr__nfet_g5v0d10v5 w=20   l=0.5 ad=10   as=10   pd=41   ps=41    $ under 0.1 V at 3 mA
+XMCL  G    CG   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=0.5 ad=5    as=5    pd=21   ps=21    $ 20 mV at 100 uA, 125 pF from 2.5 V to 0.3 V in 0.22 us
 XMPU1 CG   GND  PU   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20  ad=0.21 as=0.21 pd=1.84 ps=1.84  $ two in series, 0.5 uA at 2.7 V, 2.4 uA at 5.5 V
 XMPU2 PU   GND  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20  ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMLS  CG   REL  GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=1    as=1    pd=5    ps=5     $ release, overrides the pull-up from a 1.62 V logic high
