@@ -60,12 +60,13 @@ XMC2  OUT    VBP2 T2     T2     sky130_fd_pr__pfet_g5v0d10v5 w=20  l=4   ad=10  
 * slew boost
 * Once SD sits some 70 mV or more above K, XP1 carries more than XN1 sinks
 * and XC1 cuts off. XBD1 takes that excess (at most 4 uA) and XBS1 pulls
-* the same from OUT, so the output follows a cathode that falls at 10 V/us.
+* the same from OUT, so SD stays within 0.1 V of a cathode that falls at
+* 8 V/us after enable.
 * XBD2 and XBS2 are the twin for SD below K: their current joins the PMOS
 * mirror's input, which lifts OUT by the same amount. At balance the fold
 * nodes sit at 0.2 V to 0.3 V, and all four leak well under 1 nA.
 * A gain of 4 pulled SD 0.15 V below a cathode that bounces on 1 uH at the
-* slow corner, and the 10 mA step then settled later than with no boost.
+* slow corner, and the 10 mA step overshot by 14 %.
 XBD1  F1     F1   GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=1   l=2   ad=0.5 as=0.5 pd=3   ps=3   m=1 mult=1  $ excess of XP1 over XN1
 XBS1  OUT    F1   GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=1   l=2   ad=0.5 as=0.5 pd=3   ps=3   m=1 mult=1  $ 4 uA at full imbalance
 XBD2  F2     F2   GND    GND    sky130_fd_pr__nfet_g5v0d10v5 w=1   l=2   ad=0.5 as=0.5 pd=3   ps=3   m=1 mult=1  $ excess of XP2 over XN2
