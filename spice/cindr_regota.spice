@@ -92,6 +92,15 @@ XAC1   AC      AC      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=50  l=1  ad=25  
 XAC2   A       A       AC   AC   sky130_fd_pr__pfet_g5v0d10v5 w=50  l=1  ad=25   as=25   pd=101  ps=101   $ own n-well, body on AC
 XACM   R       AC      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=1 ad=6.25 as=6.25 pd=27   ps=27    $ a quarter of the clamp current into R
 
+* The same excess empties N1 at once through a second copy, so the input's
+* mirrors stop without waiting for N1's 3 pF to decay through its own diode.
+* The N1 sink stops with the excess, because nothing holds it on. XNB takes
+* the first few tens of nA, so the clamp's leakage at balance never reaches N1.
+XACN   NX      AC      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=50  l=1  ad=25   as=25   pd=101  ps=101   $ one to one with XAC1
+XNB    NX      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=8  ad=0.5  as=0.5  pd=3    ps=3     $ dead zone, about Ib/10
+XNX1   NX      NX      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3
+XNX2   N1      NX      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=1  ad=10   as=10   pd=41   ps=41    $ twenty times the excess out of N1
+
 * The input diode is three thirds of a unit, and a fourth third joins it on
 * the 50 mA range, so B is 3 there. The array in triode at a 0.4 V cathode
 * slows the 50 mA loop, which B = 2 left too slow to settle in 2 us.
@@ -99,7 +108,7 @@ XMN10  N1      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.6
 XMN11  N1      N1      SN1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7   $ fourth third sets B = 3
 XSN1   SN1     RANGE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21    $ a few mV at 1.9 uA, matched by XSR1
 XMN2   PD      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 into the PMOS diode
-XMN3   P       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 against 3 B Ib
+XMN3   P       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2  ad=1.25 as=1.25 pd=6    ps=6  m=4 mult=4  $ B x I1 against 3 B Ib, short to keep N1 light
 
 XMP1   PD      PD      SP1  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ output mirror diode, W/L 40
 XMP2   G       PD      SP2  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ B x I1 into G, saturated 0.2 V below VDD at 25 uA
@@ -165,6 +174,14 @@ XSP1   SP1     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=0.5 ad=40 
 XSP2   SP2     UB      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=0.5 ad=40   as=40   pd=161  ps=161   $ 10 mV at 25 uA
 XSCU   SCU     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=0.5 ad=15   as=15   pd=61   ps=61    $ dummy, six sixteenths
 XSU2   SU2     UB      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=0.5 ad=15   as=15   pd=61   ps=61
+
+* While UB is high, G is also pulled down with about 90 uA, so the charge
+* that the array's drain couples in as the cathode returns cannot lift G
+* above VB. The sink stops with UB.
+XKS    SK      UBN     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=0.5 ad=3.75 as=3.75 pd=16  ps=16
+XKC    KD      IREG    SK   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=37.5 l=16 ad=18.75 as=18.75 pd=76 ps=76  $ 7.5 uA
+XKD    KD      KD      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=2  ad=1    as=1    pd=5    ps=5
+XKG    G       KD      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=24  l=2  ad=12   as=12   pd=49   ps=49    $ twelve times, 90 uA out of G
 
 * ---------------------------------------------------------------------------
 * Gate ceiling
@@ -241,8 +258,8 @@ XTS    UO      TK      TSRC VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=2  
 * drives the array far past the setting.
 XSW0   SW0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=0.5 ad=3.75 as=3.75 pd=16  ps=16    $ dummy switch, 7.5 uA
 XMW0   R       IREG    SW0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=37.5 l=16 ad=18.75 as=18.75 pd=76 ps=76  $ 7.5 uA on both ranges
-XMN4   R       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ 3 x I1 on 50 mA
-XMN5   R       N1      SN5  GND  sky130_fd_pr__nfet_g5v0d10v5 w=5   l=4  ad=2.5  as=2.5  pd=11   ps=11 m=11 mult=11  $ 11 more on 10 mA, short to keep N1 light
+XMN4   R       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2  ad=1.25 as=1.25 pd=6    ps=6  m=4 mult=4  $ 3 x I1 on 50 mA
+XMN5   R       N1      SN5  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2  ad=1.25 as=1.25 pd=6    ps=6  m=11 mult=11  $ 11 more on 10 mA
 XSN5   SN5     range_n GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21
 XMD1   R       R       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ takes the shortfall only
 XMD2   DO      R       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 ad=125 as=125  pd=501  ps=501   $ gain 500 at short L, so R stays light
