@@ -95,7 +95,7 @@ XACM   R       AC      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=1 ad=6.25
 * The same excess empties N1 at once through a second copy, so the input's
 * mirrors stop without waiting for N1 to decay through its own diode. The
 * sink stops with the excess, because nothing holds it on. XNB takes the
-* first 0.1 uA or so, so the clamp's leakage at balance never reaches N1.
+* first tenth of Ib, so the clamp's leakage at balance never reaches N1.
 * Pulling N1 onto NI instead latched the loop with the sink at twice its
 * setting, since N1 then reads no error.
 XACN   NX      AC      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=50  l=1  ad=25   as=25   pd=101  ps=101   $ one to one with XAC1
@@ -260,14 +260,6 @@ XTS    UO      TK      TSRC VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=2  
 * drives the array far past the setting.
 XSW0   SW0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=0.5 ad=3.75 as=3.75 pd=16  ps=16    $ dummy switch, 7.5 uA
 XMW0   R       IREG    SW0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=37.5 l=16 ad=18.75 as=18.75 pd=76 ps=76  $ 7.5 uA on both ranges
-
-* While G is held at VB the help starts early, once the sink is back to
-* about 95 % of the setting. G sits well above the regulated gate there, so
-* a help that waits for the excess comes too late for a returning cathode.
-* A start near 85 % left the 10 mA sink 20 % high at the end of the return
-* edge at the fast corner.
-XSW1   SW1     UBN     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10   as=10   pd=41   ps=41    $ on while UB is high
-XMW1   R       IREG    SW1  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=28  l=4  ad=14   as=14   pd=57   ps=57    $ about 22 uA more
 XMN4   R       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2  ad=1.25 as=1.25 pd=6    ps=6  m=4 mult=4  $ 3 x I1 on 50 mA
 XMN5   R       N1      SN5  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2  ad=1.25 as=1.25 pd=6    ps=6  m=11 mult=11  $ 11 more on 10 mA
 XSN5   SN5     range_n GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21
