@@ -92,6 +92,17 @@ XAC1   AC      AC      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=50  l=1  ad=25  
 XAC2   A       A       AC   AC   sky130_fd_pr__pfet_g5v0d10v5 w=50  l=1  ad=25   as=25   pd=101  ps=101   $ own n-well, body on AC
 XACM   R       AC      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=1 ad=6.25 as=6.25 pd=27   ps=27    $ a quarter of the clamp current into R
 
+* The same excess empties N1 at once through a second copy, so the input's
+* mirrors stop without waiting for N1 to decay through its own diode. The
+* sink stops with the excess, because nothing holds it on. XNB takes the
+* first tenth of Ib, so the clamp's leakage at balance never reaches N1.
+* Pulling N1 onto NI instead latched the loop with the sink at twice its
+* setting, since N1 then reads no error.
+XACN   NX      AC      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=50  l=1  ad=25   as=25   pd=101  ps=101   $ one to one with XAC1
+XNB    NX      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=8  ad=0.5  as=0.5  pd=3    ps=3     $ dead zone, about Ib/10
+XNX1   NX      NX      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3
+XNX2   N1      NX      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=1  ad=10   as=10   pd=41   ps=41    $ twenty times the excess out of N1
+
 * The input diode is three thirds of a unit, and a fourth third joins it on
 * the 50 mA range, so B is 3 there. The array in triode at a 0.4 V cathode
 * slows the 50 mA loop, which B = 2 left too slow to settle in 2 us.
@@ -99,16 +110,92 @@ XMN10  N1      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.6
 XMN11  N1      N1      SN1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7   $ fourth third sets B = 3
 XSN1   SN1     RANGE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21    $ a few mV at 1.9 uA, matched by XSR1
 XMN2   PD      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 into the PMOS diode
-XMN3   P       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 against 3 B Ib
+XMN3   P       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2  ad=1.25 as=1.25 pd=6    ps=6  m=4 mult=4  $ B x I1 against 3 B Ib, short to keep N1 light
 
-XMP1   PD      PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ output mirror diode, W/L 40
-XMP2   G       PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ B x I1 into G, saturated 0.2 V below VDD at 25 uA
+XMP1   PD      PD      SP1  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ output mirror diode, W/L 40
+XMP2   G       PD      SP2  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ B x I1 into G, saturated 0.2 V below VDD at 25 uA
 
 XMR10  NI      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7 m=3 mult=3  $ replica of the input diode
 XMR11  NI      NI      SR1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7
 XSR1   SR1     RANGE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21
 XMR2   G       NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x Ib out of G
 CWN    N1      GND     20f                                                                                $ wire estimate
+
+* ---------------------------------------------------------------------------
+* Wind-up bound
+* ---------------------------------------------------------------------------
+* VB is the gate that the array needs at the compliance edge: a replica of
+* the array unit, 1/32 of its W/L as eight 2/5 devices in series, carrying
+* twice 1/32 of the setting. In saturation at twice the current it sits
+* 0.18 V to 0.32 V above what the unit needs in triode at 0.4 V, so a step
+* to a 0.4 V cathode never meets the bound.
+XBS0   SB0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3     $ dummy switch
+XBC0   VB      IREG    SB0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3.13 l=16 ad=1.56 as=1.56 pd=7.3  ps=7.3    $ 0.63 uA
+XBS4   SB4     range_n VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3 m=4 mult=4  $ on for 50 mA
+XBC4   VB      IRNG    SB4  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3.13 l=16 ad=1.56 as=1.56 pd=7.3  ps=7.3 m=4 mult=4  $ 2.5 uA more on 50 mA
+XBR1   VB      VB      BR1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6  as=0.6  pd=5    ps=5
+XBR2   BR1     VB      BR2  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6  as=0.6  pd=5    ps=5
+XBR3   BR2     VB      BR3  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6  as=0.6  pd=5    ps=5
+XBR4   BR3     VB      BR4  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6  as=0.6  pd=5    ps=5
+XBR5   BR4     VB      BR5  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6  as=0.6  pd=5    ps=5
+XBR6   BR5     VB      BR6  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6  as=0.6  pd=5    ps=5
+XBR7   BR6     VB      BR7  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6  as=0.6  pd=5    ps=5
+XBR8   BR7     VB      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=5  ad=0.6  as=0.6  pd=5    ps=5
+XBCP   GND     VB      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=20 ad=10   as=10   pd=41   ps=41    $ about 1.2 pF
+
+* comparator, CO high once G passes VB
+* The tail must pull CO from VDD through the logic threshold within about
+* 0.1 us of G falling below VB, so XQT2 makes up the 10 mA range's smaller
+* bias. A slower release held the upward drive off after a short's
+* undershoot and left the 10 mA sink 7.8 % low 2 us after the release.
+XQT    QT      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=8  ad=1    as=1    pd=5    ps=5     $ 0.3 uA on 10 mA, 1.1 uA on 50 mA
+XQT2   QT      NI      QS   GND  sky130_fd_pr__nfet_g5v0d10v5 w=6   l=8  ad=3    as=3    pd=13   ps=13    $ 0.9 uA more on 10 mA
+XQS    QS      range_n GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1    as=1    pd=5    ps=5
+XQ1    QD      G       QT   GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=1  ad=5    as=5    pd=21   ps=21
+XQ2    CO      VB      QT   GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=1  ad=5    as=5    pd=21   ps=21
+XQL1   QD      QD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=2  ad=1    as=1    pd=5    ps=5
+XQL2   CO      QD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=2  ad=1    as=1    pd=5    ps=5
+
+* UB is high while G is above VB and the held trickle has not started.
+* Once the trickle starts, the loss of regulation is no longer a short
+* event, so the bound lets go and the whole upward drive takes G to the
+* detector's trip. The fault bench's first case needs the flag within 8 us
+* of the drop.
+XNP1   UBN     CO      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3
+XNP2   UBN     TK      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3
+XNN1   UBN     CO      NN   GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3
+XNN2   NN      TK      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3
+XIP    UB      UBN     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3
+XIN    UB      UBN     GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.5  as=0.5  pd=3    ps=3
+
+* While UB is high the output mirror XMP2 and the fast help XMU2 lose their
+* sources, so the upward drive stops at VB. The sink XMR2 stays, and G
+* hovers at VB. XMP1 and XCU sit behind matching switches that are always
+* on, so the mirror and the trickle's comparator keep their ratios.
+XSP1   SP1     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=0.5 ad=40   as=40   pd=161  ps=161   $ dummy, same density as XSP2
+XSP2   SP2     UB      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=0.5 ad=40   as=40   pd=161  ps=161   $ 10 mV at 25 uA
+XSCU   SCU     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=0.5 ad=15   as=15   pd=61   ps=61    $ dummy, six sixteenths
+XSU2   SU2     UB      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=0.5 ad=15   as=15   pd=61   ps=61
+
+* While UB is high, G is also pulled down with about 90 uA, so the charge
+* that the array's drain couples in as the cathode returns cannot lift G
+* above VB. The sink stops with UB.
+XKS    SK      UBN     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=0.5 ad=3.75 as=3.75 pd=16  ps=16
+XKC    KD      IREG    SK   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=37.5 l=16 ad=18.75 as=18.75 pd=76 ps=76  $ 7.5 uA
+XKD    KD      KD      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=2  ad=1    as=1    pd=5    ps=5
+XKG    G       KD      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=24  l=2  ad=12   as=12   pd=49   ps=49    $ twelve times, 90 uA out of G
+
+* ---------------------------------------------------------------------------
+* Gate ceiling
+* ---------------------------------------------------------------------------
+* XGC conducts once G passes VDD, where its gate sits one reference Vsg
+* below, and takes the charge that the array's drain couples in at a
+* release. The reference current is a few tens of nA, so at the detector's
+* trip XGC carries well under a microampere.
+XGN1   VGC     NI      GN   GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ 12 nA on 10 mA, 47 nA on 50 mA
+XGN2   GN      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XGR    VGC     VGC     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1  ad=0.21 as=0.21 pd=1.84 ps=1.84
+XGC    GND     VGC     G    G    sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1  ad=100  as=100  pd=401  ps=401   $ 476 times XGR, own n-well on G
 
 * ---------------------------------------------------------------------------
 * Slew help up
@@ -125,7 +212,7 @@ XST1   ST1     REL     GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=0.5 ad=10 
 XMT2   PT      PT      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21    $ own diode, kept off the bank gate
 XMT3   P       PT      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21    $ goes triode at balance
 XMU1   P       P       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=1  ad=5    as=5    pd=21   ps=21    $ takes the excess only
-XMU2   UO      P       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=1  ad=15   as=15   pd=61   ps=61    $ gain 3
+XMU2   UO      P       SU2  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=1  ad=15   as=15   pd=61   ps=61    $ gain 3
 XSU    G       rel_n   UO   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10  as=10   pd=41   ps=41    $ on while REL is high
 
 * ---------------------------------------------------------------------------
@@ -135,9 +222,9 @@ XSU    G       rel_n   UO   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10 
 * B times the error only: 4 uA for 10 % on the 10 mA range, which needs over
 * 100 us to bring the 110 pF gate to the detector trip at the fast corner.
 * So a comparator flags an error above about 3 %, a slow ramp on PS times
-* how long it lasts, and after roughly 10 us a fixed 10 uA joins the slew
-* help into G. A settling step (under 2 us) or a short supply sag never
-* reaches the end of the ramp, XCR empties the ramp once the error falls
+* how long it lasts, and after roughly 5 us a fixed 10 uA joins the slew
+* help into G and the wind-up bound lets go. A settling step (under 2 us)
+* or a 4 us supply sag never reaches the end of the ramp, XCR empties the ramp once the error falls
 * back, and REL low holds it empty. At balance the comparator reads no
 * error, so the ramp stays empty, the trickle is off and the sink's accuracy
 * is untouched.
@@ -146,7 +233,7 @@ XSU    G       rel_n   UO   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10 
 * units of XMR2 at 1.2 times its share, so Q rises once I1 exceeds 1.2 Ib.
 * Its devices see the drain voltages of the devices they copy, so the drain
 * errors that move the balance at 5.5 V move the trip with it.
-XCU    Q       PD      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=6 mult=6    $ six units of XMP2: 3/8 of B x I1, 240 um2
+XCU    Q       PD      SCU  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=6 mult=6    $ six units of XMP2: 3/8 of B x I1, 240 um2
 XCI    Q       NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=16 ad=1.25 as=1.25 pd=6    ps=6  m=16 mult=16  $ 4/3 of that share of B x Ib by W/L, near 1.2 at this L, 640 um2
 XCV    P2      Q       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=2  ad=1    as=1    pd=5    ps=5     $ P2 falls once Q passes a threshold
 XCL    P2      IBREG   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=16 ad=1    as=1    pd=5    ps=5     $ 1 uA pull-up
@@ -155,7 +242,7 @@ XCC2   CS1     IBREG   CS0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=16 ad=0.5 
 XCS    PS      P2      CS1  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ ramps PS while P2 is low
 XCR    PS      P2      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ empties PS once the error falls back
 XCZ    PS      rel_n   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ holds PS empty while REL is low
-XCP    VDD     PS      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=20 ad=10   as=10   pd=41   ps=41 m=3 mult=3  $ ramp capacitor, about 3.6 pF
+XCP    VDD     PS      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=15  l=20 ad=7.5  as=7.5  pd=31   ps=31 m=2 mult=2  $ ramp capacitor, about 1.8 pF
 XTN    TK      PS      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=1  ad=1    as=1    pd=5    ps=5     $ trips near one threshold, about 10 us of ramp
 XTP    TK      IBREG   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=16 ad=1    as=1    pd=5    ps=5     $ 1 uA pull-up
 XTI    TSRC    IBREG   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=16 ad=10   as=10   pd=41   ps=41    $ trickle, 10 uA
@@ -173,8 +260,8 @@ XTS    UO      TK      TSRC VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=2  
 * drives the array far past the setting.
 XSW0   SW0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=0.5 ad=3.75 as=3.75 pd=16  ps=16    $ dummy switch, 7.5 uA
 XMW0   R       IREG    SW0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=37.5 l=16 ad=18.75 as=18.75 pd=76 ps=76  $ 7.5 uA on both ranges
-XMN4   R       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ 3 x I1 on 50 mA
-XMN5   R       N1      SN5  GND  sky130_fd_pr__nfet_g5v0d10v5 w=5   l=4  ad=2.5  as=2.5  pd=11   ps=11 m=11 mult=11  $ 11 more on 10 mA, short to keep N1 light
+XMN4   R       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2  ad=1.25 as=1.25 pd=6    ps=6  m=4 mult=4  $ 3 x I1 on 50 mA
+XMN5   R       N1      SN5  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2  ad=1.25 as=1.25 pd=6    ps=6  m=11 mult=11  $ 11 more on 10 mA
 XSN5   SN5     range_n GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21
 XMD1   R       R       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ takes the shortfall only
 XMD2   DO      R       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 ad=125 as=125  pd=501  ps=501   $ gain 500 at short L, so R stays light
