@@ -25,6 +25,10 @@ and a synthesisable SystemVerilog fault timer latches the sink off through the
 gate clamp after eight clock periods of it and raises FAULT. A supply
 monitor holds the sink off until VDD can run the loop. With EN low the sink
 waits in standby, and with IREF removed as well it sleeps (section 3.2).
+While the cathode is below compliance for a few microseconds the gate is
+held near the level the array needs at the compliance edge, and above
+about 8.3 V on the cathode a drain clamp drives the gate, so the array
+absorbs the energy stored in the LED wiring whatever the logic says.
 
 2. Block diagram
 ================
@@ -75,6 +79,9 @@ wake-up from standby.
    * - ``cindr_uvlo``
      - VDD VDDL NOK GND
      - supply monitor with a held not-ready flag
+   * - ``cindr_kclamp``
+     - K G GND
+     - drain clamp from the cathode onto the gate
    * - ``cindr_array``
      - K SD G GND
      - 1000 power units and the sense unit
@@ -96,6 +103,36 @@ about 3 % below balance for about 10 us. Its comparator is a replica of the
 output node, six units of XMP2 against sixteen long NMOS units fed from NI,
 so its trip follows balance over corners (DR18).
 
+The fast upward drive is bounded (design review record, DR23). A replica
+of the array unit, eight 2/5 um devices in series (1/32 of the unit's W/L)
+carrying twice 1/32 of the setting, sets VB, a little above the gate that
+the array needs at a 0.4 V cathode. While G is above VB a comparator opens
+the source switches of the output mirror (XMP2) and of the fast upward
+help, and a 90 uA sink holds G at VB against the charge that a returning
+cathode couples into it. A sag or short of a few microseconds therefore
+leaves G near VB, not at VDD. Once the held trickle starts, after about
+5 us of sustained error, the bound lets go and the whole upward drive
+takes G to the detector's trip, so a real loss of regulation is still
+flagged. The current that the A clamp catches also empties the input node
+N1 at twenty times the excess, so the downward help starts without waiting
+for N1 to decay. A ceiling, a 200/1 um PMOS on G with its gate one
+reference drop below VDD, takes what still reaches VDD (DR24).
+
+The drain clamp (DR26) is a stack of three diodes from K, each four
+0.42/20 um PMOS in series run near their zero-temperature-coefficient
+current, into a 6 MOhm resistor. Above about 8.3 V on K the stack's current
+turns on a PMOS mirror with a gain of 300 that drives G from K through an
+NMOS diode, which keeps the mirror's drain out of forward bias into its
+well. In DC runs of the clamp alone (schematic, no bench) it puts 10 mA
+into G at K = 8.27 V (fast), 8.37 V (tt) and 8.40 V (slow), and 14 mA to
+21 mA at 9 V, which overcomes the gate clamp's 2.5 mA to 6.3 mA, and it
+leaks 45 nA to 65 nA at K = 5.5 V.
+
+The equalizer's OTA has a slew boost (DR22). Once SD sits about 70 mV
+above or below K, the input pair's excess over its fold sink, at most
+4 uA, is copied onto the OTA output, so SD follows a cathode that falls at
+up to 10 V/us after enable.
+
 While REL is low the amplifier idles near balance. The range units of its
 copy are off at their source switches, a shunt beside the common-gate
 input (XMCS) takes five parts in six of the current left at A, and the
@@ -104,7 +141,7 @@ sinks 0.5 uA through the sense cascode at all times, matched by 0.5 uA into
 A so that the amplifier does not read it, and 2 uA more while REL is low.
 IBPD keeps the pull-down's return mirror biased while the clamp holds G.
 Without it the 10 mA wake-up at slow settled in 2.13 us (failure note on
-the slow wake-up), and with it in 1.43 us in the run of section 5 (standby
+the slow wake-up), and with it in 1.50 us in the run of section 5 (standby
 bench, schematic with the extracted array).
 
 The supply monitor's comparator has a gain of 5 over its sense stack and
@@ -156,7 +193,8 @@ The IP has the following pins. Logic levels are on the 1.8 V rail.
      - sink on while high
    * - RANGE
      - logic input
-     - low 10 mA, high 50 mA, changed only while EN is low
+     - low 10 mA, high 50 mA, changed only while EN is low (section 3.2
+       gives a change with EN high)
    * - CLK
      - logic input
      - 1 MHz
@@ -200,22 +238,58 @@ that judge each state.
    * - Standby
      - IREF on, EN low
      - clamped, biases held for a 2 us enable
-     - 132 uA to 142 uA over the corners (section 5.2)
+     - 133 uA to 145 uA over the corners (section 5.2)
      - ``standby``, ``settle_time``
    * - On
      - EN high, no fault
      - regulating
-     - 341 uA at tt on 50 mA (section 5.1)
+     - 346 uA at tt on 50 mA (section 5.1)
      - ``quiescent``
 
 To leave sleep, IREF must be applied before EN rises. The standby bench
 applies it 10 us ahead, and in the run of section 5 the mirror's output was
 within 5 % of its standby value 2.1 us to 2.5 us after IREF returned
-(schematic with the extracted array). A RANGE change with EN high is
-outside the pin's rule and no bench holds it. A copy of the function bench
-that changes RANGE from 50 mA to 10 mA and back with EN high settled within
-2 us of each change at tt and fast, with FAULT low (a run outside CI on the
-circuit of section 5, schematic with the extracted array).
+(schematic with the extracted array). While REL is low the clamp holds G at
+0 V in standby, sleep and after a latched fault.
+
+RANGE may change only while EN is low. A change with EN high takes the
+copy's four range units off node A at once, A falls onto its clamp and the
+downward help pulls G to its floor, so the sink dips before it settles at
+the new setting (design review record, DR29). The table below gives the
+figures of a copy of the function bench that holds EN high and changes
+RANGE from 50 mA to 10 mA and back 15 us later, with the cathode at 1.0 V
+and 1 uH (runs outside CI on commit 2e16ee0, schematic with the
+extracted array). The settling time runs from the RANGE edge until the
+sink stays within 5 % of the new setting.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - RANGE changed with EN high
+     - tt
+     - slow
+     - fast
+   * - lowest sink current after 50 mA to 10 mA
+     - 0.02 mA
+     - below 0.01 mA
+     - 0.08 mA
+   * - settling time to 10 mA within 5 %
+     - 1.41 us
+     - 1.17 us
+     - 1.39 us
+   * - settling time to 50 mA within 5 %
+     - 0.48 us
+     - 0.43 us
+     - 0.58 us
+   * - highest sink current after 10 mA to 50 mA
+     - 100.5 %
+     - 99.8 %
+     - 101.6 %
+   * - FAULT
+     - low
+     - low
+     - low
 
 4. Operating conditions
 =======================
@@ -273,12 +347,13 @@ the wiring, and the logic pins are driven through 200 Ohm with 5 ns edges.
 =============================
 
 The figures of this section come from the ``signoff run`` of ``.ci/run`` on
-a clean clone of commit 49d616f, on 2026-12-21, unless a table says
-otherwise. Its verdicts were SIGNOFF OPEN for the sink, with 52 of its 53
-items passing and the one failure, ``recovery_peak``, listed in
-``signoff/pending``, and SIGNOFF PASS for the array. The sink's
-configuration caught its 3 planted faults. The run took 24.9 minutes of
-wall time on an 8-core machine.
+a clean clone of commit 2e16ee0, on 2026-12-22, unless a table says
+otherwise. Its verdicts were SIGNOFF OPEN for the sink, with 56 of its 58
+items passing and the two misses, ``recovery_peak`` (out of reach) and
+``recovery_return_peak``, listed in ``signoff/pending`` together with the
+missed settling goal, and SIGNOFF PASS for the array. The sink's
+configuration caught its 3 planted faults. The run took 66 minutes of wall
+time on an 8-core machine that other simulations shared.
 The accuracy rows take 30 fixed-seed mismatch samples at each corner, and
 the figure is the worst sample. A row with no figure at a corner is not
 judged there (for example, quiescent current at tt alone).
@@ -308,64 +383,64 @@ array (the detector, pull-down and trickle benches).
      - Standing
    * - function_typical
      - at most 6 %
-     - 0.50 %
+     - 0.467 %
      -
      -
      - schematic, extracted array
      - met
    * - function
      - at most 6 %
-     - 0.50 %
-     - 0.67 %
-     - 1.76 %
+     - 0.467 %
+     - 0.688 %
+     - 1.71 %
      - schematic, extracted array
      - met
    * - fault_delay
      - 8 to 11 clocks
-     - 9.24 clocks
-     - 10.01 clocks
-     - 9.30 clocks
+     - 9.11 clocks
+     - 9.43 clocks
+     - 9.08 clocks
      - schematic, extracted array
      - met
    * - fault_off
      - at most 1 uA
-     - 0.55 uA
-     - 0.44 uA
-     - 0.64 uA
+     - 0.555 uA
+     - 0.447 uA
+     - 0.653 uA
      - schematic, extracted array
      - met
    * - accuracy_10ma
      - at most 6 %
-     - 3.49 %
-     - 3.35 %
-     - 4.38 %
+     - 3.21 %
+     - 3.05 %
+     - 4.11 %
      - schematic, extracted array, 30 samples
      - met
    * - accuracy_50ma
      - at most 6 %
-     - 1.63 %
-     - 1.78 %
-     - 2.45 %
+     - 1.49 %
+     - 2.13 %
+     - 2.33 %
      - schematic, extracted array, 30 samples
      - met
    * - accuracy_10ma_stretch
      - at most 3 % (stretch)
-     - 3.49 %
-     - 3.35 %
-     - 4.38 %
+     - 3.21 %
+     - 3.05 %
+     - 4.11 %
      - schematic, extracted array, 30 samples
      - missed at every corner, gates nothing
    * - accuracy_50ma_stretch
      - at most 3 % (stretch)
-     - 1.63 %
-     - 1.78 %
-     - 2.45 %
+     - 1.49 %
+     - 2.13 %
+     - 2.33 %
      - schematic, extracted array, 30 samples
      - met
    * - compliance_droop
      - at most 2 %
      -
-     - 0.05 %
+     - 0.0298 %
      -
      - schematic, extracted array
      - met
@@ -378,70 +453,70 @@ array (the detector, pull-down and trickle benches).
      - met
    * - pm_regulation
      - at least 40 deg
-     - 53.9 deg
-     - 53.4 deg
-     - 52.2 deg
+     - 66.6 deg
+     - 65.3 deg
+     - 66.1 deg
      - schematic, extracted array
      - met
    * - pm_equalizer
      - at least 40 deg
-     - 58.2 deg
-     - 64.7 deg
-     - 54.3 deg
+     - 57.7 deg
+     - 64.0 deg
+     - 53.9 deg
      - schematic, extracted array
      - met
    * - settle_time
      - at most 2 us
-     - 1.58 us
-     - 1.90 us
+     - 1.74 us
+     - 1.73 us
      - 1.96 us
      - schematic, extracted array
      - met
    * - settle_overshoot
      - at most 20 %
-     - 2.69 %
-     - 10.5 %
-     - 1.61 %
+     - 0.23 %
+     - 0.14 %
+     - 0.529 %
      - schematic, extracted array
      - met
    * - unpowered_peak
      - at most 1 mA
-     - 0.0232 mA
-     - 0.0232 mA
-     - 0.0239 mA
+     - 0.0236 mA
+     - 0.0237 mA
+     - 0.0243 mA
      - schematic, extracted array
      - met
    * - unpowered_settled
      - at most 1 uA
      -
      -
-     - 0.018 uA
+     - 0.085 uA
      - schematic, extracted array
      - met
    * - unpowered_floating_peak
      - at most 1 mA
-     - 0.0222 mA
-     - 0.0225 mA
-     - 0.0220 mA
+     - 0.0226 mA
+     - 0.023 mA
+     - 0.0223 mA
      - schematic, extracted array
      - met
    * - unpowered_gate_stress
      - at most 5.5 V
-     - 0.32 V
-     - 0.35 V
-     - 0.27 V
+     - 1.74 V
+     - 1.76 V
+     - 1.73 V
      - schematic, extracted array
      - met
    * - quiescent
      - at most 350 uA
-     - 341 uA
+     - 346.2 uA
      -
      -
      - schematic, extracted array
      - met
    * - model_agreement
      - at most 1 %
-     - 0.0195 %
+     - 0.0467 %
      -
      -
      - model against schematic, extracted array
@@ -461,12 +536,12 @@ given below. The slack rows name their own Liberty corner.
      - Standing
    * - logic_bench
      - 0 failed checks
-     - 0 of 67
+     - 0
      - RTL and model in Icarus
      - met
    * - logic_reset
      - 0 unknown outputs
-     - 0 of 128
+     - 0
      - RTL and model in Icarus
      - met
    * - flow_route
@@ -476,22 +551,22 @@ given below. The slack rows name their own Liberty corner.
      - met
    * - flow_setup_slow
      - at least 0 ns
-     - 598.45 ns
+     - 598 ns
      - routed timer, OpenSTA
      - met
    * - flow_hold_slow
      - at least 0 ns
-     - 0.62 ns
+     - 0.623 ns
      - routed timer, OpenSTA
      - met
    * - flow_setup_fast
      - at least 0 ns
-     - 599.35 ns
+     - 599 ns
      - routed timer, OpenSTA
      - met
    * - flow_hold_fast
      - at least 0 ns
-     - 0.15 ns
+     - 0.154 ns
      - routed timer, OpenSTA
      - met
 
@@ -501,11 +576,13 @@ nothing.
 
 The stability bench now breaks the equalizer loop at its OTA output
 (design review record, DR19), so both equalizer rows come from the run of
-section 5. Both loops have their worst margin on 10 mA: the equalizer at a
-0.4 V cathode with 1 uH, and the regulation loop at VDD - 1.5 V with 1 uH.
-The regulation loop's worst margins are 11 to 12 degrees below those of the
-run of commit 64080bc (65.8, 65.5 and 63.3 degrees), and still meet the
-limit.
+section 5. At tt both loops have their worst margin on 10 mA: the
+equalizer at a 0.4 V cathode with 1 uH, and the regulation loop at
+VDD - 1.5 V with 1 uH. The regulation loop's worst margins are 12 to 14
+degrees above those of the previous issue of this datasheet (53.9, 53.4 and
+52.2 degrees). The amplifier's input node N1 now carries about 1.5 pF
+less gate (design review record, DR23), the likely cause, though no run
+separated it from the other changes.
 
 5.2 Rows of the design review
 -----------------------------
@@ -528,16 +605,16 @@ to 3). They are judged in the same run and gate CI as the rows of section
      - Standing
    * - supplies_off
      - at most 1 uA
+     - 0.363 uA
      - 0.35 uA
-     - 0.33 uA
-     - 0.58 uA
+     - 0.599 uA
      - schematic, extracted array
      - met
    * - supplies_peak
      - at most 120 %
      - 100 %
+     - 99.6 %
      - 103 %
-     - 105 %
      - schematic, extracted array
      - met
    * - supplies_fault
@@ -549,15 +626,15 @@ to 3). They are judged in the same run and gate CI as the rows of section
      - met
    * - powerup_off
      - at most 1 uA
-     - 0.34 uA
-     - 0.33 uA
-     - 0.39 uA
+     - 0.364 uA
+     - 0.35 uA
+     - 0.429 uA
      - schematic, extracted array
      - met
    * - powerup_peak
      - at most 120 %
      - 100 %
-     - 102 %
+     - 99.6 %
      - 101 %
      - schematic, extracted array
      - met
@@ -572,28 +649,35 @@ to 3). They are judged in the same run and gate CI as the rows of section
      - at most 20 %
      -
      -
-     - 760 %
+     - 388 %
      - schematic, extracted array
-     - missed, listed in signoff/pending
+     - out of reach (three records), listed in signoff/pending
    * - recovery_back
      - at most 5 %
-     - 0.75 %
-     - 3.94 %
-     - 2.93 %
+     - 0.489 %
+     - 1.14 %
+     - 1.74 %
      - schematic, extracted array
      - met
    * - recovery_sag_peak
      - at most 20 %
-     - 1.31 %
-     - 5.22 %
-     - 3.11 %
+     - 0.141 %
+     - -0.516 %
+     - 1.52 %
      - schematic, extracted array
      - met
+   * - recovery_return_peak
+     - at most 120 %
+     - 217 %
+     - 257 %
+     - 179 %
+     - schematic, extracted array
+     - missed, listed in signoff/pending
    * - recovery_sag_back
      - at most 5 %
-     - 1.27 %
-     - 1.09 %
-     - 3.07 %
+     - 0.126 %
+     - 0.795 %
+     - 1.52 %
      - schematic, extracted array
      - met
    * - recovery_fault
@@ -603,24 +687,45 @@ to 3). They are judged in the same run and gate CI as the rows of section
      - 0
      - schematic, extracted array
      - met
+   * - recovery_gate_peak
+     - at most 5.5 V
+     - 2.64 V
+     - 2.52 V
+     - 2.80 V
+     - schematic, extracted array
+     - met
+   * - recovery_cathode_peak
+     - at most 10.5 V
+     - 8.14 V
+     - 8.30 V
+     - 8.25 V
+     - schematic, extracted array
+     - met
    * - fault_drag
      - at most 100 us
-     - 31.2 us
-     - 30.2 us
-     - 35.2 us
+     - 32.1 us
+     - 30.1 us
+     - 35.0 us
      - schematic, extracted array
      - met
    * - fault_shortfall
      - at most 100 us
-     - 42.5 us
-     - 34.5 us
-     - 59.5 us
+     - 38.5 us
+     - 29.5 us
+     - 55.5 us
+     - schematic, extracted array
+     - met
+   * - fault_release_cathode_peak
+     - at most 10.5 V
+     - 10.1 V
+     - 10.3 V
+     - 9.77 V
      - schematic, extracted array
      - met
    * - pm_equalizer_slow_5v5
      - at least 40 deg
      -
-     - 66.6 deg
+     - 66.1 deg
      -
      - schematic, extracted array, 5.5 V
      - met
@@ -633,8 +738,8 @@ to 3). They are judged in the same run and gate CI as the rows of section
      - met
    * - pulldown_return
      - at most 2 %
-     - 0.27 %
-     - 0.22 %
+     - 0.267 %
+     - 0.222 %
      - 1.31 %
      - schematic
      - met
@@ -647,16 +752,16 @@ to 3). They are judged in the same run and gate CI as the rows of section
      - met
    * - accuracy_10ma_sigma
      - at most 1.05 % (stretch)
-     - 0.92 %
-     - 1.10 %
-     - 0.82 %
+     - 0.912 %
+     - 1.09 %
+     - 0.801 %
      - schematic, extracted array, sigma of 30 samples
      - missed at slow, gates nothing
    * - accuracy_50ma_sigma
      - at most 0.7 % (stretch)
-     - 0.48 %
-     - 0.58 %
-     - 0.41 %
+     - 0.509 %
+     - 0.613 %
+     - 0.443 %
      - schematic, extracted array, sigma of 30 samples
      - met
    * - model_trip
@@ -693,23 +798,23 @@ and the amplifier alone with G held (schematic).
      - Standing
    * - standby
      - at most 200 uA
-     - 136 uA
-     - 132 uA
-     - 142 uA
+     - 139.5 uA
+     - 135.7 uA
+     - 145.4 uA
      - current from VDD and the logic rail, IREF on, EN low, worse range (DR20)
      - met
    * - sleep
      - at most 10 uA
-     - 4.28 uA
-     - 2.23 uA
-     - 8.71 uA
+     - 4.26 uA
+     - 2.22 uA
+     - 8.70 uA
      - the same current with IREF removed, worse of two sleeps (DR20)
      - met
    * - sleep_off
      - at most 1 uA
      - 0.27 uA
-     - 0.18 uA
-     - 0.31 uA
+     - 0.181 uA
+     - 0.314 uA
      - sink current in sleep, worst 0.4 us window
      - met
    * - sleep_fault
@@ -721,30 +826,30 @@ and the amplifier alone with G held (schematic).
      - met
    * - wake_settle
      - at most 2 us
-     - 1.02 us
-     - 1.43 us
-     - 1.05 us
+     - 1.50 us
+     - 1.50 us
+     - 1.40 us
      - settling to 5 % after a wake-up from sleep, both ranges
      - met
    * - wake_overshoot
      - at most 20 %
-     - 4.07 %
-     - 8.55 %
-     - 2.48 %
+     - 0.104 %
+     - 0.106 %
+     - 0.104 %
      - overshoot after the same wake-ups
      - met
    * - recovery_hold
      - at most 5 %
-     - 1.56 %
-     - 3.93 %
-     - 3.19 %
+     - 1.02 %
+     - 1.14 %
+     - 2.33 %
      - largest error from 2 us after each release or return to the next
        event, both ranges (DR15)
      - met
    * - dip_peak
      - at most 120 %
      - 101 %
-     - 102 %
+     - 100 %
      - 103 %
      - peak sink current after each of 12 VDD dips, in percent of the
        setting (DR16)
@@ -756,11 +861,18 @@ and the amplifier alone with G held (schematic).
      - 0
      - fault flag through the dips (DR16)
      - met
+   * - dip_gate_peak
+     - at most 5.5 V
+     - 2.08 V
+     - 1.70 V
+     - 2.17 V
+     - schematic, extracted array
+     - met
    * - trickle_trip
      - at most 5 %
-     - 3.30 %
-     - 2.94 %
-     - 3.39 %
+     - 3.36 %
+     - 3.02 %
+     - 3.49 %
      - drop from balance at which the trickle joins G, worse range, 30
        samples (DR18)
      - met
@@ -779,64 +891,74 @@ run (schematic with the extracted array).
      - fast
    * - peak after the short, above the setting
      - 10 mA
-     - 2330 %
-     - 2259 %
-     - 2570 %
+     - 1857 %
+     - 1814 %
+     - 1716 %
    * - peak after the short, above the setting
      - 50 mA
-     - 766 %
-     - 759 %
-     - 760 %
+     - 432 %
+     - 486 %
+     - 388 %
    * - current in the short before release
      - 10 mA
-     - 369 mA
-     - 386 mA
-     - 355 mA
+     - 374 mA
+     - 391 mA
+     - 360 mA
    * - current in the short before release
      - 50 mA
-     - 430 mA
-     - 440 mA
-     - 420 mA
+     - 439 mA
+     - 447 mA
+     - 432 mA
    * - error 2 us after the short
      - 10 mA
+     - 0.49 %
+     - 1.14 %
+     - 1.74 %
+   * - error 2 us after the short
+     - 50 mA
+     - 0.06 %
      - 0.75 %
-     - 3.94 %
-     - 2.93 %
-   * - error 2 us after the short
+     - 0.90 %
+   * - peak from the start of the sag's return edge, in percent of the setting
+     - 10 mA
+     - 217 %
+     - 257 %
+     - 179 %
+   * - peak from the start of the sag's return edge, in percent of the setting
      - 50 mA
-     - 0.01 %
-     - 0.81 %
-     - 0.92 %
+     - 148 %
+     - 156 %
+     - 143 %
    * - peak after the sag, above the setting
      - 10 mA
-     - 1.29 %
-     - 5.22 %
-     - 3.11 %
+     - 0.12 %
+     - -0.52 %
+     - 1.52 %
    * - peak after the sag, above the setting
      - 50 mA
-     - 1.31 %
-     - 3.17 %
-     - 1.66 %
+     - 0.14 %
+     - -0.52 %
+     - 1.08 %
    * - error 2 us after the sag
      - 10 mA
-     - 1.27 %
-     - 1.09 %
-     - 3.07 %
+     - 0.13 %
+     - 0.52 %
+     - 1.52 %
    * - error 2 us after the sag
      - 50 mA
-     - 0.03 %
-     - 0.70 %
-     - 1.03 %
+     - 0.06 %
+     - 0.80 %
+     - 0.97 %
    * - largest error from 2 us after each event
      - 10 mA
-     - 1.56 %
-     - 3.93 %
-     - 3.19 %
+     - 1.02 %
+     - 1.14 %
+     - 2.33 %
    * - largest error from 2 us after each event
      - 50 mA
-     - 0.07 %
+     - 0.09 %
      - 0.81 %
-     - 1.10 %
+     - 1.06 %
 
 The standby bench gives these figures on each range in the same run. The
 bias start-up is the time from IREF returning until the mirror's output is
@@ -853,53 +975,53 @@ within 5 % of its standby value.
      - fast
    * - standby current
      - 10 mA
-     - 135.9 uA
-     - 132.1 uA
-     - 141.4 uA
+     - 136.6 uA
+     - 132.7 uA
+     - 140.8 uA
    * - standby current
      - 50 mA
-     - 136.3 uA
-     - 132.5 uA
-     - 142.1 uA
+     - 139.5 uA
+     - 135.7 uA
+     - 145.4 uA
    * - sleep current
      - 10 mA
-     - 4.15 uA
-     - 2.13 uA
-     - 8.57 uA
+     - 4.11 uA
+     - 2.10 uA
+     - 8.52 uA
    * - sleep current
      - 50 mA
-     - 4.28 uA
-     - 2.23 uA
-     - 8.71 uA
+     - 4.26 uA
+     - 2.22 uA
+     - 8.70 uA
    * - bias start-up after IREF returns
      - 10 mA
+     - 2.34 us
+     - 2.14 us
+     - 2.53 us
+   * - bias start-up after IREF returns
+     - 50 mA
      - 2.33 us
      - 2.14 us
      - 2.52 us
-   * - bias start-up after IREF returns
-     - 50 mA
-     - 2.32 us
-     - 2.13 us
-     - 2.51 us
    * - wake-up settling to 5 %
      - 10 mA
-     - 1.02 us
-     - 1.43 us
-     - 1.05 us
+     - 1.50 us
+     - 1.50 us
+     - 1.40 us
    * - wake-up settling to 5 %
      - 50 mA
-     - 0.71 us
-     - 0.51 us
-     - 0.70 us
+     - 1.04 us
+     - 0.98 us
+     - 1.03 us
    * - wake-up overshoot
      - 10 mA
-     - 4.07 %
-     - 8.55 %
-     - 2.48 %
+     - 0.10 %
+     - 0.07 %
+     - 0.10 %
    * - wake-up overshoot
      - 50 mA
-     - 0.01 %
-     - 1.22 %
+     - 0.05 %
+     - 0.11 %
      - 0.02 %
 
 The dips bench drops VDD for 1 us, 2 us and 6 us to 1.2 V and to 2.0 V on
@@ -917,20 +1039,21 @@ the returns were as below.
      - fast
    * - worst peak over the six dips
      - 10 mA
-     - 101.4 %
-     - 100.4 %
-     - 102.9 %
+     - 101.3 %
+     - 100.3 %
+     - 102.5 %
    * - worst peak over the six dips
      - 50 mA
      - 100.1 %
-     - 102.3 %
+     - 99.4 %
      - 101.1 %
 
 The supplies bench ramps VDD over 100 us with EN high and with EN low, and
 its rows above cover those ramps. ``make ramps`` runs the same deck with
-1 ms ramps outside CI. On the circuit of section 5 (``make ramps`` at each
-corner on the clean clone of commit 49d616f, schematic with the extracted
-array) it gave the figures below, every one within its row's limit.
+1 ms ramps outside CI. On the circuit before the fixes of DR22 to DR26
+(``make ramps`` at each corner on the clean clone of commit 49d616f,
+schematic with the extracted array) it gave the figures below, every one
+within its row's limit. It was not run on the circuit of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -955,17 +1078,11 @@ array) it gave the figures below, every one within its row's limit.
 
 The following are open and judged by no row.
 
-- After the short on 10 mA the sink peaks at 2259 % to 2570 % above its
-  setting (table above). This is the LED's stored short-circuit current, as
-  on 50 mA, but ``recovery_peak`` judges 50 mA alone.
-- While the LED supply is still returning after a sag, the sink peaks at
-  90 mA on 10 mA and 107 mA to 111 mA on 50 mA at tt and fast (recovery
-  bench with more nodes saved, runs outside CI on the recovery fix before
-  the standby changes were merged, schematic with the extracted array). This flashes the LED during the return edge.
-- In the same runs the array gate reached 5.83 V for a moment at fast after
-  the 50 mA short was released, with VDD at 5.5 V.
-- The stretch rows ``accuracy_10ma_stretch`` (4.38 % at fast against 3 %)
-  and ``accuracy_10ma_sigma`` (1.10 % at slow against 1.05 %) are missed.
+- After the short on 10 mA the sink peaks at 1716 % to 1857 % above its setting
+  (table above). This is the LED's stored short-circuit current, as on
+  50 mA, but ``recovery_peak`` judges 50 mA alone.
+- The stretch rows ``accuracy_10ma_stretch`` and ``accuracy_10ma_sigma``
+  are missed (section 5.1).
 
 5.3 Accuracy over 300 mismatch samples
 --------------------------------------
@@ -1024,7 +1141,10 @@ slow_5v5,fast_2v7,slow_rc_low,fast_rc_high -j 2`` with the stability bench
 of commit 8f18d2b, which breaks the equalizer loop at its OTA output, on
 the circuit of commit 64080bc (the same as that of 02417fd). Broken at the
 sense input on commit 02417fd, the equalizer read 65.6, 51.0, 50.7 and
-65.2 degrees.
+65.2 degrees. The settling rows alone were run on the circuit of section 5,
+by ``signoff sim benches/crossed.toml settling --corner
+slow_5v5,fast_2v7,slow_rc_low,fast_rc_high -j 4`` on commit 2e16ee0
+outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -1072,6 +1192,18 @@ sense input on commit 02417fd, the equalizer read 65.6, 51.0, 50.7 and
      - 144 kOhm
      - 127 kOhm
      - 193 kOhm
+   * - settle_time
+     - at most 2 us
+     - 1.92 us
+     - 2.24 us, missed
+     - 1.71 us
+     - 1.99 us
+   * - settle_overshoot
+     - at most 20 %
+     - 6.19 %
+     - 0.65 %
+     - 0.32 %
+     - 0.55 %
    * - array_ratio, 30 samples
      - at most 6 %
      - 2.17 %
@@ -1079,7 +1211,13 @@ sense input on commit 02417fd, the equalizer read 65.6, 51.0, 50.7 and
      - 2.15 %
      - 1.55 %
 
-Every row was met at the four crossings. The run of commit 724e98d had found
+The settling bench misses 2 us at ff, 2.7 V and 85 C: the 50 mA step to a
+0.41 V cathode on 10 nH takes 2.24 us, because at 2.7 V the array is deep
+in triode at that cathode and the loop settles slowly once the upward help
+has stopped (design review record, DR21 and DR22). It is listed in
+``signoff/pending``. At ff with high-resistance passives the same step
+takes 1.99 us. Every other row was met at the four crossings. The run of
+commit 724e98d had found
 two misses. The detector tripped 326 mV below VDD with ff devices and
 high-resistance passives, and 301 mV at ss and 5.5 V, because its threshold
 is a resistor times a current from the reference. Rpd reached 202 kOhm with
@@ -1095,15 +1233,11 @@ it: the fault bench at that corner flagged the drag in 31.2 us and the
 The curves below were made by ``make plots`` (``doc/plots.py``), which runs
 the accuracy, settling, stability and model benches through ``signoff sim``
 on the schematic with the extracted array, without mismatch. The
-loop-gain curves were first remade alone by ``make plots-loop`` on commit
-0bc37aa, with the stability bench of commit 8f18d2b. ``make plots`` was
-then run on commit 6b3eda8, whose circuit is that of commit 64080bc, and
-every file it wrote came out identical to the committed one: the
-compliance and enable curves first made on commit b6e12ed, the model's
-curves first made on commit 000dc14, the loop-gain curves, the block
-diagram and the array picture. The curves were not remade on the circuit
-of section 5, which adds the fixes of DR15 to DR20. The figures quoted
-below from the run of section 5 say so.
+compliance, loop-gain and model curves, the block diagram and the array
+picture were last made on commit 6b3eda8, whose circuit is that of commit
+64080bc, and were not remade on the circuit of section 5. The enable curve
+was remade by ``doc/plots.py enable`` from the settling runs of the CI run
+of section 5. The figures quoted below from that run say so.
 
 The sink current holds its setting from 0.4 V to VDD - 1.5 V on both ranges
 at the three corners (accuracy bench, DC sweep of the cathode).
@@ -1112,14 +1246,14 @@ at the three corners (accuracy bench, DC sweep of the cathode).
    :width: 800
 
 After the enable edge the current rises in about 1 us. In the run of
-section 5 the slowest case settled within 5 % in 1.96 us, on 10 mA at fast
-with a 0.4 V cathode and 10 nH (settling bench), and the slow corner's worst
-took 1.90 us, against 1.85 us and 1.33 us on the circuit of commit 64080bc.
-In the fast case the previous pulse leaves the cathode near 5.4 V. The sink
-must first discharge the 1 nF, and the equalizer's output then slews from
-near VDD to about 0.8 V, so the sense drain meets the cathode only about
-2 us after the edge (the settling bench with more nodes saved, a run outside
-CI on the circuit of section 5). The curve shows a 1.0 V cathode with 1 uH.
+section 5 the slowest case settled within 5 % in 1.96 us, on 50 mA at fast with a 0.41 V cathode and 10 nH (settling
+bench). In that case the previous pulse leaves the cathode near the LED
+supply, and the sink must first discharge the 1 nF while the equalizer's
+output follows the cathode down. The slew boost keeps SD within about
+0.1 V of K during that fall at fast (settling bench with more nodes saved,
+a run outside CI), but G still starts from 0 V. The curve below was remade on the circuit of
+section 5 from the settling runs of its CI run, and shows a 1.0 V cathode
+with 1 uH.
 
 .. image:: plot_enable.png
    :width: 800
@@ -1136,9 +1270,9 @@ equalizer's gain at 10 Hz was 77 dB to 81 dB over the eight cases at tt,
 and it crossed unity between 6.9 MHz and 7.7 MHz. The regulation loop
 crossed unity between 0.21 MHz and 0.56 MHz. In the run of section 5 the
 lowest low-frequency gains at tt were 76.9 dB for the equalizer and
-49.7 dB for the regulation loop, and the worst margins at tt were
-58.2 degrees for the equalizer (10 mA, 0.4 V cathode, 1 uH) and
-53.9 degrees for the regulation loop (10 mA, VDD - 1.5 V, 1 uH). Earlier
+49.9 dB for the regulation loop, and the worst margins at tt were
+57.7 degrees for the equalizer (10 mA, 0.4 V cathode, 1 uH) and
+66.6 degrees for the regulation loop (10 mA, VDD - 1.5 V, 1 uH). Earlier
 issues of this section showed the equalizer broken at
 its sense input, where the reading starts near -180 degrees and is the
 inverse of the cathode path's gain, not the loop gain (design review
@@ -1285,7 +1419,8 @@ slow VDD ramp (VDD_ON, VDD_OFF). ``make model-params`` prints them at the
 three corners. The tt column below comes from the run of section 5, and
 the slow and fast columns from ``signoff sim signoff/cindr.toml model
 --corner slow,fast -j 2`` on commit 49d616f, outside CI (schematic blocks
-with the extracted array).
+with the extracted array), a circuit before the fixes of DR22 to DR26,
+and were not remade on the circuit of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -1300,13 +1435,13 @@ with the extracted array).
    * - ERROR_LOW
      - 10 mA current at a 1.0 V cathode against the setting
      - \%
-     - 0.5199
+     - 0.5134
      - \-0.2332
      - 1.783
    * - ERROR_HIGH
      - 50 mA current at a 1.0 V cathode against the setting
      - \%
-     - 0.0854
+     - 0.0779
      - \-0.6670
      - 1.104
    * - SLOPE_LOW
@@ -1318,7 +1453,7 @@ with the extracted array).
    * - SLOPE_HIGH
      - 50 mA change for each volt of cathode
      - %/V
-     - 0.0058
+     - 0.0055
      - 0.0058
      - 0.0032
    * - BETA
@@ -1336,43 +1471,43 @@ with the extracted array).
    * - GATE_DROP
      - highest gate below VDD
      - mV
-     - 27.16
+     - 29.80
      - 20.91
      - 39.46
    * - SLEW_LOW
      - gate slew after release, 10 mA
      - V/us
-     - 1.699
+     - 1.725
      - 1.831
      - 1.625
    * - SLEW_HIGH
      - gate slew after release, 50 mA
      - V/us
-     - 5.054
+     - 4.510
      - 5.200
      - 5.085
    * - DELAY
      - release to the start of the gate's rise
      - ns
-     - 117.0
+     - 62.1
      - 103.1
      - 149.4
    * - TAU_LOW
      - settling time constant, 10 mA
      - ns
-     - 256.9
+     - 384.5
      - 219.2
      - 250.9
    * - TAU_HIGH
      - settling time constant, 50 mA
      - ns
-     - 281.3
+     - 303.9
      - 250.7
      - 311.5
    * - TAU_OFF
      - gate discharge through the clamp
      - ns
-     - 87.06
+     - 89.24
      - 128.9
      - 54.11
    * - TRIP
@@ -1515,6 +1650,18 @@ section 5 (extracted array, 30 samples a corner).
      -
      -
      - met
+   * - settle_time
+     - at most 2 us
+     - 1.92 us
+     - 2.24 us, missed
+     - 1.71 us
+     - 1.99 us
+   * - settle_overshoot
+     - at most 20 %
+     - 6.19 %
+     - 0.65 %
+     - 0.32 %
+     - 0.55 %
    * - array_ratio, 30 samples
      - at most 6 %
      - 1.77 %
@@ -1572,34 +1719,37 @@ LVS.
 
 The following were not run, or not in full.
 
-- The 300-sample accuracy runs and the crossed corners were not run again
-  on the circuit of section 5. Their figures (sections 5.3 and 5.4) come
-  from circuits before the fixes of DR15 to DR20.
-- ``recovery_peak`` is missed and stays in ``signoff/pending`` (section
-  5.2). Three attempts are recorded in the failure note on recovery
-  wind-up, the last a study with the gate bounded during the short. No
-  attempt can bring the LED's own stored current under the limit without
-  the cathode passing its drain rating.
-- Section 5.2 lists what no row judges: the 10 mA peak after a short, the
-  peak while the LED supply is still returning after a sag (from recovery
-  bench runs outside CI), the array gate at 5.83 V after the 50 mA short at
-  fast, and the missed stretch rows.
-- DR21, the settling margin at ff, 2.7 V and 85 C and the supply
-  sensitivity of the 10 mA range, stays open, and ``make crossed`` runs no
-  settling bench.
+- The 300-sample accuracy runs (section 5.3) come from a circuit before
+  the fixes of DR15 to DR26 and were not run again.
+- ``recovery_peak`` is missed and out of reach (design review record,
+  DR25). It carries the records of three attempts in
+  ``signoff/cindr.toml`` and stays in ``signoff/pending``.
+- ``recovery_return_peak`` is missed after three recorded attempts at the
+  wind-up bound and stays in ``signoff/pending`` with its best figure. The
+  settling target of 1.6 us is missed at every corner and is listed too.
+- The gate level below the array's threshold while REL is low (DR22) was
+  built, failed ``supplies_off`` and ``fault_off``, and was withdrawn, so G
+  still waits at 0 V in standby.
+- DR27 (a missing reference with EN high) and DR28 (the keep-alive's
+  match) are open, as is DR21's supply sensitivity of the 10 mA range.
+- The stretch rows ``accuracy_10ma_stretch`` and ``accuracy_10ma_sigma``
+  are missed (section 5.1).
 - The supply monitor's thresholds, response, hold and current (section 2)
   come from runs of the monitor alone outside the project's benches, with
   no mismatch. The monitor's mismatch was not run.
 - A RANGE change with EN high, outside the pin's rule, is not benched. It
-  was run once outside CI at tt and fast (section 3.2).
-- The 1 ms VDD ramps of ``make ramps`` run outside CI (section 5.2).
+  was run once outside CI at tt, slow and fast (section 3.2).
+- The drain clamp's DC figures (section 2) come from runs of the clamp
+  alone outside the project's benches.
+- The 1 ms VDD ramps of ``make ramps`` run outside CI, and their figures
+  (section 5.2) come from the circuit before the fixes of DR22 to DR26.
 - The wire resistance of the array is not extracted, and its bus drops are
   an estimate.
 - Neither loop gain was checked for encirclement on a Nyquist plot. The
   margins are read at the first unity crossing, both loop gains start near
   0 degrees (section 6), and the transient benches settle at every corner.
-- The typical curves (section 6) were not remade on the circuit of
-  section 5.
+- Of the typical curves (section 6) only the enable curve was remade on
+  the circuit of section 5.
 - The model is held to the transistors on the settled current at tt alone
   in CI. Its settling and its current below compliance are compared in
   section 8.3 only, outside CI.

@@ -402,5 +402,140 @@ in full.
      - None yet. This item stays open for later work: the supply
        sensitivity of the 10 mA range is to be found and removed, and
        settling margin recovered at low VDD with the array in triode.
-     - settling bench in ``make crossed`` and the stretch rows, once the
-       fix is made
+     - The settling bench now runs in ``make crossed`` (datasheet,
+       section 5.4), where ff at 2.7 V and 85 C misses 2 us (2.24 us) and ff with high-resistance passives takes 1.99 us. The
+       stretch rows, once the fix is made.
+
+6. Review of the states-and-transitions landing
+===============================================
+
+The landing that added standby and sleep, the fast supply monitor, the
+10 mA recovery, the trickle's replica comparator and the equalizer's new
+break point was read block by block, with its waveforms at tt, slow and
+fast, and cases outside the project's benches were run on the schematic
+with the extracted array. Every finding below comes from what the gate G
+does far from balance, apart from DR27 to DR29, which a hunt for faults
+between the changed parts found. The figures in the last column come from
+the CI run of a clean clone of commit 2e16ee0 (schematic with the
+extracted array, tt, slow and fast) unless an item says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR22
+     - Settling bench at fast, 10 mA, 0.41 V cathode, 10 nH: the cathode
+       idles at 5.36 V between pulses, the gate needs 0.6 us to climb from
+       0 V to the array's threshold, and the cathode then falls at about
+       7 V/us with the sink below its setting, because SD has not met K.
+       The step settled in 1.96 us (1.90 us at slow). At ff, 2.7 V and
+       85 C with 330 nH the 50 mA step to 0.4 V took 2.10 us.
+     - blocks a row at a crossing
+     - The equalizer's OTA has a slew boost: once SD sits about 70 mV
+       above or below K, the excess of the input pair over its fold sink
+       (at most 4 uA) is copied onto the output, so SD follows a cathode
+       that falls at 10 V/us. A gate level below the array's threshold
+       while REL is low was built (eight array units with their gate
+       0.55 V above G) and withdrawn, because its weak hold let G move
+       when the amplifier's idle current changed, and the array's
+       gate-to-drain capacitance turned that into 1.7 uA to 1.9 uA of pin
+       current (failure note on the standby gate level). G still starts
+       from 0 V. This item stays open.
+     - ``settle_time`` 1.74, 1.73 and 1.96 us, overshoot at most 0.53 %. The project's target of 1.6 us (a goal
+       in ``signoff/cindr.toml``) is missed and listed in
+       ``signoff/pending``. ``make crossed`` runs the settling bench
+       (datasheet, section 5.4).
+   * - DR23
+     - LED supply sagging 1.2 V for 4 us and returning over 1 us, 1 uH,
+       cathode at 1.0 V: the loop winds G up to VDD during the sag, and
+       while the supply returns the 10 mA sink rises to 79 mA to 96 mA and
+       the 50 mA sink to 107 mA to 111 mA. ``recovery_sag_peak``, judged
+       from the end of the return edge, misses it.
+     - unsafe
+     - A wind-up bound in the amplifier. A replica of the array unit (1/32
+       of its W/L, at twice 1/32 of the setting) sets VB, the gate the
+       array needs near the compliance edge. A comparator opens the
+       source switches of the output mirror and the upward help while G
+       is above VB, and a 90 uA sink holds G there against the charge the
+       returning cathode couples in. Once the held trickle starts (about
+       5 us of sustained error) the bound lets go, so a real loss of
+       regulation still reaches the detector's trip. The A clamp's
+       current also empties N1 at twenty times the excess, so the downward
+       help starts without waiting for N1 to decay. Three attempts are
+       recorded in the failure notes on the bound's steering, its release
+       and the help's latency.
+     - Own row ``recovery_return_peak`` 217 %, 257 % and 179 % (10 mA; 148 %, 156 % and 143 % on 50 mA), missed and listed in
+       ``signoff/pending``: node A must still fall about 1.3 V to its
+       clamp before the help starts. ``fault_drag`` 32.1, 30.1 and 35.0 us and
+       ``fault_shortfall`` 38.5, 29.5 and 55.5 us stay met.
+   * - DR24
+     - Recovery bench, 50 mA, 4 us cathode short: at release the cathode
+       flies to 8.0 V, 6.6 V and 8.7 V and G follows through the array's
+       gate-drain capacitance to 3.98 V, 3.08 V and 5.83 V, past the 5.5 V
+       gate rating at fast.
+     - overstress
+     - The wind-up bound keeps G near VB during the short, so the coupled
+       rise starts from about 2 V. A ceiling (XGC, a 200/1 PMOS on G with
+       its gate one reference drop below VDD) takes what still comes near
+       VDD. The ceiling alone, with G wound to VDD, left G at 5.83 V at
+       fast, because it carries only tens to hundreds of microamperes just
+       above VDD.
+     - Own rows ``recovery_gate_peak`` 2.64, 2.52 and 2.80 V and
+       ``dip_gate_peak`` 2.08, 1.70 and 2.17 V, at most 5.5 V. The recovery bench also prints G - VDD
+       (``gate_over_vdd_mv``), at most -176 mV, so G stayed below VDD.
+   * - DR25
+     - At release of the 50 mA short the 1 uH wiring carries the LED's own
+       short-circuit current, about 430 mA at fast, which is continuous. A
+       sink that refused it would take the 1 nF cathode to about 13 V.
+     - out of reach, by analysis
+     - None within the specification's wiring. ``recovery_peak`` carries
+       its three records (``out_of_reach``): downward help of gain 100
+       and 500, and a study with the gate bounded during the short.
+     - ``recovery_peak`` 388 % at fast (760 % before the bound), listed in ``signoff/pending``.
+   * - DR26
+     - 50 mA, 1 uH, cathode shorted through 0.1 Ohm for 44 us and released
+       after FAULT latched: the clamp holds G at 0 V, nothing takes the
+       stored current, and K reaches 14.1 V to 14.7 V and stays above
+       13.8 V until the next reset.
+     - overstress
+     - A drain clamp, ``cindr_kclamp``: three stacked diodes, each four
+       0.42/20 PMOS run near their zero-temperature-coefficient current,
+       feed a 6 MOhm resistor, and above about 8.3 V on K a PMOS mirror
+       with a gain of 300 drives G, so the array absorbs the current
+       whatever the logic says. It puts 10 mA into G at K = 8.27 V to
+       8.40 V and 14 mA to 21 mA at 9 V, against the 2.5 mA to 6.3 mA of
+       the gate clamp, and leaks 45 nA to 65 nA at K = 5.5 V. An NMOS
+       diode keeps its output drain from forward-biasing into its well
+       on K (failure note on the cathode clamp's well).
+     - Own rows ``fault_release_cathode_peak`` 10.05, 10.32 and 9.77 V
+       and ``recovery_cathode_peak`` 8.14, 8.30 and 8.25 V, below 10.5 V. The unpowered
+       rows stay met (peak at most 0.024 mA, settled 0.085 uA at fast).
+   * - DR27
+     - 50 mA, IREF opened for 10 us with EN high: the sink drifts at
+       0.2 mA to 3 mA with no reference and FAULT stays low, because the
+       detector's bias comes from IREF.
+     - unsafe
+     - Open. It belongs to the reference path, the next work.
+     - none yet
+   * - DR28
+     - DC at balance over nine corners: the keep-alive returns 430 nA to
+       479 nA into A while it takes 446 nA to 535 nA from SD, so the
+       10 mA sink reads up to 0.72 % low.
+     - costs accuracy
+     - Open. It belongs to the reference path, the next work.
+     - ``accuracy_10ma_stretch``, once fixed
+   * - DR29
+     - RANGE changed from 50 mA to 10 mA with EN high: the sink dips to
+       4.1 mA, 0.015 mA and 7.3 mA and settles in 1.77 us, 2.17 us and
+       1.72 us. The pin's rule allows RANGE changes only with EN low.
+     - outside the pin's rule
+     - The datasheet gives the figures beside the pin's rule.
+     - Datasheet, section 3.2: on the present circuit the sink falls
+       to 0.08 mA or less and is within 5 % of 10 mA 1.17 us to 1.41 us
+       after the RANGE edge, with FAULT low (runs outside CI on commit
+       2e16ee0).
