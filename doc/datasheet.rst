@@ -125,13 +125,16 @@ turns on a PMOS mirror with a gain of 300 that drives G from K through an
 NMOS diode, which keeps the mirror's drain out of forward bias into its
 well. In DC runs of the clamp alone (schematic, no bench) it puts 10 mA
 into G at K = 8.27 V (fast), 8.37 V (tt) and 8.40 V (slow), and 14 mA to
-21 mA at 9 V, which overcomes the gate clamp's 2.5 mA to 6.3 mA, and it
+21 mA at 9 V, which overcomes the 2.5 mA to 6.3 mA that the gate clamp
+sinks at G = 2 V to 3 V (DC runs of the pull-down alone, schematic, no
+bench), and it
 leaks 45 nA to 65 nA at K = 5.5 V.
 
 The equalizer's OTA has a slew boost (DR22). Once SD sits about 70 mV
 above or below K, the input pair's excess over its fold sink, at most
-4 uA, is copied onto the OTA output, so SD follows a cathode that falls at
-up to 10 V/us after enable.
+4 uA, is copied onto the OTA output, so SD stays within about 0.1 V of a
+cathode that falls at 8 V/us after enable (settling bench at fast with more
+nodes saved, a run outside CI).
 
 While REL is low the amplifier idles near balance. The range units of its
 copy are off at their source switches, a shunt beside the common-gate

@@ -509,7 +509,8 @@ extracted array, tt, slow and fast) unless an item says otherwise.
        with a gain of 300 drives G, so the array absorbs the current
        whatever the logic says. It puts 10 mA into G at K = 8.27 V to
        8.40 V and 14 mA to 21 mA at 9 V, against the 2.5 mA to 6.3 mA of
-       the gate clamp, and leaks 45 nA to 65 nA at K = 5.5 V. An NMOS
+       the gate clamp, and leaks 45 nA to 65 nA at K = 5.5 V (DC runs of
+       the blocks alone, schematic, outside the benches). An NMOS
        diode keeps its output drain from forward-biasing into its well
        on K (failure note on the cathode clamp's well).
      - Own rows ``fault_release_cathode_peak`` 10.05, 10.32 and 9.77 V
