@@ -16,10 +16,10 @@ XPOWER VDD VDDL IREF cindr_power
 *
 *   pulse   range (mA)   cathode     wiring
 *   1       50           1.0 V       1 uH, after idle
-*   2, 3    10, 50       0.41 V      1 uH
+*   2, 3    10, 50       0.40 V      1 uH
 *   4, 5    10, 50       1.0 V       1 uH
 *   6, 7    10, 50       VDD - 1.5   1 uH
-*   8, 9    10, 50       0.41 V      10 nH
+*   8, 9    10, 50       0.40 V      10 nH
 *   10, 11  10, 50       1.0 V       10 nH
 *   12, 13  10, 50       VDD - 1.5   10 nH
 
@@ -52,10 +52,9 @@ CFAULT FAULT  0 2p
 * The LED supply is computed from the pulse's setting, its cathode target and
 * the LED model at the run's temperature, so every step settles at its target
 * at every corner without a servo moving during the step. It changes only
-* while EN is low, over 0.5 us. The low target is 10 mV above compliance, so
-* that a sink settling a few percent high never pulls the cathode below 0.4 V.
-VKSET  KSET   0 PWL(0u 1.0 16.25u 1.0 16.75u 0.41 28.25u 0.41 28.75u 1.0 40.25u 1.0 40.75u {vdd-1.5}
-+ 52.25u {vdd-1.5} 52.75u 0.41 64.25u 0.41 64.75u 1.0 76.25u 1.0 76.75u {vdd-1.5})
+* while EN is low, over 0.5 us. The low target is the compliance edge, 0.40 V.
+VKSET  KSET   0 PWL(0u 1.0 16.25u 1.0 16.75u 0.40 28.25u 0.40 28.75u 1.0 40.25u 1.0 40.75u {vdd-1.5}
++ 52.25u {vdd-1.5} 52.75u 0.40 64.25u 0.40 64.75u 1.0 76.25u 1.0 76.75u {vdd-1.5})
 VISET  ISET   0 PWL(0u 50m 16.25u 50m 16.75u 10m 22.25u 10m 22.75u 50m 28.25u 50m 28.75u 10m
 + 34.25u 10m 34.75u 50m 40.25u 50m 40.75u 10m 46.25u 10m 46.75u 50m 52.25u 50m 52.75u 10m 58.25u 10m
 + 58.75u 50m 64.25u 50m 64.75u 10m 70.25u 10m 70.75u 50m 76.25u 50m 76.75u 10m 82.25u 10m 82.75u 50m)
