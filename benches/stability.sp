@@ -58,15 +58,22 @@ IZEQ   0     EQO  dc 0 ac 0
 * ---------------------------------------------------------------------------
 * LED and cathode bias
 * ---------------------------------------------------------------------------
-* A DC-only servo through 1 F sets the LED supply so that the cathode sits at
-* the chosen compliance end while the LED carries the sink current, so the
-* loops see the LED's own small-signal impedance.
+* The LED supply is computed from the setting, the cathode target and the
+* LED model at the run's temperature, as in the settling bench, so the
+* cathode sits at the chosen compliance end while the LED carries the sink
+* current and the loops see the LED's own small-signal impedance. A servo
+* here let the operating point settle with the cathode at 0 V and the gate
+* at VDD at the fast corner.
+.param kset_v={cathode_high ? vdd - 1.5 : 0.4} iset_a={range_high ? 50m : 10m}
 XLED   VLED  K    cindr_led wiring={wiring}
-VKSET  KSET  0    {cathode_high ? vdd - 1.5 : 0.4}
-GSERVO 0     SERVO KSET K 1
-CSERVO SERVO 0    1
-RSERVO SERVO 0    1e9
-ELED   VLED  0    SERVO 0 1
+BLED   VLED  0    V = kset_v + 2.1 * iset_a + 2 * 8.617333e-5 * (temper + 273.15) * ln(iset_a /
++ (1.5e-17 * pow((temper + 273.15) / 300.15, 1.5) * exp(((temper + 273.15) / 300.15 - 1) * 1.9 /
++ (2 * 8.617333e-5 * (temper + 273.15)))) + 1)
+
+* The operating points are solved to 1 pA. At the 1 nA of the transient
+* benches the solver stopped on points where the equalizer's gain read 6,
+* at the fast corner on 50 mA with 1 uH.
+.options abstol=1e-12
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 * Node A is the common-gate input. The PMOS bank copies IREG, and on the
 * 50 mA range IRNG as well, into A with 15 % extra (Ib), and the sense
 * current leaves A through the sense cascode. What remains, Ib plus the
-* error, is mirrored with gain B (4 on 10 mA, 3 on 50 mA) into G against a
+* error, is mirrored with gain B (5.5 on 10 mA, 4 on 50 mA) into G against a
 * B x Ib sink, so G integrates the error on the array's own gate capacitance.
 
 .subckt cindr_regota VDD A IREG IRNG IBREG RANGE REL G GND
@@ -103,20 +103,22 @@ XNB    NX      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=8  ad=0.5 
 XNX1   NX      NX      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3
 XNX2   N1      NX      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=1  ad=10   as=10   pd=41   ps=41    $ twenty times the excess out of N1
 
-* The input diode is three thirds of a unit, and a fourth third joins it on
-* the 50 mA range, so B is 3 there. The array in triode at a 0.4 V cathode
-* slows the 50 mA loop, which B = 2 left too slow to settle in 2 us.
-XMN10  N1      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7 m=3 mult=3  $ input diode, one unit
-XMN11  N1      N1      SN1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7   $ fourth third sets B = 3
-XSN1   SN1     RANGE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21    $ a few mV at 1.9 uA, matched by XSR1
+* A unit is W/L 1.25. The input diode is 8/11 of a unit on the 10 mA range
+* and a whole unit on the 50 mA range, so B is 5.5 and 4. With the cathode at
+* 0.4 V the array is in triode and the loop is slowest at 2.7 V and 85 C,
+* which sets B. B = 6 on 10 mA overshot 11 % when a cathode idling at 5.4 V
+* landed at 0.4 V at 5.5 V and -40 C, and settled late.
+XMN10  N1      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.64 l=8  ad=1.82 as=1.82 pd=8.3  ps=8.3 m=2 mult=2  $ input diode, 8/11 unit
+XMN11  N1      N1      SN1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.73 l=8  ad=1.37 as=1.37 pd=6.5  ps=6.5   $ the rest of a unit on 50 mA
+XSN1   SN1     RANGE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21    $ a few mV at 2 uA, matched by XSR1
 XMN2   PD      N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x I1 into the PMOS diode
-XMN3   P       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2  ad=1.25 as=1.25 pd=6    ps=6  m=4 mult=4  $ B x I1 against 3 B Ib, short to keep N1 light
+XMN3   P       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2  ad=1.25 as=1.25 pd=6    ps=6    $ one unit of I1 against XMT1, short to keep N1 light
 
 XMP1   PD      PD      SP1  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ output mirror diode, W/L 40
-XMP2   G       PD      SP2  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ B x I1 into G, saturated 0.2 V below VDD at 25 uA
+XMP2   G       PD      SP2  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21 m=16 mult=16  $ B x I1 into G, saturated 0.2 V below VDD at 30 uA
 
-XMR10  NI      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7 m=3 mult=3  $ replica of the input diode
-XMR11  NI      NI      SR1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=8  ad=1.67 as=1.67 pd=7.7  ps=7.7
+XMR10  NI      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=3.64 l=8  ad=1.82 as=1.82 pd=8.3  ps=8.3 m=2 mult=2  $ replica of the input diode
+XMR11  NI      NI      SR1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.73 l=8  ad=1.37 as=1.37 pd=6.5  ps=6.5
 XSR1   SR1     RANGE   GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21
 XMR2   G       NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=4 mult=4  $ B x Ib out of G
 CWN    N1      GND     20f                                                                                $ wire estimate
@@ -148,8 +150,8 @@ XBCP   GND     VB      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=20 ad=10  
 * 0.1 us of G falling below VB, so XQT2 makes up the 10 mA range's smaller
 * bias. A slower release held the upward drive off after a short's
 * undershoot and left the 10 mA sink 7.8 % low 2 us after the release.
-XQT    QT      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=8  ad=1    as=1    pd=5    ps=5     $ 0.3 uA on 10 mA, 1.1 uA on 50 mA
-XQT2   QT      NI      QS   GND  sky130_fd_pr__nfet_g5v0d10v5 w=6   l=8  ad=3    as=3    pd=13   ps=13    $ 0.9 uA more on 10 mA
+XQT    QT      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=8  ad=1    as=1    pd=5    ps=5     $ 0.4 uA on 10 mA, 1.5 uA on 50 mA
+XQT2   QT      NI      QS   GND  sky130_fd_pr__nfet_g5v0d10v5 w=6   l=8  ad=3    as=3    pd=13   ps=13    $ 1.2 uA more on 10 mA
 XQS    QS      range_n GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=1    as=1    pd=5    ps=5
 XQ1    QD      G       QT   GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=1  ad=5    as=5    pd=21   ps=21
 XQ2    CO      VB      QT   GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=1  ad=5    as=5    pd=21   ps=21
@@ -173,7 +175,7 @@ XIN    UB      UBN     GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.5
 * hovers at VB. XMP1 and XCU sit behind matching switches that are always
 * on, so the mirror and the trickle's comparator keep their ratios.
 XSP1   SP1     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=0.5 ad=40   as=40   pd=161  ps=161   $ dummy, same density as XSP2
-XSP2   SP2     UB      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=0.5 ad=40   as=40   pd=161  ps=161   $ 10 mV at 25 uA
+XSP2   SP2     UB      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80  l=0.5 ad=40   as=40   pd=161  ps=161   $ 12 mV at 30 uA
 XSCU   SCU     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=0.5 ad=15   as=15   pd=61   ps=61    $ dummy, six sixteenths
 XSU2   SU2     UB      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=0.5 ad=15   as=15   pd=61   ps=61
 
@@ -192,7 +194,7 @@ XKG    G       KD      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=24  l=2  ad=12  
 * below, and takes the charge that the array's drain couples in at a
 * release. The reference current is a few tens of nA, so at the detector's
 * trip XGC carries well under a microampere.
-XGN1   VGC     NI      GN   GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ 12 nA on 10 mA, 47 nA on 50 mA
+XGN1   VGC     NI      GN   GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ about 16 nA on 10 mA, 63 nA on 50 mA
 XGN2   GN      NI      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XGR    VGC     VGC     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1  ad=0.21 as=0.21 pd=1.84 ps=1.84
 XGC    GND     VGC     G    G    sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1  ad=100  as=100  pd=401  ps=401   $ 476 times XGR, own n-well on G
@@ -200,26 +202,30 @@ XGC    GND     VGC     G    G    sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1  ad=100 
 * ---------------------------------------------------------------------------
 * Slew help up
 * ---------------------------------------------------------------------------
-* P falls once B x I1 exceeds 3 B Ib (error above 30 %), and the excess,
-* times three, is pushed into G. It is zero at balance and off while REL is
-* low, so the clamp fights no current. It stops at 30 % rather than 15 %
-* because on the 10 mA range at the slow corner the current still rose 25 %
-* past the setting after a 15 % stop. The 3 B Ib source has a diode of its
-* own, because a bank device in triode here coupled P into the bank gate and
-* gave a 400 kHz resonance on the 10 mA range.
-XMT1   PT      NI      ST1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=12 mult=12  $ 3 B Ib, copy of the Ib diode
-XST1   ST1     REL     GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=0.5 ad=10  as=10   pd=41   ps=41    $ saves 68 uA while REL is low
-XMT2   PT      PT      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21    $ own diode, kept off the bank gate
-XMT3   P       PT      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=4  ad=5    as=5    pd=21   ps=21    $ goes triode at balance
-XMU1   P       P       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10  l=1  ad=5    as=5    pd=21   ps=21    $ takes the excess only
-XMU2   UO      P       SU2  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=30  l=1  ad=15   as=15   pd=61   ps=61    $ gain 3
+* One unit of I1 is compared with three units of Ib, so P falls once I1
+* exceeds 3 Ib (error above 30 %) on either range, and the excess, times 8.8,
+* is pushed into G: 12 times the excess of I1 on 10 mA and 8.8 times on
+* 50 mA. It is zero at balance and off while REL is low, so the clamp fights
+* no current. It stops at 30 % rather than 15 % because a 15 % stop
+* overshot 13 % on the 10 mA range at the slow corner, where the cathode
+* rings on 1 uH. Comparing at the input's scale rather than after the gain-B
+* mirror saves about 70 uA on the 50 mA range, which pays for B = 4 there.
+* The threshold source has a diode of its own, because a bank device in
+* triode here coupled P into the bank gate and gave a 400 kHz resonance on
+* the 10 mA range.
+XMT1   PT      NI      ST1  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=8  ad=5    as=5    pd=21   ps=21 m=3 mult=3  $ three units of Ib, copy of the Ib diode
+XST1   ST1     REL     GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=20  l=0.5 ad=10  as=10   pd=41   ps=41    $ saves 22.5 uA on 50 mA while REL is low
+XMT2   PT      PT      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=4  ad=1.25 as=1.25 pd=6    ps=6     $ own diode, kept off the bank gate
+XMT3   P       PT      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=4  ad=1.25 as=1.25 pd=6    ps=6     $ goes triode at balance
+XMU1   P       P       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1  ad=1.25 as=1.25 pd=6    ps=6     $ takes the excess only
+XMU2   UO      P       SU2  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=22  l=1  ad=11   as=11   pd=45   ps=45    $ gain 8.8
 XSU    G       rel_n   UO   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=10  as=10   pd=41   ps=41    $ on while REL is high
 
 * ---------------------------------------------------------------------------
 * Held trickle
 * ---------------------------------------------------------------------------
 * A sustained shortfall that stays under the 30 % threshold lifts G with
-* B times the error only: 4 uA for 10 % on the 10 mA range, which needs over
+* B times the error only: 5.5 uA for 10 % on the 10 mA range, which needs over
 * 100 us to bring the 110 pF gate to the detector trip at the fast corner.
 * So a comparator flags an error above about 3 %, a slow ramp on PS times
 * how long it lasts, and after roughly 5 us a fixed 10 uA joins the slew
@@ -253,15 +259,15 @@ XTS    UO      TK      TSRC VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=2  
 * ---------------------------------------------------------------------------
 * The twin of the above: R rises once k x I1 falls below 7.5 uA (sense
 * current about 10 % above IREG), and the shortfall, times 500, is pulled out
-* of G. k is 15 on 10 mA and 3 on 50 mA, so the help is as fast and as strong
+* of G. k is 15.1 on 10 mA and 3 on 50 mA, so the help is as fast and as strong
 * on both ranges, 3.75 mA at the most. At balance the copy holds R near
 * ground. The gain is that high because after a loss of regulation G sits at
 * VDD, and it must come back to about 1.6 V before the returning cathode
 * drives the array far past the setting.
 XSW0   SW0     GND     VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=0.5 ad=3.75 as=3.75 pd=16  ps=16    $ dummy switch, 7.5 uA
 XMW0   R       IREG    SW0  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=37.5 l=16 ad=18.75 as=18.75 pd=76 ps=76  $ 7.5 uA on both ranges
-XMN4   R       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2  ad=1.25 as=1.25 pd=6    ps=6  m=4 mult=4  $ 3 x I1 on 50 mA
-XMN5   R       N1      SN5  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2  ad=1.25 as=1.25 pd=6    ps=6  m=11 mult=11  $ 11 more on 10 mA
+XMN4   R       N1      GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2  ad=1.25 as=1.25 pd=6    ps=6  m=3 mult=3  $ 3 x I1 on 50 mA
+XMN5   R       N1      SN5  GND  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2  ad=1.25 as=1.25 pd=6    ps=6  m=8 mult=8  $ 15.1 x I1 with XMN4 on 10 mA
 XSN5   SN5     range_n GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=5    as=5    pd=21   ps=21
 XMD1   R       R       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1  ad=0.5  as=0.5  pd=3    ps=3     $ takes the shortfall only
 XMD2   DO      R       GND  GND  sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 ad=125 as=125  pd=501  ps=501   $ gain 500 at short L, so R stays light
