@@ -27,6 +27,10 @@ VPROBE KS    K    0
 
 XCORE  VDD VDDL 0 K IREF RANGE REL LOR cindr_core
 
+* Solved to 1 pA, as the stability bench is: at the transient benches'
+* 1 nA the model's cathode sweep on 50 mA settled 41 % high at fast.
+.options abstol=1e-12
+
 .control
 set num_threads=1
 save i(vprobe) v(k)

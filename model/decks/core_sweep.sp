@@ -27,6 +27,10 @@ VPROBE KS    K    0
 
 XCORE  VDD VDDL 0 K IREF RANGE REL LOR cindr_core
 
+* Solved to 1 pA. At the transient benches' 1 nA the 50 mA sweep at the
+* fast corner settled 41 % above the setting.
+.options abstol=1e-12
+
 .control
 set num_threads=1
 save i(vprobe) v(k) v(xcore.g) v(lor) v(vdd)
