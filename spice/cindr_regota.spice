@@ -209,7 +209,7 @@ XGC    GND     VGC     G    G    sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1  ad=100 
 * no current. It stops at 30 % rather than 15 % because a 15 % stop
 * overshot 13 % on the 10 mA range at the slow corner, where the cathode
 * rings on 1 uH. Comparing at the input's scale rather than after the gain-B
-* mirror saves about 70 uA on the 50 mA range, which pays for B = 4 there.
+* mirror saves 60 uA on the 50 mA range, which pays for B = 4 there.
 * The threshold source has a diode of its own, because a bank device in
 * triode here coupled P into the bank gate and gave a 400 kHz resonance on
 * the 10 mA range.
