@@ -399,12 +399,11 @@ in full.
        of 2 us. The 10 mA range reads about 1.4 % higher at 5.5 V than at
        2.7 V at both temperature ends, most of the stretch row's miss.
      - costs margin
-     - None yet. This item stays open for later work: the supply
-       sensitivity of the 10 mA range is to be found and removed, and
-       settling margin recovered at low VDD with the array in triode.
-     - The settling bench now runs in ``make crossed`` (datasheet,
-       section 5.4), where ff at 2.7 V and 85 C misses 2 us (2.24 us) and ff with high-resistance passives takes 1.99 us. The
-       stretch rows, once the fix is made.
+     - The settling margin at low VDD is recovered (DR30). The supply
+       sensitivity of the 10 mA range stays open.
+     - ``settle_time_crossed`` and ``settle_overshoot_crossed`` for the
+       settling, and the stretch rows once the supply sensitivity is
+       removed.
 
 6. Review of the states-and-transitions landing
 ===============================================
@@ -446,7 +445,8 @@ extracted array, tt, slow and fast) unless an item says otherwise.
        gate-to-drain capacitance turned that into 1.7 uA to 1.9 uA of pin
        current (failure note on the standby gate level). G still starts
        from 0 V. This item stays open.
-     - ``settle_time`` 1.74, 1.73 and 1.96 us, overshoot at most 0.53 %. The project's target of 1.6 us (a goal
+     - ``settle_time`` 1.57, 1.55 and 1.81 us, overshoot at most 1.78 %
+       (CI run of commit 19105d3). The project's target of 1.6 us (a goal
        in ``signoff/cindr.toml``) is missed and listed in
        ``signoff/pending``. ``make crossed`` runs the settling bench
        (datasheet, section 5.4).
@@ -536,7 +536,13 @@ extracted array, tt, slow and fast) unless an item says otherwise.
        1.72 us. The pin's rule allows RANGE changes only with EN low.
      - outside the pin's rule
      - The datasheet gives the figures beside the pin's rule.
-     - Datasheet, section 3.2: on the present circuit the sink falls
-       to 0.08 mA or less and is within 5 % of 10 mA 1.17 us to 1.41 us
-       after the RANGE edge, with FAULT low (runs outside CI on commit
-       2e16ee0).
+     - Datasheet, section 3.2: on the circuit of commit 2e16ee0, before
+       the gain change of DR30, the sink fell to 0.08 mA or less and was
+       within 5 % of 10 mA 1.17 us to 1.41 us after the RANGE edge, with
+       FAULT low (runs outside CI, not repeated on the present circuit).
+   * - DR30
+     - ss and tt at 2.7 V and 85 C: 50 mA to a 0.40 V cathode settles
+       in 2.39 us and 2.35 us.
+     - blocks a row
+     - B raised to 5.5 and 4, help compared at the input's scale.
+     - ``settle_time_crossed``

@@ -10,37 +10,37 @@
 // the extracted array. The bench overrides them for each corner.
 module cindr_model #(
     // Setting
-    parameter real RATIO          = 1000.0,     // power to sense units
-    parameter real SCALE_HIGH     = 5.0,        // mirror scale with RANGE high
+    parameter real RATIO          = 1000.0,    // power to sense units
+    parameter real SCALE_HIGH     = 5.0,       // mirror scale with RANGE high
 
     // Regulated current, from the core's cathode sweep
-    parameter real ERROR_LOW      = 0.00797,    // at a 1.0 V cathode, against the setting
-    parameter real ERROR_HIGH     = 0.00145,
-    parameter real SLOPE_LOW      = 0.000047,   // relative change for each volt of cathode
-    parameter real SLOPE_HIGH     = 0.000156,
+    parameter real ERROR_LOW      = 0.004533,  // at a 1.0 V cathode, against the setting
+    parameter real ERROR_HIGH     = 0.000553,
+    parameter real SLOPE_LOW      = -0.000387, // relative change for each volt of cathode
+    parameter real SLOPE_HIGH     = 0.000049,
 
     // Power FET, from the array alone
-    parameter real BETA           = 0.138,      // A/V^2
-    parameter real VTH            = 0.762,      // V
+    parameter real BETA           = 0.138,     // A/V^2
+    parameter real VTH            = 0.762,     // V
 
     // Gate drive, from the core's cathode sweep and enable step
-    parameter real GATE_DROP      = 0.028,      // V from VDD to the highest gate
-    parameter real SLEW_LOW       = 1.44e6,     // V/s, gate rise after release
-    parameter real SLEW_HIGH      = 4.82e6,
-    parameter real DELAY          = 0.0,        // s, release to the start of the rise
-    parameter real TAU_LOW        = 359e-9,     // s, loop's settling time constant
-    parameter real TAU_HIGH       = 284e-9,
-    parameter real TAU_OFF        = 82e-9,      // s, gate discharge through the clamp
-    parameter real HELP_STOP      = 0.15,       // current error below which slew help stops
+    parameter real GATE_DROP      = 0.035,     // V from VDD to the highest gate
+    parameter real SLEW_LOW       = 1.47e6,    // V/s, gate rise after release
+    parameter real SLEW_HIGH      = 4.54e6,
+    parameter real DELAY          = 73e-9,     // s, release to the start of the rise
+    parameter real TAU_LOW        = 273e-9,    // s, loop's settling time constant
+    parameter real TAU_HIGH       = 236e-9,
+    parameter real TAU_OFF        = 90e-9,     // s, gate discharge through the clamp
+    parameter real HELP_STOP      = 0.15,      // current error below which slew help stops
 
     // Detector and supply monitor, from the blocks alone
-    parameter real TRIP           = 0.218,      // V, gate below VDD where LOR is set
-    parameter real VDD_ON         = 2.432,      // V, rising supply that releases the loop
-    parameter real VDD_OFF        = 2.261,      // V, falling supply that stops it
-    parameter real VLOGIC_MIN     = 0.9,        // V, logic rail that runs the timer
+    parameter real TRIP           = 0.218,     // V, gate below VDD where LOR is set
+    parameter real VDD_ON         = 2.432,     // V, rising supply that releases the loop
+    parameter real VDD_OFF        = 2.261,     // V, falling supply that stops it
+    parameter real VLOGIC_MIN     = 0.9,       // V, logic rail that runs the timer
 
     // Time step of the analog state
-    parameter real STEP           = 5e-9        // s
+    parameter real STEP           = 5e-9       // s
 ) (
     input  real  vdd,
     input  real  vddl,

@@ -6,31 +6,31 @@ CINDR is a low-side LED current sink for the optical front end of a wearable pul
 
 ## 1. Results
 
-The table below gives the standing in the `.ci/run` of a clean clone of commit 2e16ee0, on 2026-12-22: SIGNOFF OPEN for the sink, with 56 of its 58 spec items passing and the two misses, `recovery_peak` (out of reach, with its three records) and `recovery_return_peak`, listed in `signoff/pending` together with the missed settling goal, SIGNOFF PASS for the array, and every planted fault caught. The run took 66 minutes of wall time on 8 cores, against 26 minutes for the previous landing. Other simulations shared the machine during it (the crossed settling runs, the RANGE runs of the datasheet and two trickle-bench comparisons), and the trickle bench's DC sweeps take about twice as long with the wind-up bound's comparator in the amplifier (148 s against 70 s of CPU time at slow, without mismatch). The transistor figures come from the schematic blocks, with the drawn array's reduced extraction in place wherever a bench holds the array, and the array's own row from its extraction. Each group of rows is given by its tightest row, with the worst figure over the corners where that row is judged, the corner, the limit and the margin left.
+The table below gives the standing in the `.ci/run` of a clean clone of commit 19105d3, on 2026-12-22: SIGNOFF OPEN for the sink, with 58 of its 60 spec items passing and the two misses, `recovery_peak` (out of reach, with its three records) and `recovery_return_peak`, listed in `signoff/pending` together with the missed settling goal, SIGNOFF PASS for the array, and every planted fault caught. The run took 26.5 minutes of wall time on 8 cores. The transistor figures come from the schematic blocks, with the drawn array's reduced extraction in place wherever a bench holds the array, and the array's own row from its extraction. Each group of rows is given by its tightest row, with the worst figure over the corners where that row is judged, the corner, the limit and the margin left.
 
 | Group of rows | Tightest row | Worst figure | Corner | Limit | Margin |
 |---|---|---|---|---|---|
-| Function | function | 1.71 % | fast | at most 6 % | 4.29 % |
-| Accuracy, 30 samples | accuracy_10ma | 4.11 % | fast, sample 18 | at most 6 % | 1.89 % |
-| Compliance | compliance_droop | 0.030 % | slow | at most 2 % | 1.97 % |
-| Stability | pm_equalizer | 53.9 deg | fast | at least 40 deg | 13.9 deg |
-| Settling after enable | settle_time | 1.963 us | fast | at most 2 us | 0.037 us |
+| Function | function | 1.55 % | fast | at most 6 % | 4.45 % |
+| Accuracy, 30 samples | accuracy_10ma | 3.86 % | fast, sample 18 | at most 6 % | 2.14 % |
+| Compliance | compliance_droop | 0.021 % | slow | at most 2 % | 1.98 % |
+| Stability | pm_equalizer | 53.7 deg | fast | at least 40 deg | 13.7 deg |
+| Settling after enable, every supply and temperature crossing | settle_time_crossed | 1.955 us | ss, 5.5 V, -40 C | at most 2 us | 0.045 us |
 | Unpowered cathode ramp | unpowered_gate_stress | 1.76 V | slow | at most 5.5 V | 3.74 V |
-| Quiescent current | quiescent | 346.2 uA | tt | at most 350 uA | 3.8 uA |
+| Quiescent current | quiescent | 307.0 uA | tt | at most 350 uA | 43.0 uA |
 | Model | model_trip | 218 mV | tt | at most 300 mV | 82 mV |
 | Fault timer logic and flow | flow_hold_fast | 0.154 ns | fast Liberty corner | at least 0 ns | 0.154 ns |
 | Fault path | fault_release_cathode_peak | 10.32 V | slow | at most 10.5 V | 0.18 V |
-| Supplies and power-up | supplies_peak | 103.2 % | fast | at most 120 % | 16.8 % |
-| VDD dips | dip_peak | 102.5 % | fast | at most 120 % | 17.5 % |
-| Recovery after a short or a sag | recovery_cathode_peak | 8.30 V | slow | at most 10.5 V | 2.2 V |
+| Supplies and power-up | supplies_peak | 103.1 % | fast | at most 120 % | 16.9 % |
+| VDD dips | dip_peak | 102.7 % | fast | at most 120 % | 17.3 % |
+| Recovery after a short or a sag | recovery_cathode_peak | 8.28 V | fast | at most 10.5 V | 2.22 V |
 | Detector and pull-down | pulldown_rpd | 169 kOhm | slow | at most 200 kOhm | 31 kOhm |
 | Standby and sleep | sleep | 8.70 uA | fast | at most 10 uA | 1.3 uA |
-| Held trickle, 30 samples | trickle_trip | 3.49 % | fast, sample 29 | at most 5 % | 1.51 % |
+| Held trickle, 30 samples | trickle_trip | 3.55 % | fast, sample 29 | at most 5 % | 1.45 % |
 | Drawn array (its own configuration), 30 samples | array_ratio | 2.15 % | slow, sample 29 | at most 6 % | 3.85 % |
 
-Three figures stay open in `signoff/pending`, each with its reason and best figure: `recovery_peak`, which is out of reach because the LED's own short-circuit current is stored in the wiring (388 % above the setting at fast), `recovery_return_peak`, the peak while the LED supply returns after a sag (257 % of the setting at slow against 120 %), and the project's settling target of 1.6 us (1.963 us at fast). A fourth item, outside CI, is the settling bench at ff, 2.7 V and 85 C in `make crossed`, which takes 2.24 us against 2 us (datasheet, section 5.4).
+Three figures stay open in `signoff/pending`, each with its reason and best figure: `recovery_peak`, which is out of reach because the LED's own short-circuit current is stored in the wiring (382 % above the setting at fast), `recovery_return_peak`, the peak while the LED supply returns after a sag (238 % of the setting at slow against 120 %), and the project's settling target of 1.6 us (1.81 us at fast).
 
-The datasheet, `doc/datasheet.rst`, is the reference for integrators. It gives the pins and modes, the operating conditions, every row of the specification with its limit and its figure at each corner, where each figure comes from (model, schematic or extracted array) and the run that made it, the typical curves, the fault timer and its implementation, the real-number model and its parameters at each corner, the drawn array, the planted faults, and what was run and what was not. The design review record, `doc/design_review.rst`, gives every finding of the reviews with its fix and the rows that cover it. DR21 (the settling margin at the crossed corners and the 10 mA range's supply sensitivity), DR22's gate level in standby, DR27 (a missing reference with EN high) and DR28 (the keep-alive's match) stay open. The datasheet's section 11 lists what was not run.
+The datasheet, `doc/datasheet.rst`, is the reference for integrators. It gives the pins and modes, the operating conditions, every row of the specification with its limit and its figure at each corner, where each figure comes from (model, schematic or extracted array) and the run that made it, the typical curves, the fault timer and its implementation, the real-number model and its parameters at each corner, the drawn array, the planted faults, and what was run and what was not. The design review record, `doc/design_review.rst`, gives every finding of the reviews with its fix and the rows that cover it. DR21's supply sensitivity of the 10 mA range, DR22's gate level in standby, DR27 (a missing reference with EN high) and DR28 (the keep-alive's match) stay open. The datasheet's section 11 lists what was not run.
 
 ## 2. Set-up and use
 

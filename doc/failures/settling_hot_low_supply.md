@@ -7,7 +7,7 @@ With the cathode settling at 0.40 V, the 50 mA step on 10 nH took 2.39 us at ss,
 At 0.4 V the array is in triode, and at 85 C its mobility is lowest, so the regulation loop's crossover falls furthest. The upward slew help stops at 30 % error and the rest of the step is linear settling on that slow pole. At ss, 2.7 V and 85 C the 50 mA sink reached 70 % of its setting 0.75 us after enable and 95 % only 2.39 us after it, with no ringing. On 10 mA the gate's rise from 0 V to the array's threshold on the help alone took most of the first microsecond.
 
 ## Fix
-B was raised to 4 on the 50 mA range and to 5.5 on the 10 mA range. To pay for it, the upward help's 30 % threshold is compared at the input's own scale (one unit of I1 against three units of Ib) rather than after the gain-B mirror, which takes 60 uA less on the 50 mA range at balance. The worst step at the twelve crossings of 2.7 V and 5.5 V, -40 C and 85 C with tt, ss and ff devices is then 1.96 us, at ss, 5.5 V and -40 C (settling bench, schematic with the extracted array, runs outside the benches on the committed circuit).
+B was raised to 4 on the 50 mA range and to 5.5 on the 10 mA range. To pay for it, the upward help's 30 % threshold is compared at the input's own scale (one unit of I1 against three units of Ib) rather than after the gain-B mirror, which takes 60 uA less on the 50 mA range at balance. The worst step at the twelve crossings of 2.7 V and 5.5 V, -40 C and 85 C with tt, ss and ff devices is then 1.96 us, at ss, 5.5 V and -40 C (settling bench, schematic with the extracted array, CI run of commit 19105d3).
 
 ## Attempts that failed
 Each was run with the settling bench at 0.40 V, schematic with the extracted array, outside the benches.
