@@ -244,13 +244,13 @@ that judge each state.
    * - Sleep
      - IREF removed, EN low
      - clamped
-     - 2.2 uA to 8.7 uA over the corners (section 5.2)
+     - 2.1 uA to 8.7 uA over the corners (section 5.2)
      - ``sleep``, ``sleep_off``, ``sleep_fault``, ``wake_settle``,
        ``wake_overshoot``
    * - Standby
      - IREF on, EN low
      - clamped, biases held for a 2 us enable
-     - 136 uA to 146 uA over the corners (section 5.2)
+     - 133 uA to 146 uA over the corners (section 5.2)
      - ``standby``, ``settle_time``
    * - On
      - EN high, no fault
