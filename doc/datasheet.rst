@@ -28,7 +28,10 @@ waits in standby, and with IREF removed as well it sleeps (section 3.2).
 While the cathode is below compliance for a few microseconds the gate is
 held near the level the array needs at the compliance edge, and above
 about 8.3 V on the cathode a drain clamp drives the gate, so the array
-absorbs the energy stored in the LED wiring whatever the logic says.
+absorbs the energy stored in the LED wiring. That was measured after a
+short of a 1.0 V cathode, 4 us long or outlasting the fault filter
+(section 5.1). A short released at the top of compliance was seen to take
+the cathode past 10.5 V.
 
 2. Block diagram
 ================
@@ -122,10 +125,19 @@ cathode couples into it. A sag or short of a few microseconds therefore
 leaves G near VB, not at VDD. Once the held trickle starts, after about
 5 us of sustained error, the bound lets go and the whole upward drive
 takes G to the detector's trip, so a real loss of regulation is still
-flagged. The current that the A clamp catches also empties the input node
-N1 at twenty times the excess, so the downward help starts without waiting
-for N1 to decay. A ceiling, a 200/1 um PMOS on G with its gate one
-reference drop below VDD, takes what still reaches VDD (DR24).
+flagged. With the cathode held a little below compliance, where the array
+can still carry the setting, the bound and the trickle take turns: the
+trickle lets the bound go, the sink recovers, the trickle's ramp empties
+and the bound takes hold again, so the sink current cycles below its
+setting and FAULT stays low (seen at fast on 50 mA, outside the benches).
+The ``fault_shortfall`` row covers an LED whose own current is limited.
+The current that the A clamp catches also empties the input node N1 at
+twenty times the excess, so the downward help starts without waiting for
+N1 to decay. A ceiling, a 200/1 um PMOS on G with its gate one reference
+drop below VDD, takes what still reaches VDD (DR24). The gate's peak was
+measured in 4 us shorts of a 1.0 V cathode (section 5.1). A 15 us short
+of a 1.0 V cathode on 50 mA, which lets G reach the detector's trip
+before release, was seen to take the gate past 5.5 V at fast (DR31).
 
 The drain clamp (DR26) is a stack of three diodes from K, each four
 0.42/20 um PMOS in series run near their zero-temperature-coefficient
@@ -137,7 +149,12 @@ into G at K = 8.27 V (fast), 8.37 V (tt) and 8.40 V (slow), and 14 mA to
 21 mA at 9 V, which overcomes the 2.5 mA to 6.3 mA that the gate clamp
 sinks at G = 2 V to 3 V (DC runs of the pull-down alone, schematic, no
 bench), and it
-leaks 45 nA to 65 nA at K = 5.5 V.
+leaks 45 nA to 65 nA at K = 5.5 V. The cathode peaks of section 5.1 were
+measured after shorts of a 1.0 V cathode, 4 us long in the recovery bench
+and 44 us long, outlasting the fault filter, in the fault bench. The
+wiring stores more current at a higher cathode: a short released with the
+cathode at the top of compliance was seen to take it past 10.5 V at fast,
+and at tt and slow after a short that latched the fault (DR31).
 
 The equalizer's OTA has a slew boost (DR22). Once SD sits about 70 mV
 above or below K, the input pair's excess over its fold sink, at most
@@ -161,9 +178,12 @@ short devices (about 70 um2 of gate on its input node), so NOK rises 10 ns
 to 29 ns after VDD falls through the threshold. A 1.25 pF MIM capacitor
 then holds NOK high for 2.6 us (fast) to 7.1 us (slow) after VDD is back,
 long enough for the clamp, the keep-alive and the trickle's ramp to reset
-before the next release. The thresholds lie near 2.39 V to 2.44 V rising
-and 2.23 V to 2.34 V falling. They were raised so that a dip to 2.0 V, at
-which the loop loses its setting, trips the monitor at fast (DR16). The
+before the next release. With each corner's own logic rail (section 4)
+the thresholds lie near 2.39 V to 2.44 V rising and 2.23 V to 2.34 V
+falling. The comparator's weak pull-up runs from VDDL, so the rising
+threshold climbs with the logic rail. The thresholds were raised so that
+a dip to 2.0 V, at which the loop loses its setting, trips the monitor at
+fast (DR16). The
 monitor draws about 1.8 uA at tt and 4.9 uA at fast. These monitor figures
 come from ngspice runs of the monitor alone on the schematic, outside the
 project's benches. NOK gates both the release and the timer's LOR input
@@ -244,7 +264,10 @@ that judge each state.
    * - Sleep
      - IREF removed, EN low
      - clamped
-     - 2.1 uA to 8.7 uA over the corners (section 5.2)
+     - 2.1 uA to 8.7 uA over the corners for a sleep entered from standby
+       (section 5.2). After a power-up with IREF absent it was seen to be
+       far higher: the wind-up bound's comparator has no tail current, its
+       output rests between the rails and the bound's NAND conducts.
      - ``sleep``, ``sleep_off``, ``sleep_fault``, ``wake_settle``,
        ``wake_overshoot``
    * - Standby
@@ -258,8 +281,12 @@ that judge each state.
      - 299 uA at tt on 50 mA (section 5.1)
      - ``quiescent``
 
-To leave sleep, IREF must be applied before EN rises. The standby bench
-applies it 10 us ahead, and in the run of section 5 the mirror's output was
+At power-up IREF must be present no later than VDD, as in the power-up
+and supplies benches. After a power-up with IREF absent, an enable 15 us
+after IREF arrived was seen to miss the 2 us settling row at slow and at
+ss, 5.5 V and -40 C, and no lead is given for that case. To leave a sleep
+entered from standby, IREF must be applied 10 us before EN rises, as the
+standby bench does. In the run of section 5 the mirror's output was then
 within 5 % of its standby value 2.1 us to 2.5 us after IREF returned
 (schematic with the extracted array). While REL is low the clamp holds G at
 0 V in standby, sleep and after a latched fault.
@@ -271,9 +298,13 @@ the new setting (design review record, DR29). The table below gives the
 figures of a copy of the function bench that holds EN high and changes
 RANGE from 50 mA to 10 mA and back 15 us later, with the cathode at 1.0 V
 and 1 uH (runs outside CI on commit 2e16ee0, schematic with the
-extracted array). They were not repeated on the circuit of section 5,
-whose amplifier gain B is higher on both ranges. The settling time runs
-from the RANGE edge until the sink stays within 5 % of the new setting.
+extracted array). The bench servo trims the LED supply while EN is high,
+so it moved the supply during each change, and the table's settling
+times can be shorter than with a fixed supply: with the supply fixed, the
+settling to 10 mA was seen to take longer at slow than the table gives.
+The runs were not repeated on the circuit of section 5, whose amplifier
+gain B is higher on both ranges. The settling time runs from the RANGE
+edge until the sink stays within 5 % of the new setting.
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +359,10 @@ and C, 1.98 V logic). Section 5.4 adds four crossed corners.
      - 1.62 V
      - 1.8 V
      - 1.98 V
+   * - Logic rail VDDL at VDD = 2.7 V and -40 C
+     - 1.62 V
+     -
+     - 1.62 V
    * - Reference current into IREF
      -
      - 10 uA
@@ -352,6 +387,14 @@ and C, 1.98 V logic). Section 5.4 adds four crossed corners.
      -
      - 1 nF
      -
+
+The logic rail at the minimum supply in the cold is narrowed to what the
+project's runs cover there for every device corner. At 2.7 V and -40 C
+the runs pair ss devices with VDDL at 1.62 V only, and tt and ff devices
+with 1.8 V and 1.98 V (``settle_time_crossed``, section 5.2). The supply
+monitor's rising threshold climbs with VDDL (section 2), and with VDDL at
+1.98 V, ss devices, 2.7 V and -40 C the sink was seen to stay off: the
+monitor never released it.
 
 The LED in every bench is a diode with 2 Ohm of series resistance behind
 the wiring, and the logic pins are driven through 200 Ohm with 5 ns edges.
@@ -794,6 +837,13 @@ rating of the 5 V devices, because the wiring's energy goes into the 1 nF
 (failure note on recovery wind-up). The recovery after a supply sag, which
 the gate's wind-up does set, is met on both ranges.
 
+``recovery_gate_peak`` and ``recovery_cathode_peak`` were measured in 4 us
+shorts of a 1.0 V cathode and the sags, and ``fault_release_cathode_peak``
+in a 44 us short of a 1.0 V cathode, which outlasts the fault filter. They
+hold for those cases only. Section 2 gives a longer short that was seen to
+take the gate past 5.5 V and shorts at the top of compliance that were
+seen to take the cathode past 10.5 V.
+
 The review of the later changes (design review record, section 5) added
 the rows below, judged in the same run. They come from the schematic with
 the extracted array, except ``trickle_trip``, whose bench holds the mirror
@@ -822,7 +872,8 @@ and the amplifier alone with G held (schematic).
      - 4.26 uA
      - 2.22 uA
      - 8.70 uA
-     - the same current with IREF removed, worse of two sleeps (DR20)
+     - the same current with IREF removed from standby, worse of two
+       sleeps (DR20)
      - met
    * - sleep_off
      - at most 1 uA
@@ -1788,6 +1839,9 @@ The following were not run, or not in full.
   still waits at 0 V in standby.
 - DR27 (a missing reference with EN high) and DR28 (the keep-alive's
   match) are open, as is DR21's supply sensitivity of the 10 mA range.
+- DR31 is open. Its cases (sections 2, 3.2 and 4) were run outside the
+  project's benches, no row holds them, and the documents give what was
+  seen in words, without its figures.
 - The stretch rows ``accuracy_10ma_stretch`` and ``accuracy_10ma_sigma``
   are missed (section 5.1).
 - The supply monitor's thresholds, response, hold and current (section 2)

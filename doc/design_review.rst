@@ -507,7 +507,7 @@ extracted array, tt, slow and fast) unless an item says otherwise.
        0.42/20 PMOS run near their zero-temperature-coefficient current,
        feed a 6 MOhm resistor, and above about 8.3 V on K a PMOS mirror
        with a gain of 300 drives G, so the array absorbs the current
-       whatever the logic says. It puts 10 mA into G at K = 8.27 V to
+       with the fault latched. It puts 10 mA into G at K = 8.27 V to
        8.40 V and 14 mA to 21 mA at 9 V, against the 2.5 mA to 6.3 mA of
        the gate clamp, and leaks 45 nA to 65 nA at K = 5.5 V (DC runs of
        the blocks alone, schematic, outside the benches). An NMOS
@@ -539,10 +539,19 @@ extracted array, tt, slow and fast) unless an item says otherwise.
      - Datasheet, section 3.2: on the circuit of commit 2e16ee0, before
        the gain change of DR30, the sink fell to 0.08 mA or less and was
        within 5 % of 10 mA 1.17 us to 1.41 us after the RANGE edge, with
-       FAULT low (runs outside CI, not repeated on the present circuit).
+       FAULT low (runs outside CI, with the bench servo moving the LED
+       supply, not repeated on the present circuit).
    * - DR30
      - ss and tt at 2.7 V and 85 C: 50 mA to a 0.40 V cathode settles
        in 2.39 us and 2.35 us.
      - blocks a row
      - B raised to 5.5 and 4, help compared at the input's scale.
      - ``settle_time_crossed``
+   * - DR31
+     - Outside the benches: VDDL 1.98 V at ss, 2.7 V, -40 C never
+       released; sleep after an IREF-less power-up drew far more; longer
+       or higher shorts overstressed; near-compliance cathodes cycled
+       unflagged.
+     - unsafe
+     - Open, stated in the datasheet.
+     - none

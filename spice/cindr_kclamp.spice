@@ -2,7 +2,7 @@
 * cindr_kclamp.spice  Active drain clamp from the cathode onto the gate
 * ---------------------------------------------------------------------------
 * Above about 8.4 V on K the clamp drives G, so the array itself takes the
-* wiring's stored current whatever holds the gate. The threshold is taken
+* wiring's stored current against the gate clamp. The threshold is taken
 * from ground, so it does not add the array's gate voltage.
 
 .subckt cindr_kclamp K G GND

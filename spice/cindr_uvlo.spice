@@ -24,9 +24,10 @@ XUN   U1     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=20   ad=0.
 * than the two diodes and follows a falling VDD within about 30 ns. Once NR
 * is low, XUS adds XUH, so VDD must fall further before NR rises again. The
 * gain puts the rising threshold near 2.4 V and the falling one at 2.23 V
-* to 2.34 V over the corners (ramps of the monitor alone). A gain of 10 left
-* the falling threshold at 1.96 V at fast, where the loop loses its setting
-* at 2.0 V.
+* to 2.34 V over the corners with their own logic rails (ramps of the
+* monitor alone). The pull-up runs from VDDL, so the rising threshold
+* climbs with the rail. A gain of 10 left the falling threshold at 1.96 V
+* at fast, where the loop loses its setting at 2.0 V.
 XUV   NR     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4    ad=0.5  as=0.5  pd=3    ps=3    $ gain 5 over the stack
 XUH   NH     U1    GND   GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=8    ad=0.5  as=0.5  pd=3    ps=3    $ half again once ready
 XUS   NR     OKR   NH    GND    sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  ad=0.5  as=0.5  pd=3    ps=3    $ on while OKR is high

@@ -1,6 +1,6 @@
 # CINDR
 
-CINDR is a low-side LED current sink for the optical front end of a wearable pulse oximeter, built in SKY130 with the 5 V devices (`g5v0d10v5`) on every node that sees the supply or the cathode. It sinks 10 mA or 50 mA, chosen by one range pin, with no trim. A power NFET of 1000 unit cells carries the LED current and one more unit of the same cell, the senseFET, carries a thousandth of it. An equalizer holds the senseFET's drain at the cathode voltage, and a single-stage regulation amplifier compares the sensed current with the scaled 10 uA reference and drives the shared gate, whose own capacitance is the only compensation. A detector flags loss of regulation when the gate nears the supply, and a SystemVerilog fault timer latches the sink off after eight clock periods of it. A supply monitor holds the sink off until VDD can run the loop and through a short hold after each dip. With EN low the sink idles in standby, and with IREF removed as well it sleeps. A short loss of regulation leaves the gate near the level the array needs at the compliance edge, and a drain clamp from the cathode onto the gate lets the array absorb the energy stored in the LED wiring whatever the logic says.
+CINDR is a low-side LED current sink for the optical front end of a wearable pulse oximeter, built in SKY130 with the 5 V devices (`g5v0d10v5`) on every node that sees the supply or the cathode. It sinks 10 mA or 50 mA, chosen by one range pin, with no trim. A power NFET of 1000 unit cells carries the LED current and one more unit of the same cell, the senseFET, carries a thousandth of it. An equalizer holds the senseFET's drain at the cathode voltage, and a single-stage regulation amplifier compares the sensed current with the scaled 10 uA reference and drives the shared gate, whose own capacitance is the only compensation. A detector flags loss of regulation when the gate nears the supply, and a SystemVerilog fault timer latches the sink off after eight clock periods of it. A supply monitor holds the sink off until VDD can run the loop and through a short hold after each dip. With EN low the sink idles in standby, and with IREF removed as well it sleeps. A short loss of regulation leaves the gate near the level the array needs at the compliance edge, and a drain clamp from the cathode onto the gate lets the array absorb the energy stored in the LED wiring after a short of a 1.0 V cathode, 4 us long or outlasting the fault filter. A short released at the top of compliance was seen to take the cathode past the 10.5 V drain rating, and a 15 us short of a 1.0 V cathode the gate past 5.5 V at fast (datasheet, section 2).
 
 ![CINDR block diagram](doc/block_diagram.png)
 
@@ -30,7 +30,7 @@ The table below gives the standing in the `.ci/run` of a clean clone of commit 1
 
 Three figures stay open in `signoff/pending`, each with its reason and best figure: `recovery_peak`, which is out of reach because the LED's own short-circuit current is stored in the wiring (382 % above the setting at fast), `recovery_return_peak`, the peak while the LED supply returns after a sag (238 % of the setting at slow against 120 %), and the project's settling target of 1.6 us (1.81 us at fast).
 
-The datasheet, `doc/datasheet.rst`, is the reference for integrators. It gives the pins and modes, the operating conditions, every row of the specification with its limit and its figure at each corner, where each figure comes from (model, schematic or extracted array) and the run that made it, the typical curves, the fault timer and its implementation, the real-number model and its parameters at each corner, the drawn array, the planted faults, and what was run and what was not. The design review record, `doc/design_review.rst`, gives every finding of the reviews with its fix and the rows that cover it. DR21's supply sensitivity of the 10 mA range, DR22's gate level in standby, DR27 (a missing reference with EN high) and DR28 (the keep-alive's match) stay open. The datasheet's section 11 lists what was not run.
+The datasheet, `doc/datasheet.rst`, is the reference for integrators. It gives the pins and modes, the operating conditions, every row of the specification with its limit and its figure at each corner, where each figure comes from (model, schematic or extracted array) and the run that made it, the typical curves, the fault timer and its implementation, the real-number model and its parameters at each corner, the drawn array, the planted faults, and what was run and what was not. The design review record, `doc/design_review.rst`, gives every finding of the reviews with its fix and the rows that cover it. DR21's supply sensitivity of the 10 mA range, DR22's gate level in standby, DR27 (a missing reference with EN high), DR28 (the keep-alive's match) and DR31 (cases outside the benches that the datasheet states as failing) stay open. The datasheet's section 11 lists what was not run.
 
 ## 2. Set-up and use
 
