@@ -53,7 +53,13 @@ foreach name 10ma 50ma
     let sweep = 0.05 * step
     let isink = mean(i(vprobe) * inside) / mean(inside)
     let cathode = mean(v(k) * inside) / mean(inside)
-    echo $&sweep $&isink $&sweep $&cathode >> accuracy_{$name}.dat
+    * The first level starts the file afresh, so a reused run folder keeps
+    * no levels of an earlier run.
+    if step = 0
+      echo $&sweep $&isink $&sweep $&cathode > accuracy_{$name}.dat
+    else
+      echo $&sweep $&isink $&sweep $&cathode >> accuracy_{$name}.dat
+    end
     let step = step + 1
   end
 end
