@@ -181,12 +181,13 @@ long enough for the clamp, the keep-alive and the trickle's ramp to reset
 before the next release. With each corner's own logic rail (section 4)
 the thresholds lie near 2.39 V to 2.44 V rising and 2.23 V to 2.34 V
 falling. The comparator's weak pull-up runs from VDDL, so the rising
-threshold climbs with the logic rail. The thresholds were raised so that
-a dip to 2.0 V, at which the loop loses its setting, trips the monitor at
-fast (DR16). The
-monitor draws about 1.8 uA at tt and 4.9 uA at fast. These monitor figures
-come from ngspice runs of the monitor alone on the schematic, outside the
-project's benches. NOK gates both the release and the timer's LOR input
+threshold climbs with the logic rail. For that reason section 4's row
+"Logic rail VDDL with VDD near 2.7 V and -40 C" bounds the rail there.
+The thresholds were raised so that a dip to 2.0 V, at which the loop
+loses its setting, trips the monitor at fast (DR16). The monitor draws
+about 1.8 uA at tt and 4.9 uA at fast. These monitor figures come from
+ngspice runs of the monitor alone on the schematic, outside the project's
+benches. NOK gates both the release and the timer's LOR input
 through kit ``and2b`` cells, so the timer never counts a gate held near a
 low VDD (DR17).
 
@@ -359,10 +360,10 @@ and C, 1.98 V logic). Section 5.4 adds four crossed corners.
      - 1.62 V
      - 1.8 V
      - 1.98 V
-   * - Logic rail VDDL at VDD = 2.7 V and -40 C
+   * - Logic rail VDDL with VDD near 2.7 V and -40 C
      - 1.62 V
-     -
-     - 1.62 V
+     - 1.8 V
+     - 1.8 V
    * - Reference current into IREF
      -
      - 10 uA
@@ -388,13 +389,13 @@ and C, 1.98 V logic). Section 5.4 adds four crossed corners.
      - 1 nF
      -
 
-The logic rail at the minimum supply in the cold is narrowed to what the
-project's runs cover there for every device corner. At 2.7 V and -40 C
-the runs pair ss devices with VDDL at 1.62 V only, and tt and ff devices
-with 1.8 V and 1.98 V (``settle_time_crossed``, section 5.2). The supply
-monitor's rising threshold climbs with VDDL (section 2), and with VDDL at
-1.98 V, ss devices, 2.7 V and -40 C the sink was seen to stay off: the
-monitor never released it.
+At 2.7 V and -40 C the runs pair ss devices with VDDL at 1.62 V only, and
+tt and ff devices with 1.8 V and 1.98 V (``settle_time_crossed``, section
+5.2). No bench runs ss devices there with the specification's 1.8 V rail.
+The supply monitor's rising threshold climbs with VDDL (section 2), and
+with VDDL at 1.98 V, ss devices, 2.7 V and -40 C the sink was seen to stay
+off: the monitor never released it. A rail above 1.8 V is therefore not
+allowed near the minimum supply in the cold.
 
 The LED in every bench is a diode with 2 Ohm of series resistance behind
 the wiring, and the logic pins are driven through 200 Ohm with 5 ns edges.
@@ -1841,7 +1842,9 @@ The following were not run, or not in full.
   match) are open, as is DR21's supply sensitivity of the 10 mA range.
 - DR31 is open. Its cases (sections 2, 3.2 and 4) were run outside the
   project's benches, no row holds them, and the documents give what was
-  seen in words, without its figures.
+  seen in words, without its figures. Of them, a logic rail above 1.8 V
+  near the minimum supply in the cold lies outside the operating
+  conditions of section 4.
 - The stretch rows ``accuracy_10ma_stretch`` and ``accuracy_10ma_sigma``
   are missed (section 5.1).
 - The supply monitor's thresholds, response, hold and current (section 2)

@@ -548,10 +548,9 @@ extracted array, tt, slow and fast) unless an item says otherwise.
      - B raised to 5.5 and 4, help compared at the input's scale.
      - ``settle_time_crossed``
    * - DR31
-     - Outside the benches: VDDL 1.98 V at ss, 2.7 V, -40 C never
-       released; sleep after an IREF-less power-up drew far more; longer
-       or higher shorts overstressed; near-compliance cathodes cycled
-       unflagged.
+     - Outside benches: VDDL 1.98 V at ss, 2.7 V, -40 C never released;
+       sleep after IREF-less power-up drew far more; longer, higher shorts
+       overstressed; near-compliance cathodes cycled unflagged.
      - unsafe
-     - Open, stated in the datasheet.
+     - Rail above 1.8 V disallowed there; rest stays open.
      - none
